@@ -1,0 +1,54 @@
+# ==============================================================================
+# Makefile          build, cells and tests of avid-pcell
+# ==============================================================================
+
+CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.cell))))
+VENV    := build/venv
+AVID    := build/cmake/avid
+JOBS    ?= $(shell nproc)
+SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
+TECH    := $(wildcard tech/*.toml)
+
+.PHONY: all deps tool cells views test unit signoff clean
+
+all: cells
+
+# ---- set-up and build ---------------------------------------------------------
+
+deps: build/.deps
+
+build/.deps: scripts/install_deps.sh
+	bash scripts/install_deps.sh
+	@mkdir -p build && touch $@
+
+$(AVID): build/.deps $(SOURCES)
+	cmake -S . -B build/cmake -DZ3_ROOT="$$($(VENV)/bin/python -c 'import os, z3; print(os.path.dirname(z3.__file__))')" > build/cmake.out
+	cmake --build build/cmake -j$(JOBS)
+
+tool: $(AVID)
+
+# ---- cells --------------------------------------------------------------------
+
+cells: $(foreach c,$(CELLS),build/cells/$(c).gds)
+
+build/cells/%.gds: cells/%.cell cells/%.cdl $(TECH) $(AVID)
+	$(AVID) cell cells/$*.cell
+
+# committed copies that signoff's rebuilt check holds equal
+views: cells
+	mkdir -p views/lef views/cdl
+	cp $(foreach c,$(CELLS),build/cells/$(c).lef) views/lef/
+	cp $(foreach c,$(CELLS),build/cells/$(c).cdl) views/cdl/
+
+# ---- tests --------------------------------------------------------------------
+
+test: unit signoff
+
+unit: cells
+	ctest --test-dir build/cmake --output-on-failure -j$(JOBS)
+
+signoff: cells
+	signoff run signoff/avid_hv.toml
+
+clean:
+	rm -rf build/cmake build/cells build/signoff

@@ -1,0 +1,119 @@
+// ============================================================================
+// main.cpp          the avid command line
+// ============================================================================
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "geometry/gds_writer.h"
+#include "synth/cell_model.h"
+#include "synth/realise.h"
+#include "synth/source.h"
+#include "tech/tech.h"
+#include "views/views.h"
+
+namespace fs = std::filesystem;
+using namespace avid;
+
+namespace {
+
+const char *kUsage =
+    "usage: avid cell CELLFILE [--tech DIR] [--out DIR]\n"
+    "\n"
+    "  cell    draws one row cell from cells/NAME.cell and its schematic, and\n"
+    "          writes NAME.gds, NAME.lef, NAME.cdl and NAME.report to --out\n"
+    "          (default build/cells), reading the rule table, template and\n"
+    "          layer map from --tech (default tech)\n";
+
+void write_text(const fs::path &path, const std::string &text) {
+    fs::path temporary = path;
+    temporary += ".partial";
+    {
+        std::ofstream out(temporary);
+        out << text;
+        if (!out)
+            throw LayoutError("cannot write " + temporary.string());
+    }
+    fs::rename(temporary, path);
+}
+
+int run_cell(const std::string &cell_file, const std::string &tech_dir, const std::string &out_dir) {
+    CellSource source = read_cell_source(cell_file);
+    fs::create_directories(out_dir);
+    fs::path base = fs::path(out_dir) / source.name;
+
+    // views of an earlier run must not outlive a failed one
+    for (const char *ext : {".gds", ".lef", ".cdl", ".report"})
+        fs::remove(fs::path(base.string() + ext));
+
+    Tech tech = Tech::load(tech_dir);
+    Schematic schematic = read_schematic(source.schematic, source.name);
+    if (schematic.ports != source.pins)
+        throw SourceError(source.path + ": pins: order differs from the .subckt ports of " + source.schematic);
+
+    DrawnCell drawn;
+    std::string report;
+    if (source.kind == CellKind::Tap) {
+        drawn = draw_tap_cell(tech, source, schematic);
+        report = "solver        none (the tap cell is drawn from the template)\n";
+    } else {
+        SearchReport search;
+        try {
+            CellPlan plan = solve_cell(tech, source, schematic, search);
+            report = report_text(search);
+            drawn = realise(tech, source, plan);
+        } catch (const ModelError &) {
+            if (search.failure.empty())
+                throw;
+            write_text(base.string() + ".report", report_text(search));
+            throw;
+        }
+        report += "wire_length   not minimised by this form of the model\n";
+    }
+
+    report = "cell          " + source.name + "\nwidth_um      " + um_text(drawn.width) + "\n" + report;
+    write_gds(base.string() + ".gds.partial", "avid_hv", {&drawn.cell}, tech.layers);
+    fs::rename(base.string() + ".gds.partial", base.string() + ".gds");
+    write_text(base.string() + ".lef", lef_text(tech, drawn, source.kind == CellKind::Tap));
+    write_text(base.string() + ".cdl", cdl_text(schematic));
+    write_text(base.string() + ".report", report);
+    std::cout << source.name << ": " << um_text(drawn.width) << " um wide, views in " << out_dir << "\n";
+    return 0;
+}
+
+} // namespace
+
+int main(int argc, char **argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (args.empty() || args[0] == "help" || args[0] == "--help") {
+        std::cout << kUsage;
+        return args.empty() ? 2 : 0;
+    }
+
+    std::string tech_dir = "tech", out_dir = "build/cells";
+    std::vector<std::string> positional;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        if ((args[i] == "--tech" || args[i] == "--out") && i + 1 < args.size()) {
+            (args[i] == "--tech" ? tech_dir : out_dir) = args[i + 1];
+            ++i;
+        } else if (args[i].rfind("--", 0) == 0) {
+            std::cerr << "avid: unknown option " << args[i] << "\n" << kUsage;
+            return 2;
+        } else {
+            positional.push_back(args[i]);
+        }
+    }
+
+    try {
+        if (args[0] == "cell" && positional.size() == 1)
+            return run_cell(positional[0], tech_dir, out_dir);
+        std::cerr << "avid: unknown command or wrong arguments\n" << kUsage;
+        return 2;
+    } catch (const std::exception &e) {
+        std::cerr << "avid: " << e.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,272 @@
+// ============================================================================
+// realise.cpp       shapes of a solved cell and of the tap cell
+// ============================================================================
+#include "synth/realise.h"
+
+#include <algorithm>
+#include <set>
+
+#include "devices/contacts.h"
+
+namespace avid {
+namespace {
+
+const std::string kGround = "VGND", kPower = "VPWR", kSubstrate = "VNB", kWell = "VPB";
+
+// ---- template layers --------------------------------------------------------
+
+void draw_frame(const Tech &tech, DrawnCell &out, bool tap) {
+    const Template &t = tech.cell;
+    Cell &c = out.cell;
+    Coord w = out.width, h = out.height;
+
+    c.add("boundary", {0, 0, w, h});
+    c.add("nwell", {-t.nwell_overhang, t.nwell_bottom, w + t.nwell_overhang, h + t.nwell_overhang});
+    c.add("hvi", {-t.hvi_overhang, -t.hvi_overhang, w + t.hvi_overhang, h + t.hvi_overhang});
+    if (tap) {
+        c.add("psdm", {0, 0, w, t.tap_psdm_top});
+        c.add("nsdm", {0, t.tap_nsdm_bottom, w, h});
+    } else {
+        c.add("nsdm", {0, 0, w, t.logic_nsdm_top});
+        c.add("psdm", {0, t.logic_psdm_bottom, w, h});
+        c.add("hvntm", {0, 0, w, t.logic_hvntm_top});
+    }
+
+    // rails with one mcon a site on the site grid
+    Coord half_met = t.rail_met1_width / 2, half_li = t.rail_li1_width / 2;
+    Coord mcon = tech.rules.drawn("ct.1");
+    for (auto [net, y] : {std::pair<std::string, Coord>{kGround, 0}, {kPower, h}}) {
+        Rect met{0, y - half_met, w, y + half_met};
+        Rect li{0, y - half_li, w, y + half_li};
+        c.add("met1", met);
+        c.add("met1.pin", met);
+        c.add("li1", li);
+        out.pin_shapes[net].push_back({"met1", met});
+        out.pin_shapes[net].push_back({"li1", li});
+        for (Coord x = t.rail_mcon_left; x + mcon <= w; x += t.site_width)
+            c.add("mcon", {x, y - mcon / 2, x + mcon, y + mcon / 2});
+        c.label("met1.label", net, t.site_width / 2, y);
+    }
+    c.label("pwell.label", kSubstrate, t.site_width / 2, 0);
+    c.label("nwell.label", kWell, t.site_width / 2, h);
+
+    out.use[kGround] = "GROUND";
+    out.use[kPower] = "POWER";
+    out.use[kSubstrate] = "GROUND";
+    out.use[kWell] = "POWER";
+    for (const auto &net : {kGround, kPower, kSubstrate, kWell})
+        out.direction[net] = "INOUT";
+}
+
+// ---- spacing self-check -----------------------------------------------------
+
+// Squared distance between two rectangles, 0 when they touch or overlap.
+Coord distance2(const Rect &a, const Rect &b) {
+    Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
+    Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
+    return dx * dx + dy * dy;
+}
+
+void check_spacing(const std::vector<std::pair<std::string, Rect>> &shapes, Coord space, const std::string &rule,
+                   const std::string &cell) {
+    for (std::size_t a = 0; a < shapes.size(); ++a)
+        for (std::size_t b = a + 1; b < shapes.size(); ++b) {
+            if (shapes[a].first == shapes[b].first)
+                continue;
+            if (distance2(shapes[a].second, shapes[b].second) < space * space)
+                throw LayoutError(cell + ": " + rule + " not met between nets " + shapes[a].first + " and " +
+                                  shapes[b].first + " (model and realisation disagree)");
+        }
+}
+
+} // namespace
+
+// ---- logic cell -------------------------------------------------------------
+
+DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &plan) {
+    const Rules &r = tech.rules;
+    const Template &t = tech.cell;
+
+    DrawnCell out;
+    out.cell.name = source.name;
+    out.width = plan.sites * t.site_width;
+    out.height = t.height;
+    out.pins = source.pins;
+    draw_frame(tech, out, false);
+    Cell &c = out.cell;
+
+    std::vector<std::pair<std::string, Rect>> li_shapes, poly_shapes;
+    std::map<std::string, Rect> strap;      // signal net to its vertical li1 strap
+
+    const Coord cut = r.drawn("licon.1");
+    const Coord gate_licon_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2;
+    const Coord pad_y0 = gate_licon_y0 - r.drawn("licon.8a");
+    const Coord pad_y1 = gate_licon_y0 + cut + r.drawn("licon.8a");
+
+    // ---- rows -----------------------------------------------------------------
+    for (int row = 0; row < 2; ++row) {
+        const RowPlan &rp = row ? plan.p : plan.n;
+        const int count = static_cast<int>(rp.finger.size());
+        if (!count)
+            continue;
+
+        auto finger = [&](int k) -> const Finger & { return plan.fingers[rp.finger[k]]; };
+        auto net_left = [&](int k) { return rp.flip[k] ? finger(k).drain : finger(k).source; };
+        auto net_right = [&](int k) { return rp.flip[k] ? finger(k).source : finger(k).drain; };
+        auto diff_y0 = [&](int k) { return row ? t.pdiff_bottom : t.ndiff_top - finger(k).w; };
+
+        // contacts of one slot; returns its extent along the row
+        auto place_slot = [&](int k, SlotEnd end, const std::string &net) {
+            ContactSlot slot = contact_slot(r, finger(k).w, end);
+            Coord x0 = end == SlotEnd::Left ? rp.gate_x[k] - slot.width : rp.gate_x[k] + finger(k).l;
+            Coord y0 = diff_y0(k);
+            for (const auto &cu : slot.cuts)
+                c.add("licon", {x0 + cu.x0, y0 + cu.y0, x0 + cu.x1, y0 + cu.y1});
+            Rect li{x0 + slot.li1.x0, y0 + slot.li1.y0, x0 + slot.li1.x1, y0 + slot.li1.y1};
+            if (net == kGround)
+                li.y0 = 0;
+            else if (net == kPower)
+                li.y1 = t.height;
+            if (net == kGround || net == kPower) {
+                c.add("li1", li);
+                out.pin_shapes[net].push_back({"li1", li});
+                li_shapes.push_back({net, li});
+            } else if (strap.count(net)) {
+                strap[net] = bounding(strap[net], li);
+            } else {
+                strap[net] = li;
+            }
+            return std::pair<Coord, Coord>{x0, x0 + slot.width};
+        };
+
+        // diffusion strips, contacts and gates
+        Coord strip_x0 = place_slot(0, SlotEnd::Left, net_left(0)).first;
+        for (int k = 0; k < count; ++k) {
+            const Finger &f = finger(k);
+            Coord gx = rp.gate_x[k];
+            Coord y0 = diff_y0(k), y1 = y0 + f.w;
+            Rect gate = row ? Rect{gx, pad_y0, gx + f.l, y1 + r.drawn("poly.8")}
+                            : Rect{gx, y0 - r.drawn("poly.8"), gx + f.l, pad_y1};
+            c.add("poly", gate);
+            poly_shapes.push_back({f.gate, gate});
+
+            int gap = k + 1 < count ? rp.gap[k] : 2;
+            if (gap == 0)
+                continue;
+            Coord strip_x1 = place_slot(k, gap == 1 ? SlotEnd::Shared : SlotEnd::Right, net_right(k)).second;
+            if (gap == 1)
+                continue;
+            c.add("diff", {strip_x0, y0, strip_x1, y1});
+            if (k + 1 < count)
+                strip_x0 = place_slot(k + 1, SlotEnd::Left, net_left(k + 1)).first;
+        }
+    }
+
+    // signal straps: one vertical li1 shape a net
+    for (const auto &[net, li] : strap) {
+        c.add("li1", li);
+        li_shapes.push_back({net, li});
+        if (std::count(source.pins.begin(), source.pins.end(), net))
+            out.pin_shapes[net].push_back({"li1", li});
+        else
+            out.obstructions.push_back({"li1", li});
+    }
+
+    // ---- gate contacts --------------------------------------------------------
+    const Coord pad_span = 2 * cut + r.drawn("licon.2");
+    const Coord footprint = r.drawn("ct.1") / 2 + r.drawn("ct.4");
+    std::vector<Rect> npc;
+    for (const auto &pad : plan.pads) {
+        c.add("poly", {pad.poly_x0, pad_y0, pad.poly_x1, pad_y1});
+        poly_shapes.push_back({pad.net, {pad.poly_x0, pad_y0, pad.poly_x1, pad_y1}});
+        for (int i = 0; i < 2; ++i) {
+            Coord x = pad.licon_x + i * (cut + r.drawn("licon.2"));
+            c.add("licon", {x, gate_licon_y0, x + cut, gate_licon_y0 + cut});
+        }
+        Coord li_top = gate_licon_y0 + cut + r.drawn("li.5");
+        for (const auto &pin : plan.pins)
+            if (pin.net == pad.net)
+                li_top = std::max(li_top, t.track_y(pin.track) + footprint);
+        Rect li{pad.licon_x - r.drawn("licon.4"), gate_licon_y0 - r.drawn("li.5"),
+                pad.licon_x + pad_span + r.drawn("licon.4"), li_top};
+        c.add("li1", li);
+        li_shapes.push_back({pad.net, li});
+        if (std::count(source.pins.begin(), source.pins.end(), pad.net))
+            out.pin_shapes[pad.net].push_back({"li1", li});
+        else
+            out.obstructions.push_back({"li1", li});
+        npc.push_back(grow(Rect{pad.licon_x, gate_licon_y0, pad.licon_x + pad_span, gate_licon_y0 + cut},
+                           r.drawn("licon.15"), r.drawn("licon.15")));
+    }
+
+    // nitride cuts closer than npc.2 are merged
+    std::sort(npc.begin(), npc.end(), [](const Rect &a, const Rect &b) { return a.x0 < b.x0; });
+    for (std::size_t i = 0; i < npc.size(); ++i) {
+        Rect merged = npc[i];
+        while (i + 1 < npc.size() && npc[i + 1].x0 - merged.x1 < r.drawn("npc.2"))
+            merged = bounding(merged, npc[++i]);
+        c.add("npc", merged);
+    }
+
+    // ---- pins -----------------------------------------------------------------
+    for (const auto &pin : plan.pins) {
+        for (const auto &shape : out.pin_shapes[pin.net])
+            if (shape.layer == "li1")
+                c.add("li1.pin", shape.box);
+        c.label("li1.label", pin.net, t.column_x(pin.column), t.track_y(pin.track));
+        bool input = false;
+        for (const auto &f : plan.fingers)
+            input = input || f.gate == pin.net;
+        out.direction[pin.net] = input ? "INPUT" : "OUTPUT";
+        out.use[pin.net] = "SIGNAL";
+    }
+
+    check_spacing(li_shapes, r.drawn("li.3"), "li.3", source.name);
+    check_spacing(poly_shapes, r.drawn("poly.2"), "poly.2", source.name);
+    return out;
+}
+
+// ---- tap cell ---------------------------------------------------------------
+
+DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schematic &schematic) {
+    const Rules &r = tech.rules;
+    const Template &t = tech.cell;
+    if (!schematic.devices.empty())
+        throw LayoutError(schematic.path + ": the tap cell's schematic must hold no devices");
+
+    DrawnCell out;
+    out.cell.name = source.name;
+    out.width = t.tap_sites * t.site_width;
+    out.height = t.height;
+    out.pins = source.pins;
+    draw_frame(tech, out, true);
+    Cell &c = out.cell;
+
+    Rect ptap{t.ptap_side, t.ptap_bottom, out.width - t.ptap_side, t.nwell_bottom - r.drawn("hvdifftap.20")};
+    Rect ntap{t.ntap_side, t.nwell_bottom + r.drawn("hvdifftap.19"), out.width - t.ntap_side,
+              t.height - t.ntap_top};
+    if (ptap.width() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
+        throw LayoutError(source.name + ": the template leaves no room for the taps");
+
+    for (auto [tap, net] : {std::pair<Rect, std::string>{ptap, kGround}, {ntap, kPower}}) {
+        c.add("tap", tap);
+        auto cuts = cut_array(tap, r.drawn("licon.5a"), r.drawn("licon.7"), r.drawn("licon.1"), r.drawn("licon.2"));
+        if (cuts.size() < 2)
+            throw LayoutError(source.name + ": a tap holds fewer than two cuts");
+        Rect span = cuts.front();
+        for (const auto &cu : cuts) {
+            c.add("licon", cu);
+            span = bounding(span, cu);
+        }
+        Rect li = grow(span, r.drawn("licon.4"), r.drawn("li.5"));
+        if (net == kGround)
+            li.y0 = 0;
+        else
+            li.y1 = t.height;
+        c.add("li1", li);
+        out.pin_shapes[net].push_back({"li1", li});
+    }
+    return out;
+}
+
+} // namespace avid

@@ -1,0 +1,208 @@
+// ============================================================================
+// source.cpp        cell sources and hand-written schematics
+// ============================================================================
+#include "synth/source.h"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+namespace avid {
+namespace {
+
+[[noreturn]] void fail(const std::string &path, const std::string &where, const std::string &problem) {
+    throw SourceError(path + ": " + where + ": " + problem);
+}
+
+std::string lower(std::string s) {
+    std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
+    return s;
+}
+
+// SPICE number with an optional scale suffix, in the unit of the line (um here)
+bool spice_number(const std::string &text, double &value) {
+    std::size_t used = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (...) {
+        return false;
+    }
+    std::string rest = lower(text.substr(used));
+    if (rest.empty())
+        return true;
+    if (rest == "u")
+        return true;
+    if (rest == "n") {
+        value *= 1e-3;
+        return true;
+    }
+    return false;
+}
+
+} // namespace
+
+// ---- schematic --------------------------------------------------------------
+
+Schematic read_schematic(const std::string &path, const std::string &cell) {
+    std::ifstream in(path);
+    if (!in)
+        fail(path, "file", "cannot be read");
+
+    // join continuation lines, drop comments
+    std::vector<std::pair<int, std::string>> lines;
+    std::string raw;
+    int number = 0;
+    while (std::getline(in, raw)) {
+        ++number;
+        if (!raw.empty() && raw.back() == '\r')
+            raw.pop_back();
+        std::string trimmed = raw.substr(std::min(raw.find_first_not_of(" \t"), raw.size()));
+        if (trimmed.empty() || trimmed[0] == '*')
+            continue;
+        if (trimmed[0] == '+') {
+            if (lines.empty())
+                fail(path, "line " + std::to_string(number), "continuation with no line before it");
+            lines.back().second += " " + trimmed.substr(1);
+            continue;
+        }
+        lines.push_back({number, trimmed});
+    }
+
+    Schematic s;
+    s.path = path;
+    bool inside = false, found = false;
+    for (const auto &[line, text] : lines) {
+        std::istringstream words(text);
+        std::vector<std::string> w;
+        for (std::string word; words >> word;)
+            w.push_back(word);
+        std::string where = "line " + std::to_string(line);
+        std::string head = lower(w[0]);
+
+        if (head == ".subckt") {
+            if (w.size() < 2)
+                fail(path, where, ".subckt without a name");
+            inside = w[1] == cell;
+            if (inside) {
+                if (found)
+                    fail(path, where, "subcircuit " + cell + " defined twice");
+                found = true;
+                s.name = w[1];
+                s.ports.assign(w.begin() + 2, w.end());
+                s.lines.push_back(text);
+            }
+            continue;
+        }
+        if (!inside)
+            continue;
+        s.lines.push_back(text);
+        if (head == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (head[0] != 'm' && head[0] != 'x')
+            fail(path, where, "unsupported element '" + w[0] + "' (legal: M or X lines of thick-oxide FETs)");
+
+        // name d g s b model key=value ...
+        if (w.size() < 6)
+            fail(path, where, "device line needs drain, gate, source, body and model");
+        Device d;
+        d.name = w[0];
+        d.drain = w[1];
+        d.gate = w[2];
+        d.source = w[3];
+        d.body = w[4];
+        d.model = w[5];
+        d.spec.device = d.model;
+        bool have_w = false, have_l = false;
+        for (std::size_t i = 6; i < w.size(); ++i) {
+            auto eq = w[i].find('=');
+            if (eq == std::string::npos)
+                fail(path, where, "parameter '" + w[i] + "' is not key=value");
+            std::string key = lower(w[i].substr(0, eq));
+            double value = 0;
+            if (!spice_number(w[i].substr(eq + 1), value))
+                fail(path, where, "parameter " + key + " is not a number in um");
+            if (key == "w") {
+                d.spec.w = value;
+                have_w = true;
+            } else if (key == "l") {
+                d.spec.l = value;
+                have_l = true;
+            } else if (key == "nf") {
+                d.spec.nf = static_cast<int>(value);
+            } else if (key == "m" || key == "mult") {
+                if (value != 1)
+                    fail(path, where, "m must be 1; draw fingers with nf");
+            }
+        }
+        if (!have_w || !have_l)
+            fail(path, where, "device " + d.name + " needs w and l");
+        s.devices.push_back(d);
+    }
+    if (!found)
+        fail(path, "subckt", "no subcircuit named " + cell);
+    if (inside)
+        fail(path, "subckt", cell + " has no .ends");
+    return s;
+}
+
+// ---- cell source ------------------------------------------------------------
+
+CellSource read_cell_source(const std::string &path) {
+    toml::table t;
+    try {
+        t = toml::parse_file(path);
+    } catch (const toml::parse_error &e) {
+        fail(path, "file", std::string("not readable as TOML: ") + std::string(e.description()));
+    }
+
+    CellSource c;
+    c.path = path;
+    c.name = t["name"].value_or(std::string());
+    if (c.name.empty())
+        fail(path, "name", "missing");
+    std::string kind = t["kind"].value_or(std::string("logic"));
+    if (kind == "logic")
+        c.kind = CellKind::Logic;
+    else if (kind == "tap")
+        c.kind = CellKind::Tap;
+    else
+        fail(path, "kind", "'" + kind + "' (legal values: logic, tap)");
+
+    c.schematic = t["schematic"].value_or(std::string());
+    if (c.schematic.empty())
+        fail(path, "schematic", "missing");
+
+    auto *pins = t["pins"].as_array();
+    if (!pins || pins->empty())
+        fail(path, "pins", "missing");
+    for (const auto &p : *pins) {
+        auto name = p.value<std::string>();
+        if (!name)
+            fail(path, "pins", "not a list of names");
+        c.pins.push_back(*name);
+    }
+
+    if (c.kind == CellKind::Logic) {
+        auto rlimit = t["rlimit"].value<std::int64_t>();
+        if (!rlimit || *rlimit <= 0)
+            fail(path, "rlimit", "missing or not a positive count of z3 rlimit units");
+        c.rlimit = static_cast<std::uint64_t>(*rlimit);
+        auto seed = t["seed"].value<std::int64_t>();
+        if (!seed || *seed < 0)
+            fail(path, "seed", "missing or negative");
+        c.seed = static_cast<unsigned>(*seed);
+        c.start_sites = static_cast<int>(t["start_sites"].value_or(std::int64_t{0}));
+        c.max_sites = static_cast<int>(t["max_sites"].value_or(std::int64_t{64}));
+        if (c.start_sites < 0 || c.max_sites < 1)
+            fail(path, "start_sites", "out of range (legal range: 0 or more; max_sites 1 or more)");
+    }
+    return c;
+}
+
+} // namespace avid

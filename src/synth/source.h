@@ -1,0 +1,57 @@
+// ============================================================================
+// source.h          cell sources and hand-written schematics
+// ============================================================================
+#pragma once
+
+#include <cstdint>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "devices/fet.h"
+
+namespace avid {
+
+class SourceError : public std::runtime_error {
+  public:
+    using std::runtime_error::runtime_error;
+};
+
+// ---- schematic --------------------------------------------------------------
+
+struct Device {
+    std::string name;
+    std::string model;
+    std::string drain, gate, source, body;
+    FetSpec spec;
+};
+
+struct Schematic {
+    std::string path;
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<Device> devices;
+    std::vector<std::string> lines;   // the subcircuit as written, for the library CDL
+};
+
+Schematic read_schematic(const std::string &path, const std::string &cell);
+
+// ---- cell source ------------------------------------------------------------
+
+enum class CellKind { Logic, Tap };
+
+struct CellSource {
+    std::string path;
+    std::string name;
+    CellKind kind = CellKind::Logic;
+    std::string schematic;            // path of the CDL
+    std::vector<std::string> pins;    // LEF and .subckt order
+    std::uint64_t rlimit = 0;
+    unsigned seed = 0;
+    int start_sites = 0;              // 0: search from the bound
+    int max_sites = 0;
+};
+
+CellSource read_cell_source(const std::string &path);
+
+} // namespace avid
