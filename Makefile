@@ -32,7 +32,8 @@ tool: $(AVID)
 cells: $(foreach c,$(CELLS),build/cells/$(c).gds)
 
 build/cells/%.gds: cells/%.cell cells/%.cdl $(TECH) $(AVID)
-	$(AVID) cell cells/$*.cell
+	@start=$$(date +%s%N); $(AVID) cell cells/$*.cell; \
+	  status=$$?; echo "==== time avid cell $*: $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
 # committed copies that signoff's rebuilt check holds equal
 views: cells
@@ -45,10 +46,12 @@ views: cells
 test: unit signoff
 
 unit: cells
-	ctest --test-dir build/cmake --output-on-failure -j$(JOBS)
+	@start=$$(date +%s); ctest --test-dir build/cmake --output-on-failure -j$(JOBS); \
+	  status=$$?; echo "==== time unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: cells
-	signoff run signoff/avid_hv.toml
+	@start=$$(date +%s); signoff run signoff/avid_hv.toml; \
+	  status=$$?; echo "==== time signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build/cmake build/cells build/signoff

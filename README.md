@@ -1,0 +1,49 @@
+# avid-pcell
+
+avid-pcell is a 3.3 V standard-cell library for the SkyWater SKY130 process, built from the thick-oxide devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, and the C++17 tool `avid` that draws it. Every cell sits on a 4.07 um row template with its own site, avid_hv (0.48 um by 4.07 um). Every contact and via is drawn with two cuts wherever a second one fits, and every spacing and enclosure is drawn at the kit's rule plus a margin of 0.02 um, as listed in tech/rules.toml.
+
+## 1. Cells
+
+The library now holds two cells. The remaining first-release cells are listed in signoff/pending.
+
+| Cell | Function | Width | Notes |
+|---|---|---|---|
+| inv_1 | Y = !A | 4 sites (1.92 um) | nfet w = 0.75 um, pfet w = 1.5 um, l = 0.5 um |
+| tap | wells tied | 2 sites (0.96 um) | n-tap to VPWR, p-tap to VGND; no hvntm |
+
+Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
+
+## 2. Commands
+
+On a fresh machine, two commands set up and run everything:
+
+```
+make          # installs what is missing, builds avid, draws every cell
+make test     # unit tests, then signoff run signoff/avid_hv.toml
+```
+
+`make` installs the Debian packages it needs (apt-get, so it runs as root) and the pinned z3-solver wheel into build/venv, whose headers and library `avid` is built against. `make views` copies the built LEF and CDL views into views/, where they are committed.
+
+A single cell is drawn with:
+
+```
+build/cmake/avid cell cells/inv_1.cell
+```
+
+It writes build/cells/inv_1.gds, inv_1.lef, inv_1.cdl and inv_1.report. The report gives the lower bound on the width, the result at every width searched, the width found and the z3 resource count used.
+
+## 3. Sign-off
+
+`signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| src | the `avid` tool: geometry, tech readers, device generators, cell model, views |
+| tech | template.toml, rules.toml, layers.toml and the SITE LEF |
+| cells | NAME.cdl (hand-written schematic) and NAME.cell (layout source) |
+| views | committed LEF and CDL views |
+| signoff | sign-off configuration, locked limits and the pending list |
+| tests | unit tests and their input cases |
+| doc | design review table |
