@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 TECH    := $(wildcard tech/*.toml)
 
-.PHONY: all deps tool cells views test unit signoff clean
+.PHONY: all deps tool cells cases views test unit signoff signoff-cases clean
 
 all: cells
 
@@ -35,6 +35,15 @@ build/cells/%.gds: cells/%.cell cells/%.cdl $(TECH) $(AVID)
 	@start=$$(date +%s%N); $(AVID) cell cells/$*.cell; \
 	  status=$$?; echo "==== time avid cell $*: $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
+# layout test cases, drawn beside a tap of their own
+cases: build/cases/inv_widest.gds build/cases/tap.gds
+
+build/cases/inv_widest.gds: tests/cases/widest/inv_widest.cell tests/cases/widest/inv_widest.cdl $(TECH) $(AVID)
+	$(AVID) cell tests/cases/widest/inv_widest.cell --out build/cases
+
+build/cases/tap.gds: cells/tap.cell cells/tap.cdl $(TECH) $(AVID)
+	$(AVID) cell cells/tap.cell --out build/cases
+
 # committed copies that signoff's rebuilt check holds equal
 views: cells
 	mkdir -p views/lef views/cdl
@@ -43,7 +52,7 @@ views: cells
 
 # ---- tests --------------------------------------------------------------------
 
-test: unit signoff
+test: unit signoff-cases signoff
 
 unit: cells
 	@start=$$(date +%s); ctest --test-dir build/cmake --output-on-failure -j$(JOBS); \
@@ -53,5 +62,9 @@ signoff: cells
 	@start=$$(date +%s); signoff run signoff/avid_hv.toml; \
 	  status=$$?; echo "==== time signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
+signoff-cases: cases
+	@start=$$(date +%s); signoff run signoff/cases.toml --only drc,lvs,abutment,faults; \
+	  status=$$?; echo "==== time signoff cases: $$(( $$(date +%s) - start )) s"; exit $$status
+
 clean:
-	rm -rf build/cmake build/cells build/signoff
+	rm -rf build/cmake build/cells build/cases build/signoff

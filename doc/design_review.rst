@@ -1,0 +1,231 @@
+==================
+1. Design review
+==================
+
+The library is drawn on the 4.07 um template of tech/template.toml with the
+drawn rules of tech/rules.toml, and every failing case found against that
+design is carried here as a row. Rows R1 to R14 come from the design review of
+the architecture, and rows C1 to C4 from a second reading of the architecture.
+Severity is graded as blocker (every cell fails sign-off, or the order of work
+cannot proceed), major (a check fails, or a rule escapes checking, for some
+cells or rows) and minor (a test, a fault or the order of work is wrong, with
+no effect on the drawn layout). The table below gives each case, its fix or
+the reason there is none, and the test or run that exercises it. Where the
+part is not built yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Logic cells and the tap split nsdm and psdm at the same height
+       (y = 1.60 um) in opposite sense, so like implants touch at a corner on
+       every tap edge. The kit deck then reports nsdm.1, nsdm.2, psdm.1 and
+       psdm.2, and every cell fails signoff drc, which places it between taps.
+     - blocker
+     - An implant-free gap is drawn. Logic cells carry nsdm up to
+       y = 1.30 um and psdm from 1.75 um, and the tap carries psdm up to
+       1.35 um and nsdm from 1.70 um, so like implants of a tap and its
+       neighbour stay 0.40 um apart ([implant.logic] and [implant.tap] in
+       tech/template.toml).
+     - signoff run signoff/avid_hv.toml in CI, drc and abutment passed for
+       inv_1 and tap. Not built yet: the relaxed deck on tap, X, tap rows,
+       and every cell other than inv_1 and tap.
+   * - R2
+     - fill_1 placed between two taps, which carry no hvntm, leaves a 0.48 um
+       hvntm island that fails hvntm.1 (0.70 um). Leaving hvntm out of fill_1
+       instead breaks hvntm.2 wherever fill_1 closes a one-site gap between
+       logic cells.
+     - blocker
+     - fill_1's hvntm will reach 0.12 um past each side edge, 0.72 um wide in
+       all ([hvntm.fill] overhang). The tap keeps its p-tap 0.325 um from each
+       side edge (tap.ptap_side), so a band reaching 0.12 um into the tap
+       stays 0.205 um from the p-tap (hvntm.6a with margin).
+     - signoff run signoff/avid_hv.toml in CI, drc and abutment passed for
+       tap. Not built yet: fill_1, and with it the tap, fill_1, tap row.
+   * - R3
+     - With p diffusion and n-tap 0.20 um from a top or side edge and the
+       nwell ending at the cell box, Magic reports diff/tap.17 (0.33 um) in
+       the per-cell check and at every row end. n diffusion 0.20 um from a
+       side edge misses the drawn hvntm.3 enclosure of 0.205 um where the band
+       ends.
+     - major
+     - nwell and hvi reach 0.16 um past the top and side edges
+       (nwell.overhang and hvi.overhang), as the kit's hd cells extend their
+       nwell. n diffusion keeps 0.21 um from the side edges (ndiff.side).
+     - signoff run signoff/avid_hv.toml in CI, drc with each cell between
+       taps passed for inv_1 and tap. Not built yet: the row ends of the
+       routed block, and the relaxed deck, which alone checks hvntm.3.
+   * - R4
+     - The routed block of step 5 holds only the central cells, and fill_1 is
+       drawn only after they route. A one-site gap between placed cells
+       breaks hvi.2a, hvntm.2 and nwell.2a.
+     - blocker (order of work)
+     - The block's Tcl will pack the central cells in abutted rows with a tap
+       at each row end and taps at most 28 um apart, and will fail if any gap
+       remains. Normal placement and filler insertion take over once fill_1
+       is drawn (the architecture, section 10).
+     - Not built yet: the routed block, its Tcl and signoff routed at step 5.
+   * - R5
+     - At w = 0.42 um a one-cut S/D slot is 0.32 um wide against 0.68 um for
+       two cuts side by side. A model that minimises width takes the single
+       cut when it is offered, and a checker that only compares the drawn
+       count with the fit of the overlap then passes it.
+     - major
+     - contact_slot in src/devices/contacts.cpp has no one-cut form, so the
+       model can only choose a two-cut slot (side by side below the across
+       threshold, across at or above it). The cut-count checker will also
+       fail every connection with fewer than two cuts unless
+       tech/cut_exceptions.toml lists it with a reason.
+     - Unit test (ctest) of cut placement at w = 0.42 um (two cuts side by
+       side) and 0.75 um (two cuts across) against positions worked out from
+       tech/rules.toml. Not built yet: the cut-count checker, its one-cut case
+       at w = 0.42 um, and the damaged-copy fault.
+   * - R6
+     - One mcon per site is fewer than the rail holds (five fit on a
+       four-site rail, four are drawn), so a checker that counts the fit flags
+       every rail and the damaged-copy fault has no clean baseline. With the
+       margin on ct.4, a 0.17 um li1 rail holds no mcon.
+     - major
+     - The li1 rail is 0.21 um wide (rails.li1_width). Rail mcons stay one
+       per site at rails.mcon_left = 0.155 um on the site grid, because an
+       array at its own pitch puts the flipped row's mcons off the shared
+       positions and fails abutment (ct.1_b, ct.2, mcon.2). The checker will
+       count a rail's fit on the site grid.
+     - signoff run signoff/avid_hv.toml in CI, abutment passed for inv_1 and
+       tap. Not built yet: the cut-count checker, run clean on the whole
+       library before the fault is planted.
+   * - R7
+     - A FET primitive on its own fails Magic's full rules, with an nwell
+       that holds no n-tap (nwell.4) and no tap within the latch-up distance
+       (LU.2, LU.3).
+     - major
+     - Each FET primitive is signed off beside a tap strip or inside
+       ``avid ring``. signoff takes taps as wires, so the one-device schematic
+       still matches.
+     - Not built yet: signoff/primitives.toml and the ``avid fet``,
+       ``avid tap`` and ``avid ring`` commands. The FET and tap generator
+       functions are built but not signed off on their own.
+   * - R8
+     - Placement alone of fa_1 (16 n and 16 p devices) in z3 4.13.3 is
+       satisfiable at 20 slots after 1.46e8 rlimit (137 s) and stays
+       undecided at 19 after 300 s, although 19 is unsatisfiable by parity
+       (10 odd-degree nets in the n row). A proof of least width cannot be
+       had as posed.
+     - major
+     - The tool computes the diffusion-strip lower bound and asserts it,
+       searches widths upward from the bound and writes every width's result
+       to build/cells/NAME.report. The solver runs with a fixed seed and the
+       rlimit of the .cell file, and an unknown result or an exhausted limit
+       fails the cell with no view written. Symmetry breaking, routing as
+       track-interval assignment, and fa_1's own rlimit and budget line are
+       not built yet.
+     - Unit tests (ctest): inv_1's bound of 4 sites against a count from the
+       template, a two-strip bound case, and a run with too small an rlimit
+       that fails and writes no view. Not built yet: fa_1 and its report.
+   * - R9
+     - Characterisation needs 94 arc runs and about 24 more for capacitance
+       and leakage, each spending 6 to 9 s loading models. That is about
+       2,260 s of CPU, or 18.8 min on 2 cores against a 15 min line, and
+       ngspice starts 2 OpenMP threads by default. The CI table summed to
+       exactly 60 min.
+     - major
+     - One ngspice process serves a cell at a corner with every arc and side
+       state instantiated, with ``num_threads=1`` and a 20 ps maximum step.
+       The budget is rebalanced with 8 min of slack, and signoff's own time
+       will be measured (the architecture, sections 9 and 15).
+     - Not built yet: characterisation, the step timings in the CI log and a
+       bar on the total.
+   * - R10
+     - With restoring inverters after the muxes, one mux from CIN to COUT is
+       the whole per-bit path, so the claim of about one mux a bit cannot
+       fail. A draft netlist at tt gave 242 to 300 ps a bit against 95 ps for
+       the mux alone.
+     - major
+     - fa_1 drives SUM and COUT straight from its transmission-gate muxes,
+       whose data inputs are driven by inverters. The study measures the mux
+       from select to output as a separate figure and reports growth per bit
+       in mux and fan-out-of-four delays against a 25 % criterion (the
+       architecture, sections 13 and 14).
+     - Not built yet: fa_1 and the ripple bench rows at tt and ss.
+   * - R11
+     - A unit test that compares the .mag view with the GDS on every layer
+       cannot pass, because Magic regenerates implants, hvi, hvntm and npc.
+     - minor
+     - The comparison is held to diff, tap, poly, licon, li1, mcon, met1 and
+       nwell (the architecture, section 5).
+     - Not built yet: the .mag writer and its unit test.
+   * - R12
+     - An A1 and B1 swap of aoi21_1 planted in the schematic passes LVS,
+       because the layout follows the schematic.
+     - minor
+     - The fault damages the built GDS or the pin assignment of the layout
+       source, never the schematic (the architecture, section 11).
+     - Not built yet: aoi21_1 and the signoff faults.
+   * - R13
+     - The study's mirror adder needs oai cells, which are drawn after the
+       central cells.
+     - minor
+     - The study moves after the remaining cells (the architecture,
+       section 16).
+     - Not built yet: the ripple study. The order of work in the architecture,
+       section 16, places it after oai21_1.
+   * - R14
+     - One run of the kit deck takes about 9 s, so a relaxed-deck test matrix
+       of about 40 rules with one run per case overruns its 5 min line.
+     - minor
+     - Every case is drawn as its own cell in one layout, and each deck runs
+       once (the architecture, section 12).
+     - Not built yet: the relaxed deck and its cases.
+   * - C1
+     - Taps offset by one to three sites in adjacent rows that share a rail
+       break hvntm.2 (corners 0.48 um apart), touch at a corner (hvntm and
+       nsdm) or join through a 0.48 um neck that fails hvntm.1. Single-row and
+       pair checks never place two rows like this.
+     - major
+     - Taps in adjacent rows must line up or differ by at least four sites.
+       The block's Tcl will enforce it, the tap datasheet will state it, and a
+       two-row test of the allowed offsets will come with the block.
+     - Not built yet: the rule in the block's Tcl, the tap datasheet and the
+       two-row test.
+   * - C2
+     - fa_1 gets no layout if a narrower width stays undecided, because an
+       unknown result fails the cell.
+     - major
+     - The .cell key start_sites sets the first width searched. Narrower
+       widths are reported as not tried with least_proved = no, and an
+       unknown at the width being built still fails the cell.
+     - Unit test (ctest): a run with too small an rlimit fails and writes no
+       view. Not built yet: fa_1 and a run that sets start_sites, which no
+       test exercises yet.
+   * - C3
+     - Primitives and guard rings escape the cut-count checker and the
+       relaxed deck, because both read only build/cells/\*.gds and rows of
+       cells.
+     - major
+     - CI will build a fixed set of FETs, taps, rings and via stacks and run
+       signoff/primitives.toml, the cut-count checker and the relaxed deck on
+       them.
+     - Not built yet: the primitive commands, that set, and its runs.
+   * - C4
+     - Two rows flipped about a shared rail put their poly end caps face to
+       face. With n diffusion from y = 0.21 um a gate ends at 0.06 um
+       (poly.8 of 0.13 um plus margin), and the flipped row's at -0.06 um,
+       0.12 um apart against poly.2 of 0.21 um.
+     - major
+     - Diffusion under a gate keeps 0.265 um from the cell edge
+       (ndiff.gate_edge and pdiff.gate_edge in tech/template.toml). Each end
+       cap then stops 0.115 um from the edge, 0.23 um across the rail, which
+       is poly.2 with margin. The model refuses a finger wider than its band
+       allows (0.885 um n, 1.855 um p).
+     - signoff run signoff/cases.toml in CI: inv_widest (n 0.885 um,
+       p 1.855 um, both bands full) passes drc, lvs and abutment with rows
+       above and below, and the fault tests/faults/gate_edge_at_band.patch
+       (gate edge 0.21 um, n 0.94 um, p 1.91 um) fails abutment on poly.2 in
+       the kit's KLayout deck and Magic at both rails. Not built yet: the
+       relaxed deck, which alone holds the drawn 0.23 um in flipped rows.
