@@ -411,9 +411,16 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
                     ctx.int_const((base + "_hi").c_str())};
         z3::expr poly_x0 = pad.licon_x - ival(r.drawn("licon.8"));
         z3::expr poly_x1 = pad.licon_x + ival(pad_span + r.drawn("licon.8"));
+        // the gap-row poly spans exactly the pad and the net's gates
+        z3::expr lo_is = pad.lo == poly_x0, hi_is = pad.hi == poly_x1;
         solver.add(pad.lo <= poly_x0 && pad.hi >= poly_x1);
-        for (int i : members)
-            solver.add(pad.lo <= gate_x_of[i] && pad.hi >= gate_x_of[i] + ival(fingers[i].l));
+        for (int i : members) {
+            z3::expr gate_end = gate_x_of[i] + ival(fingers[i].l);
+            solver.add(pad.lo <= gate_x_of[i] && pad.hi >= gate_end);
+            lo_is = lo_is || pad.lo == gate_x_of[i];
+            hi_is = hi_is || pad.hi == gate_end;
+        }
+        solver.add(lo_is && hi_is);
         solver.add(pad.lo >= ival(poly_keep) && pad.hi + ival(poly_keep) <= width * ival(t.site_width));
         solver.add(pad.licon_x - ival(r.drawn("licon.15")) >= ival(npc_keep));
         solver.add(pad.licon_x + ival(pad_span + r.drawn("licon.15") + npc_keep) <= width * ival(t.site_width));
