@@ -88,6 +88,7 @@ std::string text_of(WidthResult r) {
     switch (r) {
     case WidthResult::Unsat: return "unsat";
     case WidthResult::Sat: return "sat";
+    case WidthResult::Unknown: return "unknown";
     default: return "not tried";
     }
 }
@@ -525,8 +526,13 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         report.rlimit_used = used;
 
         if (result == z3::unknown) {
-            report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" +
-                             solver.reason_unknown() + ")";
+            report.widths.push_back({w, WidthResult::Unknown});
+            std::string reason = solver.reason_unknown();
+            if (used >= source.rlimit)
+                report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted at width " +
+                                 std::to_string(w) + " (z3: " + reason + ")";
+            else
+                report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" + reason + ")";
             throw ModelError(report.failure);
         }
         if (result == z3::unsat) {

@@ -48,7 +48,7 @@ struct CellPlan {
     std::vector<PinPlace> pins;
 };
 
-enum class WidthResult { Unsat, Sat, NotTried };
+enum class WidthResult { Unsat, Sat, Unknown, NotTried };
 
 struct SearchReport {
     int bound = 0;

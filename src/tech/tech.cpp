@@ -149,7 +149,8 @@ Rules Rules::load(const std::string &path) {
 
     for (const auto &name : required_rules())
         if (!rules.rules_.count(name))
-            fail(path, "rule " + name, "missing (every rule a generator reads must have a row)");
+            fail(path, "rule " + name, "missing (legal: one [[rule]] row named " + name +
+                                        " with kind, kit, margin and source)");
     return rules;
 }
 

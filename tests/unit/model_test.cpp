@@ -1,4 +1,125 @@
 // ============================================================================
-// model_test.cpp
+// model_test.cpp    width bound and failed cell runs
 // ============================================================================
 #include <gtest/gtest.h>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iterator>
+#include <string>
+
+#include "synth/cell_model.h"
+#include "synth/source.h"
+#include "tech/tech.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace avid;
+using namespace avid_test;
+
+namespace {
+
+// ---- helpers ----------------------------------------------------------------
+
+struct Outcome {
+    int status = 0;
+    std::string log;
+};
+
+Outcome run_cell(const std::string &cell_file, const fs::path &out) {
+    fs::path log = out.parent_path() / (out.filename().string() + ".log");
+    int status = run_avid("cell " + cell_file + " --out '" + out.string() + "'", log);
+    return {status, contents(log)};
+}
+
+void expect_no_views(const fs::path &out, const std::string &cell) {
+    for (const std::string ext : {".gds", ".lef", ".cdl", ".gds.partial"})
+        EXPECT_FALSE(fs::exists(out / (cell + ext))) << "written after a failed run: " << cell + ext;
+}
+
+Coord sites_for(Coord length, Coord site) { return (length + site - 1) / site; }
+
+class Bound : public ::testing::Test {
+  protected:
+    Tech tech = Tech::load(kSource + "/tech");
+    const Coord site = from_um(0.48);
+    const Coord n_side = from_um(0.21);
+    const Coord p_side = from_um(0.20);
+    const Coord gate = from_um(0.5);
+    const Coord end = from_um(0.305);
+    const Coord break_space = from_um(0.32);
+};
+
+} // namespace
+
+// ---- width bound ------------------------------------------------------------
+
+TEST_F(Bound, Inv1IsFourSites) {
+    Schematic schematic = read_schematic(kSource + "/cells/inv_1.cdl", "inv_1");
+    std::vector<Finger> fingers = fingers_of(tech, schematic);
+    ASSERT_EQ(fingers.size(), 2u);
+
+    const Coord n_row = end + gate + end + 2 * n_side;
+    const Coord p_row = end + gate + end + 2 * p_side;
+    EXPECT_EQ(n_row, from_um(1.53));
+    EXPECT_EQ(p_row, from_um(1.51));
+    EXPECT_EQ(sites_for(n_row, site), 4);
+    EXPECT_EQ(sites_for(p_row, site), 4);
+
+    EXPECT_EQ(width_bound(tech, fingers), std::max(sites_for(n_row, site), sites_for(p_row, site)));
+    EXPECT_EQ(width_bound(tech, fingers), 4);
+}
+
+TEST_F(Bound, TwoStripsInOneRow) {
+    Schematic schematic = read_schematic(kSource + "/tests/cases/pass_pair.cdl", "pass_pair");
+    std::vector<Finger> fingers = fingers_of(tech, schematic);
+    ASSERT_EQ(fingers.size(), 2u);
+
+    const Coord strip = end + gate + end;
+    const Coord n_row = 2 * strip + break_space + 2 * n_side;
+    EXPECT_EQ(n_row, from_um(2.96));
+    EXPECT_EQ(sites_for(n_row, site), 7);
+
+    EXPECT_EQ(width_bound(tech, fingers), sites_for(n_row, site));
+}
+
+// ---- failed cell runs -------------------------------------------------------
+
+TEST(CellRun, NarrowDeviceWritesNothing) {
+    ScratchDir scratch("narrow");
+    fs::path out = scratch.path() / "out";
+    Outcome run = run_cell("tests/cases/inv_narrow.cell", out);
+
+    EXPECT_NE(run.status, 0) << run.log;
+    EXPECT_NE(run.log.find("MN0"), std::string::npos) << run.log;
+    EXPECT_NE(run.log.find("w:"), std::string::npos) << run.log;
+    EXPECT_NE(run.log.find("0.42"), std::string::npos) << run.log;
+    expect_no_views(out, "inv_narrow");
+    EXPECT_FALSE(fs::exists(out / "inv_narrow.report"));
+}
+
+TEST(CellRun, SmallRlimitWritesNoView) {
+    ScratchDir scratch("rlimit");
+    fs::path out = scratch.path() / "out";
+    Outcome run = run_cell("tests/cases/inv_1_rlimit.cell", out);
+
+    EXPECT_NE(run.status, 0) << run.log;
+    expect_no_views(out, "inv_1");
+
+    fs::path report = out / "inv_1.report";
+    if (fs::exists(report)) {
+        std::string text = contents(report);
+        auto at = text.find("failure ");
+        ASSERT_NE(at, std::string::npos) << "report does not name the failure:\n" << text;
+        EXPECT_NE(text.find("rlimit_limit  10\n"), std::string::npos) << text;
+        EXPECT_NE(text.find("found_sites   0\n"), std::string::npos) << text;
+        std::string failure = text.substr(at + 8, text.find('\n', at) - at - 8);
+        failure.erase(0, failure.find_first_not_of(' '));
+        EXPECT_NE(run.log.find(failure), std::string::npos) << "report and message differ:\n" << run.log;
+    }
+}
