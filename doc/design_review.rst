@@ -122,9 +122,9 @@ part is not built yet, the last column says so.
        searches widths upward from the bound and writes every width's result
        to build/cells/NAME.report. The solver runs with a fixed seed and the
        rlimit of the .cell file, and an unknown result or an exhausted limit
-       fails the cell with no view written. Symmetry breaking, routing as
-       track-interval assignment, and fa_1's own rlimit and budget line are
-       not built yet.
+       fails the cell with no view written. Fingers of one device keep their
+       written order. Breaking the mirror image, routing as track-interval
+       assignment, and fa_1's own rlimit and budget line are not built yet.
      - Unit tests (ctest): inv_1's bound of 4 sites against a count from the
        template, a two-strip bound case, and a run with too small an rlimit
        that fails and writes no view. Not built yet: fa_1 and its report.
@@ -200,9 +200,10 @@ part is not built yet, the last column says so.
      - The .cell key start_sites sets the first width searched. Narrower
        widths are reported as not tried with least_proved = no, and an
        unknown at the width being built still fails the cell.
-     - Unit test (ctest): a run with too small an rlimit fails and writes no
-       view. Not built yet: fa_1 and a run that sets start_sites, which no
-       test exercises yet.
+     - Unit tests (ctest): inv_1 searched from start_sites = 5 reports
+       width 4 as not tried, builds 5 sites and says least_proved = no, and a
+       run with too small an rlimit fails and writes no view. Not built yet:
+       fa_1.
    * - C3
      - Primitives and guard rings escape the cut-count checker and the
        relaxed deck, because both read only build/cells/\*.gds and rows of

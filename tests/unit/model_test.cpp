@@ -88,6 +88,39 @@ TEST_F(Bound, TwoStripsInOneRow) {
     EXPECT_EQ(width_bound(tech, fingers), sites_for(n_row, site));
 }
 
+TEST_F(Bound, WiderRowIsTakenInEitherRow) {
+    const Coord strip = end + gate + end;
+
+    // n row wider: two n strips against one p strip (no p device)
+    Schematic n_pair = read_schematic(kSource + "/tests/cases/pass_pair.cdl", "pass_pair");
+    EXPECT_EQ(width_bound(tech, fingers_of(tech, n_pair)), sites_for(2 * strip + break_space + 2 * n_side, site));
+
+    // p row wider: two p strips against one n strip
+    Schematic p_pair = read_schematic(kSource + "/tests/cases/pass_pair_p.cdl", "pass_pair_p");
+    const Coord p_row = 2 * strip + break_space + 2 * p_side;
+    const Coord n_row = strip + 2 * n_side;
+    ASSERT_GT(sites_for(p_row, site), sites_for(n_row, site));
+    EXPECT_EQ(p_row, from_um(2.94));
+    EXPECT_EQ(width_bound(tech, fingers_of(tech, p_pair)), 7);
+}
+
+// ---- start width ------------------------------------------------------------
+
+TEST(CellRun, StartSitesLeavesNarrowerWidthsUnproved) {
+    ScratchDir scratch("start");
+    fs::path out = scratch.path() / "out";
+    Outcome run = run_cell("tests/cases/inv_1_start5.cell", out);
+
+    ASSERT_EQ(run.status, 0) << run.log;
+    std::string text = contents(out / "inv_1.report");
+    EXPECT_NE(text.find("bound_sites   4\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("width 4       not tried\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("width 5       sat\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("found_sites   5\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("least_proved  no\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("width_um      2.4\n"), std::string::npos) << text;
+}
+
 // ---- failed cell runs -------------------------------------------------------
 
 TEST(CellRun, NarrowDeviceWritesNothing) {

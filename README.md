@@ -11,6 +11,8 @@ The library now holds two cells. The remaining first-release cells are listed in
 | inv_1 | Y = !A | 4 sites (1.92 um) | nfet w = 0.75 um, pfet w = 1.5 um, l = 0.5 um |
 | tap | wells tied | 2 sites (0.96 um) | n-tap to VPWR, p-tap to VGND; no hvntm |
 
+inv_1 is one site wider than the 1.44 um (3 sites) of the kit's thick-oxide inverter, because its 1.11 um diffusion and the 0.21 um keep-outs at both side edges need 1.53 um. The miss is listed in signoff/pending.
+
 Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
 
 ## 2. Commands
@@ -35,6 +37,8 @@ It writes build/cells/inv_1.gds, inv_1.lef, inv_1.cdl and inv_1.report. The repo
 ## 3. Sign-off
 
 `signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
+
+A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance, and its fault moves the bands to the cell edge and must fail abutment.
 
 ## 4. Layout of the repository
 
