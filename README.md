@@ -15,6 +15,8 @@ inv_1 is one site wider than the 1.44 um (3 sites) of the kit's thick-oxide inve
 
 Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
 
+The tap carries no hvntm, so it leaves a two-site gap in the band of its row. Taps in two rows that share a rail must therefore be placed in the same columns or at least four sites apart. An offset of one to three sites leaves the bands of the two rows 0.48 um apart at a corner (hvntm.2), touching at a corner, or joined through a 0.48 um neck (hvntm.1). This rule is not yet checked by any flow of the project.
+
 ## 2. Commands
 
 On a fresh machine, two commands set up and run everything:
