@@ -368,14 +368,15 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         solver.add(z3::implies(s.active, s.lo >= ival(li_keep) && s.hi + ival(li_keep) <= width * ival(t.site_width)));
     }
 
-    // a signal net is one vertical li1 strap through all its contacts
+    // a signal net is one vertical li1 strap, so at most one contact a row
     for (std::size_t a = 0; a < slots.size(); ++a)
         for (std::size_t b = a + 1; b < slots.size(); ++b) {
             const Slot &s = slots[a], &u = slots[b];
-            z3::expr signal = s.net != ground && s.net != power;
-            solver.add(z3::implies(s.active && u.active && s.net == u.net && signal,
-                                   s.lo == u.lo && s.hi == u.hi && (s.p_row != u.p_row ? ctx.bool_val(true)
-                                                                                         : ctx.bool_val(false))));
+            z3::expr shared = s.active && u.active && s.net == u.net && s.net != ground && s.net != power;
+            if (s.p_row == u.p_row)
+                solver.add(!shared);
+            else
+                solver.add(z3::implies(shared, s.lo == u.lo && s.hi == u.hi));
         }
 
     // ---- gate contacts ------------------------------------------------------
