@@ -213,7 +213,6 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
     for (std::size_t i = 0; i < fingers.size(); ++i)
         row_fingers[fingers[i].type == FetType::P].push_back(static_cast<int>(i));
 
-    std::vector<std::vector<z3::expr>> at(fingers.size());
     std::vector<z3::expr> flip, gate_x_of;
     for (std::size_t i = 0; i < fingers.size(); ++i) {
         flip.push_back(ctx.bool_const(("flip_" + std::to_string(i)).c_str()));
@@ -243,7 +242,6 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             for (int m = 0; m < count; ++m) {
                 auto name = "at_" + std::to_string(members[m]) + "_" + std::to_string(k);
                 vars.at_pos[k].push_back(ctx.bool_const(name.c_str()));
-                at[members[m]].push_back(vars.at_pos[k][m]);
             }
         for (int k = 0; k < count; ++k) {
             z3::expr_vector one(ctx);
