@@ -36,10 +36,12 @@ build/cells/%.gds: cells/%.cell cells/%.cdl $(TECH) $(AVID)
 	  status=$$?; echo "==== time avid cell $*: $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
 # layout test cases, drawn beside a tap of their own
-cases: build/cases/inv_widest.gds build/cases/tap.gds
+CASES := widest/inv_widest mixed/inv_mixed
 
-build/cases/inv_widest.gds: tests/cases/widest/inv_widest.cell tests/cases/widest/inv_widest.cdl $(TECH) $(AVID)
-	$(AVID) cell tests/cases/widest/inv_widest.cell --out build/cases
+cases: $(foreach c,$(CASES),build/cases/$(notdir $(c)).gds) build/cases/tap.gds
+
+build/cases/inv_%.gds: $(AVID) $(TECH) $(wildcard tests/cases/*/inv_*.cell tests/cases/*/inv_*.cdl)
+	$(AVID) cell $(filter %/inv_$*.cell,$(foreach c,$(CASES),tests/cases/$(c).cell)) --out build/cases
 
 build/cases/tap.gds: cells/tap.cell cells/tap.cdl $(TECH) $(AVID)
 	$(AVID) cell cells/tap.cell --out build/cases

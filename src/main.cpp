@@ -64,6 +64,9 @@ int run_cell(const std::string &cell_file, const std::string &tech_dir, const st
         try {
             CellPlan plan = solve_cell(tech, source, schematic, search);
             report = report_text(search);
+            if (search.start > search.bound)
+                std::cerr << source.name << ": widths " << search.bound << " to " << search.start - 1
+                          << " sites were not tried (start_sites), so the least width is not proved\n";
             drawn = realise(tech, source, plan);
         } catch (const ModelError &) {
             if (search.failure.empty())

@@ -114,9 +114,9 @@ std::vector<Finger> fingers_of(const Tech &tech, const Schematic &schematic) {
             fingers.push_back({static_cast<int>(d), size.type, dev.gate, dev.drain, dev.source, size.w, size.l});
     }
     for (const auto &f : fingers) {
-        Coord edge = f.type == FetType::N ? tech.cell.ndiff_gate_edge : tech.cell.pdiff_gate_edge;
-        Coord room = f.type == FetType::N ? tech.cell.ndiff_top - edge
-                                          : tech.cell.height - edge - tech.cell.pdiff_bottom;
+        const Template &t = tech.cell;
+        Coord room = f.type == FetType::N ? t.ndiff_top - std::max(t.ndiff_bottom, t.ndiff_gate_edge)
+                                          : std::min(t.pdiff_top, t.height - t.pdiff_gate_edge) - t.pdiff_bottom;
         if (f.w > room)
             throw ModelError(schematic.path + ": device " + schematic.devices[f.device].name + ": w " +
                              um_text(f.w) + " um does not fit the row (legal range: up to " + um_text(room) +
@@ -188,9 +188,14 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         ++terminal_count[nets.of(f.drain)];
         ++terminal_count[nets.of(f.source)];
     }
-    for (const auto &[net, n] : terminal_count)
+    for (const auto &[net, n] : terminal_count) {
         if (n == 2 && !nets.ports.count(net) && !nets.gate_nets.count(net))
             nets.plain_ok.insert(net);
+        if (nets.gate_nets.count(net) && net != nets.of(kGround) && net != nets.of(kPower))
+            throw ModelError(schematic.path + ": net " + nets.name[net] +
+                             " drives a gate and sits on a source or drain, which the first form of the model "
+                             "cannot route");
+    }
     const int ground = nets.of(kGround), power = nets.of(kPower);
 
     z3::context ctx;
@@ -366,7 +371,9 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         solver.add(z3::implies(s.active, s.lo >= ival(li_keep) && s.hi + ival(li_keep) <= width * ival(t.site_width)));
     }
 
-    // a signal net is one vertical li1 strap, so at most one contact a row
+    // A signal net is one vertical li1 strap, so at most one contact a row.
+    // The bar between its two contacts is their overlap along the row, which
+    // must be a legal li1 width.
     for (std::size_t a = 0; a < slots.size(); ++a)
         for (std::size_t b = a + 1; b < slots.size(); ++b) {
             const Slot &s = slots[a], &u = slots[b];
@@ -374,7 +381,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             if (s.p_row == u.p_row)
                 solver.add(!shared);
             else
-                solver.add(z3::implies(shared, s.lo == u.lo && s.hi == u.hi));
+                solver.add(z3::implies(shared, z3::min(s.hi, u.hi) - z3::max(s.lo, u.lo) >= ival(r.drawn("li.1"))));
         }
 
     // ---- gate contacts ------------------------------------------------------
@@ -437,14 +444,16 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
                                  li_space));
         }
 
-    // straps that cross the gap row keep li.3 from every gate pad
+    // Bars that cross the gap row keep li.3 from every gate pad. The
+    // contacts' own li1 stays in its row, li.3 or more below or above a pad.
     for (const auto &s : slots)
         for (const auto &u : slots) {
             if (s.p_row || !u.p_row)
                 continue;
             z3::expr crossing = s.active && u.active && s.net == u.net && s.net != ground && s.net != power;
+            z3::expr bar_lo = z3::max(s.lo, u.lo), bar_hi = z3::min(s.hi, u.hi);
             for (const auto &p : pads)
-                solver.add(z3::implies(crossing, separated(s.lo, s.hi, pad_li_lo(p), pad_li_hi(p), li_space)));
+                solver.add(z3::implies(crossing, separated(bar_lo, bar_hi, pad_li_lo(p), pad_li_hi(p), li_space)));
         }
 
     // ---- pins ---------------------------------------------------------------
@@ -481,14 +490,15 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         z3::expr track = ctx.int_const(("track_" + port).c_str());
         z3::expr track_y = ival(t.met1_first) + track * ival(t.met1_pitch);
         solver.add(track >= t.signal_first && track <= t.signal_last && track != gate_track);
-        z3::expr any_x = ctx.bool_val(false), reach_low = ctx.bool_val(false), reach_high = ctx.bool_val(false);
+        z3::expr every_x = ctx.bool_val(true), reach_low = ctx.bool_val(false), reach_high = ctx.bool_val(false);
         for (const auto &s : slots) {
             z3::expr mine = s.active && s.net == net;
-            any_x = any_x || (mine && s.lo <= column_x - ival(footprint) && s.hi >= column_x + ival(footprint));
+            every_x = every_x && z3::implies(mine, s.lo <= column_x - ival(footprint) &&
+                                                       s.hi >= column_x + ival(footprint));
             reach_low = reach_low || (mine && s.y0 <= track_y - ival(footprint));
             reach_high = reach_high || (mine && s.y1 >= track_y + ival(footprint));
         }
-        solver.add(any_x && reach_low && reach_high);
+        solver.add(every_x && reach_low && reach_high);
         for (const auto &other : output_tracks)
             solver.add(track != other);
         output_tracks.push_back(track);
@@ -498,10 +508,25 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
 
     // ---- width search -------------------------------------------------------
     report.bound = width_bound(tech, fingers);
+    report.requested = source.start_sites;
     report.start = std::max(report.bound, source.start_sites);
     report.rlimit_limit = source.rlimit;
     for (int w = report.bound; w < report.start; ++w)
         report.widths.push_back({w, WidthResult::NotTried});
+
+    // z3 counts rlimit while the model is built; only the search is charged
+    auto rlimit_count = [&]() {
+        z3::stats stats = solver.statistics();
+        for (unsigned i = 0; i < stats.size(); ++i)
+            if (stats.key(i) == "rlimit count")
+                return static_cast<std::uint64_t>(stats.is_uint(i) ? stats.uint_value(i) : stats.double_value(i));
+        throw ModelError("z3 reports no rlimit count");
+    };
+    const std::uint64_t baseline = rlimit_count();
+
+    if (source.max_sites < report.start)
+        throw ModelError(source.path + ": max_sites " + std::to_string(source.max_sites) +
+                         " is below the first width searched, " + std::to_string(report.start) + " sites");
 
     std::uint64_t used = 0;
     for (int w = report.start; w <= source.max_sites; ++w) {
@@ -516,13 +541,16 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         solver.push();
         solver.add(width == w);
         z3::check_result result = solver.check();
-        std::uint64_t count = 0;
-        z3::stats stats = solver.statistics();
-        for (unsigned i = 0; i < stats.size(); ++i)
-            if (stats.key(i) == "rlimit count")
-                count = static_cast<std::uint64_t>(stats.is_uint(i) ? stats.uint_value(i) : stats.double_value(i));
-        used = std::max(used, count);
+        used = rlimit_count() - baseline;
         report.rlimit_used = used;
+
+        // z3 looks at its limit only now and then, so a check can overrun it
+        if (used > source.rlimit) {
+            report.widths.push_back({w, WidthResult::Unknown});
+            report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted at width " +
+                             std::to_string(w) + " (" + std::to_string(used) + " used)";
+            throw ModelError(report.failure);
+        }
 
         if (result == z3::unknown) {
             report.widths.push_back({w, WidthResult::Unknown});
@@ -583,7 +611,10 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
 std::string report_text(const SearchReport &report) {
     std::ostringstream out;
     out << "bound_sites   " << report.bound << "\n";
-    out << "start_sites   " << report.start << "\n";
+    out << "start_sites   " << report.start;
+    if (report.requested)
+        out << " (requested " << report.requested << ")";
+    out << "\n";
     for (const auto &[w, result] : report.widths)
         out << "width " << w << "       " << text_of(result) << "\n";
     bool proved = true;

@@ -52,6 +52,7 @@ enum class WidthResult { Unsat, Sat, Unknown, NotTried };
 
 struct SearchReport {
     int bound = 0;
+    int requested = 0;           // start_sites of the .cell file, 0 when unset
     int start = 0;
     std::vector<std::pair<int, WidthResult>> widths;
     int found = 0;

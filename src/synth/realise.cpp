@@ -96,7 +96,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
     Cell &c = out.cell;
 
     std::vector<std::pair<std::string, Rect>> li_shapes, poly_shapes;
-    std::map<std::string, Rect> strap;      // signal net to its vertical li1 strap
+    std::map<std::string, std::vector<Rect>> strap;   // signal net to its contacts' li1
 
     const Coord cut = r.drawn("licon.1");
     const Coord gate_licon_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2;
@@ -131,10 +131,8 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
                 c.add("li1", li);
                 out.pin_shapes[net].push_back({"li1", li});
                 li_shapes.push_back({net, li});
-            } else if (strap.count(net)) {
-                strap[net] = bounding(strap[net], li);
             } else {
-                strap[net] = li;
+                strap[net].push_back(li);
             }
             return std::pair<Coord, Coord>{x0, x0 + slot.width};
         };
@@ -162,14 +160,24 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
         }
     }
 
-    // signal straps: one vertical li1 shape a net
-    for (const auto &[net, li] : strap) {
-        c.add("li1", li);
-        li_shapes.push_back({net, li});
-        if (std::count(source.pins.begin(), source.pins.end(), net))
-            out.pin_shapes[net].push_back({"li1", li});
-        else
-            out.obstructions.push_back({"li1", li});
+    // signal straps: the contacts' li1 joined by a bar as wide as the narrower
+    for (auto &[net, pieces] : strap) {
+        if (pieces.size() > 1) {
+            Rect bar = pieces.front();
+            for (const auto &piece : pieces) {
+                bar.x0 = std::max(bar.x0, piece.x0);
+                bar.x1 = std::min(bar.x1, piece.x1);
+                bar.y0 = std::min(bar.y0, piece.y0);
+                bar.y1 = std::max(bar.y1, piece.y1);
+            }
+            pieces.push_back(bar);
+        }
+        bool pin = std::count(source.pins.begin(), source.pins.end(), net) > 0;
+        for (const auto &li : pieces) {
+            c.add("li1", li);
+            li_shapes.push_back({net, li});
+            (pin ? out.pin_shapes[net] : out.obstructions).push_back({"li1", li});
+        }
     }
 
     // ---- gate contacts --------------------------------------------------------

@@ -197,10 +197,20 @@ CellSource read_cell_source(const std::string &path) {
         if (!seed || *seed < 0)
             fail(path, "seed", "missing or negative");
         c.seed = static_cast<unsigned>(*seed);
-        c.start_sites = static_cast<int>(t["start_sites"].value_or(std::int64_t{0}));
-        c.max_sites = static_cast<int>(t["max_sites"].value_or(std::int64_t{64}));
-        if (c.start_sites < 0 || c.max_sites < 1)
-            fail(path, "start_sites", "out of range (legal range: 0 or more; max_sites 1 or more)");
+        auto sites = [&](const char *key, std::int64_t fallback) {
+            auto node = t[key];
+            if (!node)
+                return static_cast<int>(fallback);
+            auto value = node.value<std::int64_t>();
+            if (!node.is_integer() || !value || *value < 1 || *value > 256)
+                fail(path, key, "not a whole number of sites (legal range: 1 to 256)");
+            return static_cast<int>(*value);
+        };
+        c.start_sites = t["start_sites"] ? sites("start_sites", 1) : 0;
+        c.max_sites = sites("max_sites", 64);
+        if (c.start_sites > c.max_sites)
+            fail(path, "start_sites", std::to_string(c.start_sites) + " is above max_sites " +
+                                          std::to_string(c.max_sites) + " (legal range: 1 to max_sites)");
     }
     return c;
 }

@@ -156,3 +156,83 @@ TEST(CellRun, SmallRlimitWritesNoView) {
         EXPECT_NE(run.log.find(failure), std::string::npos) << "report and message differ:\n" << run.log;
     }
 }
+
+// ---- band limits ------------------------------------------------------------
+
+TEST(CellRun, FingerOneStepOverItsBandRefused) {
+    ScratchDir scratch("over");
+    for (auto [cell, legal] : {std::pair<std::string, std::string>{"inv_over_n", "0.885"}, {"inv_over_p", "1.855"}}) {
+        fs::path out = scratch.path() / cell;
+        Outcome run = run_cell("tests/cases/" + cell + ".cell", out);
+        EXPECT_NE(run.status, 0) << run.log;
+        EXPECT_NE(run.log.find("up to " + legal + " um"), std::string::npos) << run.log;
+        expect_no_views(out, cell);
+    }
+}
+
+TEST(CellRun, WidestFingersAndMixedContactsDraw) {
+    ScratchDir scratch("drawn");
+    for (std::string cell : {"widest/inv_widest", "mixed/inv_mixed"}) {
+        fs::path out = scratch.path() / "out";
+        Outcome run = run_cell("tests/cases/" + cell + ".cell", out);
+        EXPECT_EQ(run.status, 0) << cell << "\n" << run.log;
+    }
+}
+
+TEST(CellRun, NetOnGateAndDrainRefusedByName) {
+    ScratchDir scratch("chain");
+    fs::path out = scratch.path() / "out";
+    Outcome run = run_cell("tests/cases/buf_chain.cell", out);
+    EXPECT_NE(run.status, 0) << run.log;
+    EXPECT_NE(run.log.find("net n1 drives a gate"), std::string::npos) << run.log;
+    expect_no_views(out, "buf_chain");
+}
+
+// ---- search limits ----------------------------------------------------------
+
+TEST(CellRun, SearchLimitsRefused) {
+    ScratchDir scratch("limits");
+    struct Case {
+        std::string cell, says;
+    };
+    for (const Case &c : {Case{"inv_1_start_above_max", "start_sites: 6 is above max_sites 5"},
+                          Case{"inv_1_start_text", "start_sites: not a whole number"},
+                          Case{"inv_1_max_below_bound", "max_sites 3 is below the first width searched, 4"}}) {
+        fs::path out = scratch.path() / c.cell;
+        Outcome run = run_cell("tests/cases/" + c.cell + ".cell", out);
+        EXPECT_NE(run.status, 0) << c.cell << "\n" << run.log;
+        EXPECT_NE(run.log.find(c.says), std::string::npos) << run.log;
+        expect_no_views(out, "inv_1");
+    }
+}
+
+TEST(CellRun, RlimitHoldsAtTheMeasuredCount) {
+    ScratchDir scratch("exact");
+    Outcome first = run_cell("cells/inv_1.cell", scratch.path() / "first");
+    ASSERT_EQ(first.status, 0) << first.log;
+    std::string report = contents(scratch.path() / "first" / "inv_1.report");
+    auto at = report.find("rlimit_used");
+    ASSERT_NE(at, std::string::npos) << report;
+    long used = std::stol(report.substr(at + 11));
+    ASSERT_GT(used, 0);
+
+    // the cell source with only the limit changed
+    std::string source = contents(kSource + "/cells/inv_1.cell");
+    auto line = source.find("rlimit");
+    std::string head = source.substr(0, line), tail = source.substr(source.find('\n', line));
+    for (long limit : {used, used - 1}) {
+        fs::path cell = scratch.path() / ("inv_1_" + std::to_string(limit) + ".cell");
+        std::ofstream(cell) << head << "rlimit    = " << limit << tail;
+        fs::path out = scratch.path() / ("out_" + std::to_string(limit));
+        Outcome run = run_cell(cell.string(), out);
+        if (limit == used) {
+            EXPECT_EQ(run.status, 0) << run.log;
+        } else {
+            EXPECT_NE(run.status, 0) << run.log;
+            EXPECT_NE(run.log.find("rlimit of " + std::to_string(limit) + " exhausted"), std::string::npos)
+                << run.log;
+            expect_no_views(out, "inv_1");
+        }
+    }
+}
+

@@ -1,0 +1,5 @@
+* inv_over_p: p finger one grid step over its band
+.subckt inv_over_p A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.86 l=0.5
+.ends
