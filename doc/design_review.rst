@@ -5,13 +5,14 @@
 The library is drawn on the 4.07 um template of tech/template.toml with the
 drawn rules of tech/rules.toml, and every failing case found against that
 design is carried here as a row. Rows R1 to R14 come from the design review of
-the architecture, and rows C1 to C4 from a second reading of the architecture.
-Severity is graded as blocker (every cell fails sign-off, or the order of work
-cannot proceed), major (a check fails, or a rule escapes checking, for some
-cells or rows) and minor (a test, a fault or the order of work is wrong, with
-no effect on the drawn layout). The table below gives each case, its fix or
-the reason there is none, and the test or run that exercises it. Where the
-part is not built yet, the last column says so.
+the architecture, and rows C1 to C6 from a second reading of the architecture
+and from review passes over the changes that followed. Severity is graded as
+blocker (every cell fails sign-off, or the order of work cannot proceed),
+major (a check fails, or a rule escapes checking, for some cells or rows) and
+minor (a test, a fault or the order of work is wrong, with no effect on the
+drawn layout). The table below gives each case, its fix or the reason there is
+none, and the test or run that exercises it. Where the part is not built yet,
+the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,9 @@ part is not built yet, the last column says so.
        y = 1.30 um and psdm from 1.75 um, and the tap carries psdm up to
        1.35 um and nsdm from 1.70 um, so like implants of a tap and its
        neighbour stay 0.40 um apart ([implant.logic] and [implant.tap] in
-       tech/template.toml).
+       tech/template.toml). The tap also keeps 0.38 um of nsdm along VGND
+       and of psdm along VPWR, which join the neighbours' implants of the
+       same kind (see C1).
      - signoff run signoff/avid_hv.toml in CI, drc and abutment passed for
        inv_1 and tap. Not built yet: the relaxed deck on tap, X, tap rows,
        and every cell other than inv_1 and tap.
@@ -45,7 +48,8 @@ part is not built yet, the last column says so.
      - fill_1's hvntm will reach 0.12 um past each side edge, 0.72 um wide in
        all ([hvntm.fill] overhang). The tap keeps its p-tap 0.325 um from each
        side edge (tap.ptap_side), so a band reaching 0.12 um into the tap
-       stays 0.205 um from the p-tap (hvntm.6a with margin).
+       stays 0.205 um from the p-tap (hvntm.6a with margin). With the tap's
+       hvntm strip of C1, fill_1's band joins the strip and is no island.
      - signoff run signoff/avid_hv.toml in CI, drc and abutment passed for
        tap. Not built yet: fill_1, and with it the tap, fill_1, tap row.
    * - R3
@@ -188,11 +192,23 @@ part is not built yet, the last column says so.
        nsdm) or join through a 0.48 um neck that fails hvntm.1. Single-row and
        pair checks never place two rows like this.
      - major
-     - Taps in adjacent rows must line up or differ by at least four sites.
-       The block's Tcl will enforce it, the tap datasheet will state it, and a
-       two-row test of the allowed offsets will come with the block.
-     - Not built yet: the rule in the block's Tcl, the tap datasheet and the
-       two-row test.
+     - Fixed in the tap, so that no placement rule is needed. The case held:
+       signoff's abutment check, which places rows above and below, put the
+       taps of two rows one site apart beside the 5-site inv_mixed and the
+       kit's KLayout deck reported hvntm.2. The tap now keeps an hvntm strip
+       along VGND (y = 0 to 0.70 um, [hvntm.tap] in tech/template.toml) and
+       bands of nsdm along VGND and psdm along VPWR (0.38 um,
+       implant.tap.rail_band), so the hvntm and implants along both rails
+       are unbroken in every row. A band that stopped at a tap edge would
+       also let like implants touch at a corner when the offset equals the
+       tap's width. The p-tap moves up to y = 0.905 um (strip plus hvntm.6a)
+       and, at 0.245 um tall, holds one row of cuts with licon.7 at its ends,
+       so the tap is 4 sites wide to hold three cuts.
+     - signoff run signoff/cases.toml in CI: abutment of inv_widest,
+       inv_mixed and tap passes, and signoff run signoff/avid_hv.toml passes
+       drc, lvs and abutment for the tap. A sweep of offsets from 0 to 6
+       sites on both rails with the kit's KLayout deck and Magic was run
+       once outside the project and is not part of CI.
    * - C2
      - fa_1 gets no layout if a narrower width stays undecided, because an
        unknown result fails the cell.
@@ -200,7 +216,9 @@ part is not built yet, the last column says so.
      - The .cell key start_sites sets the first width searched. Narrower
        widths are reported as not tried with least_proved = no, and an
        unknown at the width being built still fails the cell.
-     - Unit tests (ctest): inv_1 searched from start_sites = 5 reports
+     - Unit tests (ctest): start_sites above max_sites, given as text, and a
+       max_sites below the bound are refused; inv_1 searched from
+       start_sites = 5 reports
        width 4 as not tried, builds 5 sites and says least_proved = no, and a
        run with too small an rlimit fails and writes no view. Not built yet:
        fa_1.
@@ -230,3 +248,24 @@ part is not built yet, the last column says so.
        (gate edge 0.21 um, n 0.94 um, p 1.91 um) fails abutment on poly.2 in
        the kit's KLayout deck and Magic at both rails. Not built yet: the
        relaxed deck, which alone holds the drawn 0.23 um in flipped rows.
+   * - C5
+     - The plan's other gate contact positions cannot be drawn at its
+       numbers. Below the n row, a pad that keeps its poly 0.115 um and its
+       li1 0.295 um from the edge puts the licon at y = 0.315 um or above,
+       and npc (0.12 um) with npc.4 (0.11 um) then pushes the diffusion to
+       0.715 um, so w is at most 0.435 um, not 0.495 um. Above the p row the
+       licon falls inside psdm, against licon.9.
+     - minor
+     - The first form of the model places gate contacts in the gap row only.
+       The full model must use these limits or drop the two positions.
+     - Not built yet: gate contacts outside the gap row.
+   * - C6
+     - The first form of the model routes each signal net as one vertical
+       li1 strap, so a net that drives a gate and sits on a source or drain
+       (the inner nodes of buf_2 and fa_1) has no legal layout. Without a
+       check this showed as unsatisfiable at every width up to 64 sites.
+     - major
+     - avid cell refuses such a schematic at once and names the net. Routing
+       on met1 tracks comes with the full model, before buf_2 and fa_1.
+     - Unit test (ctest): buf_chain is refused with the net named n1. Not
+       built yet: the full model.

@@ -24,8 +24,11 @@ void draw_frame(const Tech &tech, DrawnCell &out, bool tap) {
     c.add("nwell", {-t.nwell_overhang, t.nwell_bottom, w + t.nwell_overhang, h + t.nwell_overhang});
     c.add("hvi", {-t.hvi_overhang, -t.hvi_overhang, w + t.hvi_overhang, h + t.hvi_overhang});
     if (tap) {
-        c.add("psdm", {0, 0, w, t.tap_psdm_top});
-        c.add("nsdm", {0, t.tap_nsdm_bottom, w, h});
+        c.add("nsdm", {0, 0, w, t.tap_rail_band});
+        c.add("psdm", {0, t.tap_rail_band, w, t.tap_psdm_top});
+        c.add("nsdm", {0, t.tap_nsdm_bottom, w, h - t.tap_rail_band});
+        c.add("psdm", {0, h - t.tap_rail_band, w, h});
+        c.add("hvntm", {0, 0, w, t.tap_hvntm_top});
     } else {
         c.add("nsdm", {0, 0, w, t.logic_nsdm_top});
         c.add("psdm", {0, t.logic_psdm_bottom, w, h});
@@ -170,7 +173,13 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
                 bar.y0 = std::min(bar.y0, piece.y0);
                 bar.y1 = std::max(bar.y1, piece.y1);
             }
-            pieces.push_back(bar);
+            bool aligned = true;
+            for (const auto &piece : pieces)
+                aligned = aligned && piece.x0 == bar.x0 && piece.x1 == bar.x1;
+            if (aligned)
+                pieces = {bar};
+            else
+                pieces.push_back(bar);
         }
         bool pin = std::count(source.pins.begin(), source.pins.end(), net) > 0;
         for (const auto &li : pieces) {
@@ -250,15 +259,24 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
     draw_frame(tech, out, true);
     Cell &c = out.cell;
 
-    Rect ptap{t.ptap_side, t.ptap_bottom, out.width - t.ptap_side, t.nwell_bottom - r.drawn("hvdifftap.20")};
+    // p-tap above the hvntm strip, below the n-well; n-tap inside the well
+    Rect ptap{t.ptap_side, t.tap_hvntm_top + r.drawn("hvntm.6a"), out.width - t.ptap_side,
+              t.nwell_bottom - r.drawn("hvdifftap.20")};
     Rect ntap{t.ntap_side, t.nwell_bottom + r.drawn("hvdifftap.19"), out.width - t.ntap_side,
-              t.height - t.ntap_top};
-    if (ptap.width() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
+              t.height - t.tap_rail_band - r.drawn("psd.7")};
+    if (ptap.height() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
         throw LayoutError(source.name + ": the template leaves no room for the taps");
 
-    for (auto [tap, net] : {std::pair<Rect, std::string>{ptap, kGround}, {ntap, kPower}}) {
-        c.add("tap", tap);
-        auto cuts = cut_array(tap, r.drawn("licon.5a"), r.drawn("licon.7"), r.drawn("licon.1"), r.drawn("licon.2"));
+    // licon.7 is met along the p-tap and across the n-tap
+    struct TapPart {
+        Rect box;
+        std::string net;
+        Coord enclose_x, enclose_y;
+    };
+    for (const auto &part : {TapPart{ptap, kGround, r.drawn("licon.7"), r.drawn("licon.6")},
+                             TapPart{ntap, kPower, r.drawn("licon.6"), r.drawn("licon.7")}}) {
+        c.add("tap", part.box);
+        auto cuts = cut_array(part.box, part.enclose_x, part.enclose_y, r.drawn("licon.1"), r.drawn("licon.2"));
         if (cuts.size() < 2)
             throw LayoutError(source.name + ": a tap holds fewer than two cuts");
         Rect span = cuts.front();
@@ -266,13 +284,14 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
             c.add("licon", cu);
             span = bounding(span, cu);
         }
-        Rect li = grow(span, r.drawn("licon.4"), r.drawn("li.5"));
-        if (net == kGround)
+        Rect li = part.net == kGround ? grow(span, r.drawn("li.5"), r.drawn("licon.4"))
+                                      : grow(span, r.drawn("licon.4"), r.drawn("li.5"));
+        if (part.net == kGround)
             li.y0 = 0;
         else
             li.y1 = t.height;
         c.add("li1", li);
-        out.pin_shapes[net].push_back({"li1", li});
+        out.pin_shapes[part.net].push_back({"li1", li});
     }
     return out;
 }

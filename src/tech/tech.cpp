@@ -78,11 +78,11 @@ const std::vector<std::string> &required_rules() {
         "difftap.1",   "hvdifftap.14", "hvdifftap.15a", "hvdifftap.17", "hvdifftap.18", "hvdifftap.19",
         "hvdifftap.20", "hvdifftap.22", "poly.1a",      "hvpoly.13",      "poly.2",       "poly.4",
         "poly.7",      "poly.8",       "licon.1",      "licon.2",      "licon.5a",     "licon.5c",
-        "licon.7",     "licon.8",      "licon.8a",     "licon.9",      "licon.11",     "licon.14",
+        "licon.6",     "licon.7",     "licon.8",      "licon.8a",     "licon.9",      "licon.11",     "licon.14",
         "licon.15",    "npc.1",        "npc.2",        "npc.4",        "li.1",         "li.3",
         "li.5",        "licon.4",        "li.6",         "ct.1",         "ct.2",         "ct.4",
         "met1.1",      "met1.2",       "met1.4",       "met1.5",       "nsd.1",        "nsd.2",
-        "nsd.5a",      "psd.5a",       "nwell.1",      "nwell.2a",     "hvi.1",        "hvi.2a",
+        "nsd.5a",      "psd.5a",      "psd.7",       "nwell.1",      "nwell.2a",     "hvi.1",        "hvi.2a",
         "hvntm.1",     "hvntm.2",      "hvntm.3",      "hvntm.5",      "hvntm.6a"};
     return names;
 }
@@ -212,15 +212,15 @@ Template Template::load(const std::string &path) {
     c.logic_psdm_bottom = length(t, path, "implant.logic.psdm_bottom");
     c.tap_psdm_top = length(t, path, "implant.tap.psdm_top");
     c.tap_nsdm_bottom = length(t, path, "implant.tap.nsdm_bottom");
+    c.tap_rail_band = length(t, path, "implant.tap.rail_band");
     c.logic_hvntm_top = length(t, path, "hvntm.logic.top");
     c.fill_hvntm_top = length(t, path, "hvntm.fill.top");
     c.fill_hvntm_overhang = length(t, path, "hvntm.fill.overhang");
+    c.tap_hvntm_top = length(t, path, "hvntm.tap.top");
 
     c.tap_sites = count(t, path, "tap.sites", 1, 8);
     c.ptap_side = length(t, path, "tap.ptap_side");
-    c.ptap_bottom = length(t, path, "tap.ptap_bottom");
     c.ntap_side = length(t, path, "tap.ntap_side");
-    c.ntap_top = length(t, path, "tap.ntap_top");
 
     // bands must be ordered inside the cell
     auto order = [&](Coord low, Coord high, const std::string &key) {

@@ -63,11 +63,11 @@ struct Template {
 
     Coord nwell_bottom = 0, nwell_overhang = 0, hvi_overhang = 0;
     Coord logic_nsdm_top = 0, logic_psdm_bottom = 0;
-    Coord tap_psdm_top = 0, tap_nsdm_bottom = 0;
-    Coord logic_hvntm_top = 0, fill_hvntm_top = 0, fill_hvntm_overhang = 0;
+    Coord tap_psdm_top = 0, tap_nsdm_bottom = 0, tap_rail_band = 0;
+    Coord logic_hvntm_top = 0, fill_hvntm_top = 0, fill_hvntm_overhang = 0, tap_hvntm_top = 0;
 
     int tap_sites = 0;
-    Coord ptap_side = 0, ptap_bottom = 0, ntap_side = 0, ntap_top = 0;
+    Coord ptap_side = 0, ntap_side = 0;
 
     static Template load(const std::string &path);
 

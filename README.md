@@ -9,13 +9,13 @@ The library now holds two cells. The remaining first-release cells are listed in
 | Cell | Function | Width | Notes |
 |---|---|---|---|
 | inv_1 | Y = !A | 4 sites (1.92 um) | nfet w = 0.75 um, pfet w = 1.5 um, l = 0.5 um |
-| tap | wells tied | 2 sites (0.96 um) | n-tap to VPWR, p-tap to VGND; no hvntm |
+| tap | wells tied | 4 sites (1.92 um) | n-tap to VPWR, p-tap to VGND |
 
 inv_1 is one site wider than the 1.44 um (3 sites) of the kit's thick-oxide inverter, because its 1.11 um diffusion and the 0.21 um keep-outs at both side edges need 1.53 um. The miss is listed in signoff/pending.
 
 Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
 
-The tap carries no hvntm, so it leaves a two-site gap in the band of its row. Taps in two rows that share a rail must therefore be placed in the same columns or at least four sites apart. An offset of one to three sites leaves the bands of the two rows 0.48 um apart at a corner (hvntm.2), touching at a corner, or joined through a 0.48 um neck (hvntm.1). This rule is not yet checked by any flow of the project.
+The tap carries an hvntm strip 0.70 um tall along VGND, nsdm 0.38 um tall along VGND and psdm 0.38 um tall along VPWR, so the hvntm and implant bands along both rails are unbroken in every row. Taps may therefore be placed at any offset between rows. The p-tap sits between the strip and the n-well, 0.245 um tall, and holds one row of three cuts, which sets the tap's width of 4 sites.
 
 ## 2. Commands
 
@@ -34,13 +34,13 @@ A single cell is drawn with:
 build/cmake/avid cell cells/inv_1.cell
 ```
 
-It writes build/cells/inv_1.gds, inv_1.lef, inv_1.cdl and inv_1.report. The report gives the lower bound on the width, the result at every width searched, the width found and the z3 resource count used.
+It writes build/cells/inv_1.gds, inv_1.lef, inv_1.cdl and inv_1.report. The report gives the lower bound on the width, the result at every width searched, the width found and the z3 resource count (rlimit) that the search used. The search starts at the lower bound and stops at the first satisfiable width, so the width found is the least one. A .cell file may set start_sites to skip narrower widths, which are then reported as not tried with least_proved = no, and `avid` says so on its error output. The rlimit of each .cell file is its measured count with headroom. A search that needs more, or that z3 leaves undecided, fails the cell and writes no view.
 
 ## 3. Sign-off
 
 `signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
 
-A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance, and its fault moves the bands to the cell edge and must fail abutment.
+A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance. inv_mixed (5 sites) has side-by-side cuts in the n row and cuts across the p diffusion, and its odd width makes the abutment check place the taps of two rows at an offset. The fault moves the bands to the cell edge, which `avid` must refuse.
 
 ## 4. Layout of the repository
 
