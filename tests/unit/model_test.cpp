@@ -236,3 +236,20 @@ TEST(CellRun, RlimitHoldsAtTheMeasuredCount) {
     }
 }
 
+// ---- unreadable sources -----------------------------------------------------
+
+TEST(CellRun, MissingOrGarbledSchematicRefused) {
+    ScratchDir scratch("sources");
+    struct Case {
+        std::string cell, name, says;
+    };
+    for (const Case &c : {Case{"inv_missing_schematic", "inv_1", "no_such_schematic.cdl: file: cannot be read"},
+                          Case{"inv_garbled", "inv_garbled", "line 3: device line needs drain, gate, source"}}) {
+        fs::path out = scratch.path() / c.cell;
+        Outcome run = run_cell("tests/cases/" + c.cell + ".cell", out);
+        EXPECT_NE(run.status, 0) << c.cell << "\n" << run.log;
+        EXPECT_NE(run.log.find(c.says), std::string::npos) << run.log;
+        expect_no_views(out, c.name);
+    }
+}
+
