@@ -206,7 +206,7 @@ CellSource read_cell_source(const std::string &path) {
                 fail(path, key, "not a whole number of sites (legal range: 1 to 256)");
             return static_cast<int>(*value);
         };
-        c.start_sites = t["start_sites"] ? sites("start_sites", 1) : 0;
+        c.start_sites = sites("start_sites", 0);
         c.max_sites = sites("max_sites", 64);
         if (c.start_sites > c.max_sites)
             fail(path, "start_sites", std::to_string(c.start_sites) + " is above max_sites " +
