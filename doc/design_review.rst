@@ -4,9 +4,10 @@
 
 The library is drawn on the 4.07 um template of tech/template.toml with the
 drawn rules of tech/rules.toml, and every failing case found against that
-design is carried here as a row. Rows R1 to R14 come from the design review of
-the architecture, and rows C1 to C6 from a second reading of the architecture
-and from review passes over the changes that followed. Severity is graded as
+design is carried here as a row. Rows R1 to R14 come from the design review
+made before any cell was drawn, rows C1 to C6 from a second reading after the
+first cells and from review passes over the changes that followed, and rows C7
+on from runs of ``avid cell`` on bad input. Severity is graded as
 blocker (every cell fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -66,15 +67,16 @@ the last column says so.
        taps passed for inv_1 and tap. Not built yet: the row ends of the
        routed block, and the relaxed deck, which alone checks hvntm.3.
    * - R4
-     - The routed block of step 5 holds only the central cells, and fill_1 is
+     - The first routed block holds only the central cells, because fill_1 is
        drawn only after they route. A one-site gap between placed cells
        breaks hvi.2a, hvntm.2 and nwell.2a.
      - blocker (order of work)
      - The block's Tcl will pack the central cells in abutted rows with a tap
        at each row end and taps at most 28 um apart, and will fail if any gap
        remains. Normal placement and filler insertion take over once fill_1
-       is drawn (the architecture, section 10).
-     - Not built yet: the routed block, its Tcl and signoff routed at step 5.
+       is drawn.
+     - Not built yet: the routed block, its Tcl and signoff routed on the
+       central cells.
    * - R5
      - At w = 0.42 um a one-cut S/D slot is 0.32 um wide against 0.68 um for
        two cuts side by side. A model that minimises width takes the single
@@ -141,8 +143,9 @@ the last column says so.
      - major
      - One ngspice process serves a cell at a corner with every arc and side
        state instantiated, with ``num_threads=1`` and a 20 ps maximum step.
-       The budget is rebalanced with 8 min of slack, and signoff's own time
-       will be measured (the architecture, sections 9 and 15).
+       Characterisation of both corners has a budget of 12 min on 2 cores,
+       the CI job keeps 8 min of slack, and signoff's own time will be
+       measured.
      - Not built yet: characterisation, the step timings in the CI log and a
        bar on the total.
    * - R10
@@ -154,37 +157,34 @@ the last column says so.
      - fa_1 drives SUM and COUT straight from its transmission-gate muxes,
        whose data inputs are driven by inverters. The study measures the mux
        from select to output as a separate figure and reports growth per bit
-       in mux and fan-out-of-four delays against a 25 % criterion (the
-       architecture, sections 13 and 14).
+       in mux and fan-out-of-four delays against a 25 % criterion.
      - Not built yet: fa_1 and the ripple bench rows at tt and ss.
    * - R11
      - A unit test that compares the .mag view with the GDS on every layer
        cannot pass, because Magic regenerates implants, hvi, hvntm and npc.
      - minor
      - The comparison is held to diff, tap, poly, licon, li1, mcon, met1 and
-       nwell (the architecture, section 5).
+       nwell.
      - Not built yet: the .mag writer and its unit test.
    * - R12
      - An A1 and B1 swap of aoi21_1 planted in the schematic passes LVS,
        because the layout follows the schematic.
      - minor
      - The fault damages the built GDS or the pin assignment of the layout
-       source, never the schematic (the architecture, section 11).
+       source, never the schematic.
      - Not built yet: aoi21_1 and the signoff faults.
    * - R13
      - The study's mirror adder needs oai cells, which are drawn after the
        central cells.
      - minor
-     - The study moves after the remaining cells (the architecture,
-       section 16).
-     - Not built yet: the ripple study. The order of work in the architecture,
-       section 16, places it after oai21_1.
+     - The study is built after the remaining cells.
+     - Not built yet: the ripple study, which waits for oai21_1.
    * - R14
      - One run of the kit deck takes about 9 s, so a relaxed-deck test matrix
        of about 40 rules with one run per case overruns its 5 min line.
      - minor
      - Every case is drawn as its own cell in one layout, and each deck runs
-       once (the architecture, section 12).
+       once.
      - Not built yet: the relaxed deck and its cases.
    * - C1
      - Taps offset by one to three sites in adjacent rows that share a rail
@@ -256,12 +256,11 @@ the last column says so.
        0.715 um, so w is at most 0.435 um, not 0.495 um. Above the p row the
        licon falls inside psdm, against licon.9.
      - minor
-     - The first form of the model places gate contacts in the gap row only.
-       The full model must use these limits or drop the two positions.
+     - The model places gate contacts in the gap row only. Other positions
+       must use these limits or stay out of the model.
      - Not built yet: gate contacts outside the gap row.
    * - C6
-     - The first form of the model routes each signal net as one vertical
-       li1 strap, so a net that drives a gate and sits on a source or drain
+     - The model routes each signal net as one vertical li1 strap, so a net that drives a gate and sits on a source or drain
        (the inner nodes of buf_2 and fa_1) has no legal layout. Without a
        check this showed as unsatisfiable at every width up to 64 sites.
      - major
@@ -269,3 +268,26 @@ the last column says so.
        on met1 tracks comes with the full model, before buf_2 and fa_1.
      - Unit test (ctest): buf_chain is refused with the net named n1. Not
        built yet: the full model.
+   * - C7
+     - ``avid cell cells/inv_1.cell --out cells`` deleted cells/inv_1.cdl,
+       the hand-written schematic, because a run first removed the views of
+       an earlier run and the CDL view shares the schematic's name, and then
+       failed for want of the schematic.
+     - major
+     - An output folder that holds the .cell file, the schematic or a tech
+       file is refused before anything in it is touched. Every later failure
+       removes the cell's views and writes only NAME.report with the failure
+       line, and a failure while the .cell file is read touches nothing.
+     - Unit tests (ctest): OutputFolder.HoldingTheSchematicIsRefused and
+       OutputFolder.HoldingTheCellFileOrTechIsRefused (the schematic is kept
+       unchanged), FailedRun.RemovesEarlierViewsAndReports and
+       FailedRun.UnreadableCellFileTouchesNothing.
+   * - C8
+     - A .cell file with name = "../escaped" was drawn with exit 0, and its
+       views were written beside the output folder, not in it.
+     - major
+     - A cell name must be a letter followed by letters, digits and
+       underscores, and so must each pin name. Any other name is refused
+       while the .cell file is read.
+     - Unit tests (ctest): RefusedSource.NamedAndNothingDrawn/escaped and
+       RefusedSource.EscapedNameWritesNothingBesideTheOutputFolder.

@@ -40,51 +40,78 @@ void write_text(const fs::path &path, const std::string &text) {
     fs::rename(temporary, path);
 }
 
-int run_cell(const std::string &cell_file, const std::string &tech_dir, const std::string &out_dir) {
-    CellSource source = read_cell_source(cell_file);
-    fs::create_directories(out_dir);
-    fs::path base = fs::path(out_dir) / source.name;
+// The output folder must not be the folder of any file the run reads,
+// because the views written there share the cell's name.
+void check_output_folder(const fs::path &out, const std::vector<fs::path> &inputs) {
+    fs::path folder = fs::weakly_canonical(fs::absolute(out));
+    for (const auto &input : inputs)
+        if (fs::weakly_canonical(fs::absolute(input)).parent_path() == folder)
+            throw SourceError(out.string() + ": output folder holds an input (" + input.string() +
+                              "); give another --out");
+}
 
-    // views of an earlier run must not outlive a failed one
-    for (const char *ext : {".gds", ".lef", ".cdl", ".report"})
-        fs::remove(fs::path(base.string() + ext));
+const std::vector<std::string> kViewExtensions = {".gds", ".lef", ".cdl", ".report"};
 
-    Tech tech = Tech::load(tech_dir);
-    Schematic schematic = read_schematic(source.schematic, source.name);
-    if (schematic.ports != source.pins)
-        throw SourceError(source.path + ": pins: order differs from the .subckt ports of " + source.schematic);
-
-    DrawnCell drawn;
-    std::string report;
-    if (source.kind == CellKind::Tap) {
-        drawn = draw_tap_cell(tech, source, schematic);
-        report = "solver        none (the tap cell is drawn from the template)\n";
-    } else {
-        SearchReport search;
-        try {
-            CellPlan plan = solve_cell(tech, source, schematic, search);
-            report = report_text(search);
-            if (search.start > search.bound)
-                std::cerr << source.name << ": widths " << search.bound << " to " << search.start - 1
-                          << " sites were not tried (start_sites), so the least width is not proved\n";
-            drawn = realise(tech, source, plan);
-        } catch (const ModelError &) {
-            if (search.failure.empty())
-                throw;
-            write_text(base.string() + ".report", report_text(search));
-            throw;
-        }
-        report += "wire_length   not minimised by this form of the model\n";
+void remove_views(const fs::path &base) {
+    for (const auto &ext : kViewExtensions) {
+        fs::remove(base.string() + ext);
+        fs::remove(base.string() + ext + ".partial");
     }
+}
 
-    report = "cell          " + source.name + "\nwidth_um      " + um_text(drawn.width) + "\n" + report;
-    write_gds(base.string() + ".gds.partial", "avid_hv", {&drawn.cell}, tech.layers);
-    fs::rename(base.string() + ".gds.partial", base.string() + ".gds");
-    write_text(base.string() + ".lef", lef_text(tech, drawn, source.kind == CellKind::Tap));
-    write_text(base.string() + ".cdl", cdl_text(schematic));
-    write_text(base.string() + ".report", report);
-    std::cout << source.name << ": " << um_text(drawn.width) << " um wide, views in " << out_dir << "\n";
-    return 0;
+DrawnCell draw_cell(const Tech &tech, const CellSource &source, const Schematic &schematic, SearchReport &search,
+                    std::string &report) {
+    if (source.kind == CellKind::Tap) {
+        report = "solver        none (the tap cell is drawn from the template)\n";
+        return draw_tap_cell(tech, source, schematic);
+    }
+    CellPlan plan = solve_cell(tech, source, schematic, search);
+    report = report_text(search) + "wire_length   not minimised\n";
+    if (search.start > search.bound)
+        std::cerr << source.name << ": widths " << search.bound << " to " << search.start - 1
+                  << " sites were not tried (start_sites), so the least width is not proved\n";
+    return realise(tech, source, plan);
+}
+
+int run_cell(const std::string &cell_file, const std::string &tech_dir, const std::string &out_dir) {
+    // failures up to here leave the output folder untouched
+    CellSource source = read_cell_source(cell_file);
+    check_output_folder(out_dir, {cell_file, source.schematic, fs::path(tech_dir) / "rules.toml",
+                                  fs::path(tech_dir) / "template.toml", fs::path(tech_dir) / "layers.toml"});
+    fs::create_directories(out_dir);
+    const fs::path base = fs::path(out_dir) / source.name;
+    remove_views(base);
+
+    SearchReport search;
+    try {
+        Tech tech = Tech::load(tech_dir);
+        Schematic schematic = read_schematic(source.schematic, source.name);
+        if (schematic.ports != source.pins)
+            throw SourceError(source.path + ": pins: order differs from the .subckt ports of " + source.schematic);
+
+        std::string report;
+        DrawnCell drawn = draw_cell(tech, source, schematic, search, report);
+        write_gds(base.string() + ".gds.partial", "avid_hv", {&drawn.cell}, tech.layers);
+        fs::rename(base.string() + ".gds.partial", base.string() + ".gds");
+        write_text(base.string() + ".lef", lef_text(tech, drawn, source.kind == CellKind::Tap));
+        write_text(base.string() + ".cdl", cdl_text(schematic));
+        write_text(base.string() + ".report",
+                   "cell          " + source.name + "\nwidth_um      " + um_text(drawn.width) + "\n" + report);
+        std::cout << source.name << ": " << um_text(drawn.width) << " um wide, views in " << out_dir << "\n";
+        return 0;
+    } catch (const std::exception &e) {
+        // every later failure leaves no view and a report naming it
+        remove_views(base);
+        std::string message = e.what();
+        search.failure = message.substr(0, message.find('\n'));
+        std::string report = "cell          " + source.name + "\n";
+        if (source.kind == CellKind::Logic && search.bound > 0)
+            report += report_text(search);
+        else
+            report += "failure       " + search.failure + "\n";
+        write_text(base.string() + ".report", report);
+        throw;
+    }
 }
 
 } // namespace

@@ -112,8 +112,8 @@ Cell draw_fet(const Tech &tech, const FetSpec &spec, const std::string &name) {
     Coord first_gate = slot_x[0] + slots[0].width;
     Coord last_gate = slot_x[size.nf - 1] + slots[size.nf - 1].width;
     for (int i = 0; i < size.nf; ++i) {
-        Coord gx = slot_x[i] + slots[i].width;
-        cell.add("poly", {gx, -endcap, gx + size.l, bar_y0});
+        Coord gate_left = slot_x[i] + slots[i].width;
+        cell.add("poly", {gate_left, -endcap, gate_left + size.l, bar_y0});
     }
     Rect bar{first_gate, bar_y0, last_gate + size.l, bar_y1};
     Coord two_cuts = 2 * cut + r.drawn("licon.2") + 2 * enclose_poly;

@@ -30,22 +30,22 @@ struct FingerSlots {
 
 FingerSlots slots_of(const Tech &tech, const Finger &f) {
     const Rules &r = tech.rules;
-    FingerSlots s;
+    FingerSlots slots;
     ContactSlot left = contact_slot(r, f.w, SlotEnd::Left);
     ContactSlot right = contact_slot(r, f.w, SlotEnd::Right);
     ContactSlot shared = contact_slot(r, f.w, SlotEnd::Shared);
-    s.end_left = left.width;
-    s.end_right = right.width;
-    s.shared = shared.width;
+    slots.end_left = left.width;
+    slots.end_right = right.width;
+    slots.shared = shared.width;
     Rect cuts = shared.cuts.front();
     for (const auto &c : shared.cuts)
         cuts = bounding(cuts, c);
-    s.span_x = cuts.width();
-    s.li_x = cuts.x0 - shared.li1.x0;
-    Coord diff_y0 = f.type == FetType::N ? tech.cell.ndiff_top - f.w : tech.cell.pdiff_bottom;
-    s.li_y0 = diff_y0 + shared.li1.y0;
-    s.li_y1 = diff_y0 + shared.li1.y1;
-    return s;
+    slots.span_x = cuts.width();
+    slots.li_x = cuts.x0 - shared.li1.x0;
+    Coord diff_y0 = f.type == FetType::N ? tech.row_template.ndiff_top - f.w : tech.row_template.pdiff_bottom;
+    slots.li_y0 = diff_y0 + shared.li1.y0;
+    slots.li_y1 = diff_y0 + shared.li1.y1;
+    return slots;
 }
 
 // ---- net classes ------------------------------------------------------------
@@ -114,7 +114,7 @@ std::vector<Finger> fingers_of(const Tech &tech, const Schematic &schematic) {
             fingers.push_back({static_cast<int>(d), size.type, dev.gate, dev.drain, dev.source, size.w, size.l});
     }
     for (const auto &f : fingers) {
-        const Template &t = tech.cell;
+        const Template &t = tech.row_template;
         Coord room = f.type == FetType::N ? t.ndiff_top - std::max(t.ndiff_bottom, t.ndiff_gate_edge)
                                           : std::min(t.pdiff_top, t.height - t.pdiff_gate_edge) - t.pdiff_bottom;
         if (f.w > room)
@@ -140,23 +140,23 @@ int width_bound(const Tech &tech, const std::vector<Finger> &fingers) {
             ++terminals[f.drain];
             ++terminals[f.source];
             length += f.l;
-            FingerSlots s = slots_of(tech, f);
-            Coord ends = s.end_left + s.end_right;
+            FingerSlots finger_slots = slots_of(tech, f);
+            Coord ends = finger_slots.end_left + finger_slots.end_right;
             end_min = end_min < 0 ? ends : std::min(end_min, ends);
         }
         if (!count)
             continue;
 
-        // every net with an odd number of terminals ends a strip
+        // Every net with an odd number of terminals ends a strip.
         int odd = 0;
         for (const auto &[net, n] : terminals)
             odd += n % 2;
         int strips = std::max(1, (odd + 1) / 2);
         length += strips * end_min + (count - strips) * plain_slot_width(r) +
                   (strips - 1) * r.drawn("hvdifftap.15a");
-        Coord side = type == FetType::N ? tech.cell.ndiff_side : tech.cell.pdiff_side;
+        Coord side = type == FetType::N ? tech.row_template.ndiff_side : tech.row_template.pdiff_side;
         length += 2 * side;
-        int sites = static_cast<int>((length + tech.cell.site_width - 1) / tech.cell.site_width);
+        int sites = static_cast<int>((length + tech.row_template.site_width - 1) / tech.row_template.site_width);
         bound = std::max(bound, sites);
     }
     return bound;
@@ -167,7 +167,7 @@ int width_bound(const Tech &tech, const std::vector<Finger> &fingers) {
 CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic &schematic,
                     SearchReport &report) {
     const Rules &r = tech.rules;
-    const Template &t = tech.cell;
+    const Template &t = tech.row_template;
 
     CellPlan plan;
     plan.fingers = fingers_of(tech, schematic);
@@ -176,7 +176,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
     for (const auto &f : fingers)
         slot_of.push_back(slots_of(tech, f));
 
-    // nets and their classes
+    // net classes
     Nets nets;
     nets.of(kGround);
     nets.of(kPower);
@@ -193,8 +193,8 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             nets.plain_ok.insert(net);
         if (nets.gate_nets.count(net) && net != nets.of(kGround) && net != nets.of(kPower))
             throw ModelError(schematic.path + ": net " + nets.name[net] +
-                             " drives a gate and sits on a source or drain, which the first form of the model "
-                             "cannot route");
+                             " drives a gate and sits on a source or drain, which needs routing on met1, not "
+                             "built yet");
     }
     const int ground = nets.of(kGround), power = nets.of(kPower);
 
@@ -204,7 +204,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
     params.set("random_seed", source.seed);
     solver.set(params);
 
-    auto ival = [&](Coord v) { return ctx.int_val(static_cast<int64_t>(v)); };
+    auto constant = [&](Coord v) { return ctx.int_val(static_cast<int64_t>(v)); };
     const Coord to_gate = r.drawn("licon.11");
     const Coord li_space = r.drawn("li.3");
     const Coord li_keep = half_up(li_space);
@@ -241,7 +241,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             continue;
         }
 
-        // one finger a position and one position a finger
+        // placement permutation
         vars.at_pos.assign(count, {});
         for (int k = 0; k < count; ++k)
             for (int m = 0; m < count; ++m) {
@@ -261,7 +261,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             solver.add(z3::atmost(one, 1) && z3::atleast(one, 1));
         }
 
-        // fingers of one device keep their written order
+        // device fingers in written order
         auto position = [&](int m) {
             z3::expr sum = ctx.int_val(0);
             for (int k = 0; k < count; ++k)
@@ -273,7 +273,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
                 if (fingers[members[a]].device == fingers[members[b]].device)
                     solver.add(position(a) < position(b));
 
-        // terminal nets by flip: unflipped has the source on the left
+        // An unflipped finger has its source on the left.
         auto left_net = [&](int m) {
             const Finger &f = fingers[members[m]];
             return z3::ite(flip[members[m]], ctx.int_val(nets.of(f.drain)), ctx.int_val(nets.of(f.source)));
@@ -302,7 +302,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             solver.add(gap >= 0 && gap <= 2);
             vars.gap.push_back(gap);
 
-            // shared diffusion needs one net and one width on both sides
+            // shared diffusion
             z3::expr same_net = net_at(k, true) == net_at(k + 1, false);
             z3::expr same_w = pick(k, width_of) == pick(k + 1, width_of);
             solver.add(z3::implies(gap != 2, same_net && same_w));
@@ -313,44 +313,43 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             solver.add(z3::implies(gap == 0, plain_ok));
         }
 
-        // gate positions along the row
+        // gate positions
         z3::expr x = vars.start + pick(0, [&](int i) { return slot_of[i].end_left; });
         for (int k = 0; k < count; ++k) {
             vars.gate_x.push_back(x);
             if (k + 1 == count)
                 break;
             z3::expr gap_width =
-                z3::ite(vars.gap[k] == 0, ival(plain_slot_width(r)),
+                z3::ite(vars.gap[k] == 0, constant(plain_slot_width(r)),
                         z3::ite(vars.gap[k] == 1, pick(k, [&](int i) { return slot_of[i].shared; }),
                                 pick(k, [&](int i) { return slot_of[i].end_right; }) +
-                                    ival(r.drawn("hvdifftap.15a")) +
+                                    constant(r.drawn("hvdifftap.15a")) +
                                     pick(k + 1, [&](int i) { return slot_of[i].end_left; })));
             x = x + pick(k, length_of) + gap_width;
         }
         z3::expr row_end = vars.gate_x[count - 1] + pick(count - 1, length_of) +
                            pick(count - 1, [&](int i) { return slot_of[i].end_right; });
         Coord side = row ? t.pdiff_side : t.ndiff_side;
-        solver.add(vars.start >= ival(side));
-        solver.add(row_end + ival(side) <= width * ival(t.site_width));
+        solver.add(vars.start >= constant(side));
+        solver.add(row_end + constant(side) <= width * constant(t.site_width));
 
         for (int m = 0; m < count; ++m) {
-            z3::expr gx = ctx.int_val(0);
+            z3::expr gate_left = ctx.int_val(0);
             for (int k = 0; k < count; ++k)
-                gx = z3::ite(vars.at_pos[k][m], vars.gate_x[k], gx);
-            gate_x_of[members[m]] = gx;
+                gate_left = z3::ite(vars.at_pos[k][m], vars.gate_x[k], gate_left);
+            gate_x_of[members[m]] = gate_left;
         }
 
-        // contactable slots: left of the first finger, right of every
-        // finger, and left of a finger after a break
+        // contact slots
         auto add_slot = [&](int k, bool right, const z3::expr &active) {
             z3::expr span = pick(k, [&](int i) { return slot_of[i].span_x; });
             z3::expr li = pick(k, [&](int i) { return slot_of[i].li_x; });
-            z3::expr cut_lo = right ? vars.gate_x[k] + pick(k, length_of) + ival(to_gate)
-                                    : vars.gate_x[k] - ival(to_gate) - span;
-            Slot s{row == 1, active, net_at(k, right), cut_lo - li, cut_lo + span + li,
+            z3::expr cut_lo = right ? vars.gate_x[k] + pick(k, length_of) + constant(to_gate)
+                                    : vars.gate_x[k] - constant(to_gate) - span;
+            Slot slot{row == 1, active, net_at(k, right), cut_lo - li, cut_lo + span + li,
                    pick(k, [&](int i) { return slot_of[i].li_y0; }),
                    pick(k, [&](int i) { return slot_of[i].li_y1; })};
-            slots.push_back(s);
+            slots.push_back(slot);
         };
         add_slot(0, false, ctx.bool_val(true));
         for (int k = 0; k < count; ++k) {
@@ -363,25 +362,24 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
     }
 
     // ---- nets on contacts ---------------------------------------------------
-    for (const auto &s : slots) {
-        solver.add(z3::implies(s.active, s.net != (s.p_row ? ground : power)));
+    for (const auto &slot : slots) {
+        solver.add(z3::implies(slot.active, slot.net != (slot.p_row ? ground : power)));
         for (int g : nets.gate_nets)
             if (g != ground && g != power)
-                solver.add(z3::implies(s.active, s.net != g));
-        solver.add(z3::implies(s.active, s.lo >= ival(li_keep) && s.hi + ival(li_keep) <= width * ival(t.site_width)));
+                solver.add(z3::implies(slot.active, slot.net != g));
+        solver.add(z3::implies(slot.active, slot.lo >= constant(li_keep) && slot.hi + constant(li_keep) <= width * constant(t.site_width)));
     }
 
-    // A signal net is one vertical li1 strap, so at most one contact a row.
-    // The bar between its two contacts is their overlap along the row, which
-    // must be a legal li1 width.
+    // One li1 strap a signal net, so one contact a row. The strap's bar is
+    // the overlap of its two contacts and must be a legal li1 width.
     for (std::size_t a = 0; a < slots.size(); ++a)
         for (std::size_t b = a + 1; b < slots.size(); ++b) {
-            const Slot &s = slots[a], &u = slots[b];
-            z3::expr shared = s.active && u.active && s.net == u.net && s.net != ground && s.net != power;
-            if (s.p_row == u.p_row)
+            const Slot &one = slots[a], &other = slots[b];
+            z3::expr shared = one.active && other.active && one.net == other.net && one.net != ground && one.net != power;
+            if (one.p_row == other.p_row)
                 solver.add(!shared);
             else
-                solver.add(z3::implies(shared, z3::min(s.hi, u.hi) - z3::max(s.lo, u.lo) >= ival(r.drawn("li.1"))));
+                solver.add(z3::implies(shared, z3::min(one.hi, other.hi) - z3::max(one.lo, other.lo) >= constant(r.drawn("li.1"))));
         }
 
     // ---- gate contacts ------------------------------------------------------
@@ -402,9 +400,9 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             (fingers[i].type == FetType::N ? n_side : p_side).push_back(i);
         if (n_side.size() != p_side.size())
             throw ModelError(schematic.path + ": gate net " + nets.name[net] +
-                             " has unequal n and p fingers, which the first form of the model cannot align");
+                             " has unequal n and p fingers; gate lines of one n and one p finger only are built");
 
-        // each n gate lines up with a p gate of the same net and length
+        // n and p gates aligned
         for (int i : n_side) {
             z3::expr any = ctx.bool_val(false);
             for (int j : p_side)
@@ -416,26 +414,26 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         std::string base = "pad_" + std::to_string(net);
         PadVars pad{net, ctx.int_const((base + "_x").c_str()), ctx.int_const((base + "_lo").c_str()),
                     ctx.int_const((base + "_hi").c_str())};
-        z3::expr poly_x0 = pad.licon_x - ival(r.drawn("licon.8"));
-        z3::expr poly_x1 = pad.licon_x + ival(pad_span + r.drawn("licon.8"));
-        // the gap-row poly spans exactly the pad and the net's gates
+        z3::expr poly_x0 = pad.licon_x - constant(r.drawn("licon.8"));
+        z3::expr poly_x1 = pad.licon_x + constant(pad_span + r.drawn("licon.8"));
+        // gap-row poly
         z3::expr lo_is = pad.lo == poly_x0, hi_is = pad.hi == poly_x1;
         solver.add(pad.lo <= poly_x0 && pad.hi >= poly_x1);
         for (int i : members) {
-            z3::expr gate_end = gate_x_of[i] + ival(fingers[i].l);
+            z3::expr gate_end = gate_x_of[i] + constant(fingers[i].l);
             solver.add(pad.lo <= gate_x_of[i] && pad.hi >= gate_end);
             lo_is = lo_is || pad.lo == gate_x_of[i];
             hi_is = hi_is || pad.hi == gate_end;
         }
         solver.add(lo_is && hi_is);
-        solver.add(pad.lo >= ival(poly_keep) && pad.hi + ival(poly_keep) <= width * ival(t.site_width));
-        solver.add(pad.licon_x - ival(r.drawn("licon.15")) >= ival(npc_keep));
-        solver.add(pad.licon_x + ival(pad_span + r.drawn("licon.15") + npc_keep) <= width * ival(t.site_width));
+        solver.add(pad.lo >= constant(poly_keep) && pad.hi + constant(poly_keep) <= width * constant(t.site_width));
+        solver.add(pad.licon_x - constant(r.drawn("licon.15")) >= constant(npc_keep));
+        solver.add(pad.licon_x + constant(pad_span + r.drawn("licon.15") + npc_keep) <= width * constant(t.site_width));
         pads.push_back(pad);
     }
 
-    auto pad_li_lo = [&](const PadVars &p) { return p.licon_x - ival(r.drawn("licon.4")); };
-    auto pad_li_hi = [&](const PadVars &p) { return p.licon_x + ival(pad_span + r.drawn("licon.4")); };
+    auto pad_li_lo = [&](const PadVars &p) { return p.licon_x - constant(r.drawn("licon.4")); };
+    auto pad_li_hi = [&](const PadVars &p) { return p.licon_x + constant(pad_span + r.drawn("licon.4")); };
 
     for (std::size_t a = 0; a < pads.size(); ++a)
         for (std::size_t b = a + 1; b < pads.size(); ++b) {
@@ -444,20 +442,19 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
                                  li_space));
         }
 
-    // Bars that cross the gap row keep li.3 from every gate pad. The
-    // contacts' own li1 stays in its row, li.3 or more below or above a pad.
-    for (const auto &s : slots)
-        for (const auto &u : slots) {
-            if (s.p_row || !u.p_row)
+    // straps across the gap row clear of gate pads
+    for (const auto &n_slot : slots)
+        for (const auto &p_slot : slots) {
+            if (n_slot.p_row || !p_slot.p_row)
                 continue;
-            z3::expr crossing = s.active && u.active && s.net == u.net && s.net != ground && s.net != power;
-            z3::expr bar_lo = z3::max(s.lo, u.lo), bar_hi = z3::min(s.hi, u.hi);
+            z3::expr crossing = n_slot.active && p_slot.active && n_slot.net == p_slot.net && n_slot.net != ground && n_slot.net != power;
+            z3::expr bar_lo = z3::max(n_slot.lo, p_slot.lo), bar_hi = z3::min(n_slot.hi, p_slot.hi);
             for (const auto &p : pads)
                 solver.add(z3::implies(crossing, separated(bar_lo, bar_hi, pad_li_lo(p), pad_li_hi(p), li_space)));
         }
 
     // ---- pins ---------------------------------------------------------------
-    // A gate pin sits on the lowest track whose mcon the pad can reach.
+    // Gate pins sit on the lowest track that the pad reaches.
     Coord pad_li_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2 - r.drawn("li.5");
     int gate_track = t.signal_first;
     while (t.track_y(gate_track) - footprint < pad_li_y0)
@@ -470,14 +467,14 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             continue;
         int net = nets.of(port);
         z3::expr column = ctx.int_const(("column_" + port).c_str());
-        z3::expr column_x = ival(t.li1_first) + column * ival(t.li1_pitch);
+        z3::expr column_x = constant(t.li1_first) + column * constant(t.li1_pitch);
         solver.add(column >= 0);
         if (nets.gate_nets.count(net)) {
             bool found = false;
             for (const auto &p : pads)
                 if (p.net == net) {
-                    solver.add(pad_li_lo(p) <= column_x - ival(footprint) &&
-                               pad_li_hi(p) >= column_x + ival(footprint));
+                    solver.add(pad_li_lo(p) <= column_x - constant(footprint) &&
+                               pad_li_hi(p) >= column_x + constant(footprint));
                     found = true;
                 }
             if (!found)
@@ -488,15 +485,15 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         }
 
         z3::expr track = ctx.int_const(("track_" + port).c_str());
-        z3::expr track_y = ival(t.met1_first) + track * ival(t.met1_pitch);
+        z3::expr track_y = constant(t.met1_first) + track * constant(t.met1_pitch);
         solver.add(track >= t.signal_first && track <= t.signal_last && track != gate_track);
         z3::expr every_x = ctx.bool_val(true), reach_low = ctx.bool_val(false), reach_high = ctx.bool_val(false);
-        for (const auto &s : slots) {
-            z3::expr mine = s.active && s.net == net;
-            every_x = every_x && z3::implies(mine, s.lo <= column_x - ival(footprint) &&
-                                                       s.hi >= column_x + ival(footprint));
-            reach_low = reach_low || (mine && s.y0 <= track_y - ival(footprint));
-            reach_high = reach_high || (mine && s.y1 >= track_y + ival(footprint));
+        for (const auto &slot : slots) {
+            z3::expr mine = slot.active && slot.net == net;
+            every_x = every_x && z3::implies(mine, slot.lo <= column_x - constant(footprint) &&
+                                                       slot.hi >= column_x + constant(footprint));
+            reach_low = reach_low || (mine && slot.y0 <= track_y - constant(footprint));
+            reach_high = reach_high || (mine && slot.y1 >= track_y + constant(footprint));
         }
         solver.add(every_x && reach_low && reach_high);
         for (const auto &other : output_tracks)
@@ -514,7 +511,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
     for (int w = report.bound; w < report.start; ++w)
         report.widths.push_back({w, WidthResult::NotTried});
 
-    // z3 counts rlimit while the model is built; only the search is charged
+    // z3 counts rlimit while the model is built, so that count is taken off.
     auto rlimit_count = [&]() {
         z3::stats stats = solver.statistics();
         for (unsigned i = 0; i < stats.size(); ++i)
@@ -533,7 +530,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         if (used >= source.rlimit) {
             report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted before width " +
                              std::to_string(w);
-            throw ModelError(report.failure);
+            throw ModelError(source.path + ": " + report.failure);
         }
         z3::params limit(ctx);
         limit.set("rlimit", static_cast<unsigned>(std::min<std::uint64_t>(source.rlimit - used, 4000000000u)));
@@ -544,12 +541,12 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
         used = rlimit_count() - baseline;
         report.rlimit_used = used;
 
-        // z3 looks at its limit only now and then, so a check can overrun it
+        // z3 looks at its limit only now and then, so a check can overrun it.
         if (used > source.rlimit) {
             report.widths.push_back({w, WidthResult::Unknown});
             report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted at width " +
                              std::to_string(w) + " (" + std::to_string(used) + " used)";
-            throw ModelError(report.failure);
+            throw ModelError(source.path + ": " + report.failure);
         }
 
         if (result == z3::unknown) {
@@ -560,7 +557,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
                                  std::to_string(w) + " (z3: " + reason + ")";
             else
                 report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" + reason + ")";
-            throw ModelError(report.failure);
+            throw ModelError(source.path + ": " + report.failure);
         }
         if (result == z3::unsat) {
             report.widths.push_back({w, WidthResult::Unsat});
@@ -605,7 +602,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
 
     report.failure = "no width from " + std::to_string(report.start) + " to " + std::to_string(source.max_sites) +
                      " sites is satisfiable";
-    throw ModelError(report.failure);
+    throw ModelError(source.path + ": " + report.failure);
 }
 
 std::string report_text(const SearchReport &report) {

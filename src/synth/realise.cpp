@@ -16,7 +16,7 @@ const std::string kGround = "VGND", kPower = "VPWR", kSubstrate = "VNB", kWell =
 // ---- template layers --------------------------------------------------------
 
 void draw_frame(const Tech &tech, DrawnCell &out, bool tap) {
-    const Template &t = tech.cell;
+    const Template &t = tech.row_template;
     Cell &c = out.cell;
     Coord w = out.width, h = out.height;
 
@@ -35,7 +35,7 @@ void draw_frame(const Tech &tech, DrawnCell &out, bool tap) {
         c.add("hvntm", {0, 0, w, t.logic_hvntm_top});
     }
 
-    // rails with one mcon a site on the site grid
+    // rails, one mcon a site
     Coord half_met = t.rail_met1_width / 2, half_li = t.rail_li1_width / 2;
     Coord mcon = tech.rules.drawn("ct.1");
     for (auto [net, y] : {std::pair<std::string, Coord>{kGround, 0}, {kPower, h}}) {
@@ -88,7 +88,7 @@ void check_spacing(const std::vector<std::pair<std::string, Rect>> &shapes, Coor
 
 DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &plan) {
     const Rules &r = tech.rules;
-    const Template &t = tech.cell;
+    const Template &t = tech.row_template;
 
     DrawnCell out;
     out.cell.name = source.name;
@@ -108,23 +108,23 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
 
     // ---- rows -----------------------------------------------------------------
     for (int row = 0; row < 2; ++row) {
-        const RowPlan &rp = row ? plan.p : plan.n;
-        const int count = static_cast<int>(rp.finger.size());
+        const RowPlan &row_plan = row ? plan.p : plan.n;
+        const int count = static_cast<int>(row_plan.finger.size());
         if (!count)
             continue;
 
-        auto finger = [&](int k) -> const Finger & { return plan.fingers[rp.finger[k]]; };
-        auto net_left = [&](int k) { return rp.flip[k] ? finger(k).drain : finger(k).source; };
-        auto net_right = [&](int k) { return rp.flip[k] ? finger(k).source : finger(k).drain; };
+        auto finger = [&](int k) -> const Finger & { return plan.fingers[row_plan.finger[k]]; };
+        auto net_left = [&](int k) { return row_plan.flip[k] ? finger(k).drain : finger(k).source; };
+        auto net_right = [&](int k) { return row_plan.flip[k] ? finger(k).source : finger(k).drain; };
         auto diff_y0 = [&](int k) { return row ? t.pdiff_bottom : t.ndiff_top - finger(k).w; };
 
-        // contacts of one slot; returns its extent along the row
+        // one contacted slot and its extent
         auto place_slot = [&](int k, SlotEnd end, const std::string &net) {
             ContactSlot slot = contact_slot(r, finger(k).w, end);
-            Coord x0 = end == SlotEnd::Left ? rp.gate_x[k] - slot.width : rp.gate_x[k] + finger(k).l;
+            Coord x0 = end == SlotEnd::Left ? row_plan.gate_x[k] - slot.width : row_plan.gate_x[k] + finger(k).l;
             Coord y0 = diff_y0(k);
-            for (const auto &cu : slot.cuts)
-                c.add("licon", {x0 + cu.x0, y0 + cu.y0, x0 + cu.x1, y0 + cu.y1});
+            for (const auto &cut_box : slot.cuts)
+                c.add("licon", {x0 + cut_box.x0, y0 + cut_box.y0, x0 + cut_box.x1, y0 + cut_box.y1});
             Rect li{x0 + slot.li1.x0, y0 + slot.li1.y0, x0 + slot.li1.x1, y0 + slot.li1.y1};
             if (net == kGround)
                 li.y0 = 0;
@@ -140,18 +140,18 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
             return std::pair<Coord, Coord>{x0, x0 + slot.width};
         };
 
-        // diffusion strips, contacts and gates
+        // strips, contacts and gates
         Coord strip_x0 = place_slot(0, SlotEnd::Left, net_left(0)).first;
         for (int k = 0; k < count; ++k) {
             const Finger &f = finger(k);
-            Coord gx = rp.gate_x[k];
+            Coord gate_left = row_plan.gate_x[k];
             Coord y0 = diff_y0(k), y1 = y0 + f.w;
-            Rect gate = row ? Rect{gx, pad_y0, gx + f.l, y1 + r.drawn("poly.8")}
-                            : Rect{gx, y0 - r.drawn("poly.8"), gx + f.l, pad_y1};
+            Rect gate = row ? Rect{gate_left, pad_y0, gate_left + f.l, y1 + r.drawn("poly.8")}
+                            : Rect{gate_left, y0 - r.drawn("poly.8"), gate_left + f.l, pad_y1};
             c.add("poly", gate);
             poly_shapes.push_back({f.gate, gate});
 
-            int gap = k + 1 < count ? rp.gap[k] : 2;
+            int gap = k + 1 < count ? row_plan.gap[k] : 2;
             if (gap == 0)
                 continue;
             Coord strip_x1 = place_slot(k, gap == 1 ? SlotEnd::Shared : SlotEnd::Right, net_right(k)).second;
@@ -163,7 +163,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
         }
     }
 
-    // signal straps: the contacts' li1 joined by a bar as wide as the narrower
+    // signal straps
     for (auto &[net, pieces] : strap) {
         if (pieces.size() > 1) {
             Rect bar = pieces.front();
@@ -216,7 +216,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
                            r.drawn("licon.15"), r.drawn("licon.15")));
     }
 
-    // nitride cuts closer than npc.2 are merged
+    // npc merged across gaps under npc.2
     std::sort(npc.begin(), npc.end(), [](const Rect &a, const Rect &b) { return a.x0 < b.x0; });
     for (std::size_t i = 0; i < npc.size(); ++i) {
         Rect merged = npc[i];
@@ -247,7 +247,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
 
 DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schematic &schematic) {
     const Rules &r = tech.rules;
-    const Template &t = tech.cell;
+    const Template &t = tech.row_template;
     if (!schematic.devices.empty())
         throw LayoutError(schematic.path + ": the tap cell's schematic must hold no devices");
 
@@ -259,7 +259,7 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
     draw_frame(tech, out, true);
     Cell &c = out.cell;
 
-    // p-tap above the hvntm strip, below the n-well; n-tap inside the well
+    // p-tap and n-tap
     Rect ptap{t.ptap_side, t.tap_hvntm_top + r.drawn("hvntm.6a"), out.width - t.ptap_side,
               t.nwell_bottom - r.drawn("hvdifftap.20")};
     Rect ntap{t.ntap_side, t.nwell_bottom + r.drawn("hvdifftap.19"), out.width - t.ntap_side,
@@ -267,7 +267,7 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
     if (ptap.height() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
         throw LayoutError(source.name + ": the template leaves no room for the taps");
 
-    // licon.7 is met along the p-tap and across the n-tap
+    // licon.7 applies along the p-tap and across the n-tap.
     struct TapPart {
         Rect box;
         std::string net;
@@ -280,9 +280,9 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
         if (cuts.size() < 2)
             throw LayoutError(source.name + ": a tap holds fewer than two cuts");
         Rect span = cuts.front();
-        for (const auto &cu : cuts) {
-            c.add("licon", cu);
-            span = bounding(span, cu);
+        for (const auto &cut_box : cuts) {
+            c.add("licon", cut_box);
+            span = bounding(span, cut_box);
         }
         Rect li = part.net == kGround ? grow(span, r.drawn("li.5"), r.drawn("licon.4"))
                                       : grow(span, r.drawn("licon.4"), r.drawn("li.5"));

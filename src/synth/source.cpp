@@ -7,6 +7,7 @@
 #include <cctype>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include <toml++/toml.hpp>
@@ -18,10 +19,20 @@ namespace {
     throw SourceError(path + ": " + where + ": " + problem);
 }
 
-std::string lower(std::string s) {
-    std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-    return s;
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
 }
+
+// a letter, then letters, digits and underscores
+bool plain_name(const std::string &name) {
+    if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0])))
+        return false;
+    return std::all_of(name.begin(), name.end(),
+                       [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+const std::vector<std::string> kSupplies = {"VGND", "VNB", "VPB", "VPWR"};
 
 // SPICE number with an optional scale suffix, in the unit of the line (um here)
 bool spice_number(const std::string &text, double &value) {
@@ -75,6 +86,7 @@ Schematic read_schematic(const std::string &path, const std::string &cell) {
     Schematic s;
     s.path = path;
     bool inside = false, found = false;
+    std::map<std::string, int> device_line;
     for (const auto &[line, text] : lines) {
         std::istringstream words(text);
         std::vector<std::string> w;
@@ -93,6 +105,9 @@ Schematic read_schematic(const std::string &path, const std::string &cell) {
                 found = true;
                 s.name = w[1];
                 s.ports.assign(w.begin() + 2, w.end());
+                for (std::size_t i = 0; i < s.ports.size(); ++i)
+                    if (std::find(s.ports.begin(), s.ports.begin() + i, s.ports[i]) != s.ports.begin() + i)
+                        fail(path, where, "port " + s.ports[i] + " is listed twice");
                 s.lines.push_back(text);
             }
             continue;
@@ -112,6 +127,10 @@ Schematic read_schematic(const std::string &path, const std::string &cell) {
             fail(path, where, "device line needs drain, gate, source, body and model");
         Device d;
         d.name = w[0];
+        auto [earlier, fresh] = device_line.insert({lower(d.name), line});
+        if (!fresh)
+            fail(path, where, "device " + d.name + " on line " + std::to_string(line) +
+                                  " has the name of the device on line " + std::to_string(earlier->second));
         d.drain = w[1];
         d.gate = w[2];
         d.source = w[3];
@@ -134,6 +153,9 @@ Schematic read_schematic(const std::string &path, const std::string &cell) {
                 d.spec.l = value;
                 have_l = true;
             } else if (key == "nf") {
+                if (value != static_cast<int>(value) || value < 1)
+                    fail(path, where, "nf=" + w[i].substr(eq + 1) + " is not a whole number of fingers "
+                                      "(legal range: 1 or more)");
                 d.spec.nf = static_cast<int>(value);
             } else if (key == "m" || key == "mult") {
                 if (value != 1)
@@ -166,6 +188,9 @@ CellSource read_cell_source(const std::string &path) {
     c.name = t["name"].value_or(std::string());
     if (c.name.empty())
         fail(path, "name", "missing");
+    if (!plain_name(c.name))
+        fail(path, "name", "'" + c.name + "' is not a plain cell name (legal: a letter, then letters, digits "
+                           "and underscores)");
     std::string kind = t["kind"].value_or(std::string("logic"));
     if (kind == "logic")
         c.kind = CellKind::Logic;
@@ -174,10 +199,25 @@ CellSource read_cell_source(const std::string &path) {
     else
         fail(path, "kind", "'" + kind + "' (legal values: logic, tap)");
 
+    // keys
+    const std::set<std::string> common = {"name", "kind", "schematic", "pins"};
+    const std::set<std::string> search = {"seed", "rlimit", "start_sites", "max_sites"};
+    for (const auto &[key, node] : t) {
+        std::string name(key.str());
+        if (common.count(name) || (c.kind == CellKind::Logic && search.count(name)))
+            continue;
+        if (search.count(name))
+            fail(path, name, "unknown key for a tap cell, which is drawn without the solver "
+                             "(legal keys: name, kind, schematic, pins)");
+        fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, start_sites, "
+                         "max_sites)");
+    }
+
     c.schematic = t["schematic"].value_or(std::string());
     if (c.schematic.empty())
         fail(path, "schematic", "missing");
 
+    // pins
     auto *pins = t["pins"].as_array();
     if (!pins || pins->empty())
         fail(path, "pins", "missing");
@@ -185,9 +225,18 @@ CellSource read_cell_source(const std::string &path) {
         auto name = p.value<std::string>();
         if (!name)
             fail(path, "pins", "not a list of names");
+        if (!plain_name(*name))
+            fail(path, "pins", "'" + *name + "' is not a plain pin name (legal: a letter, then letters, digits "
+                               "and underscores)");
+        if (std::count(c.pins.begin(), c.pins.end(), *name))
+            fail(path, "pins", *name + " is listed twice");
         c.pins.push_back(*name);
     }
+    for (const auto &supply : kSupplies)
+        if (!std::count(c.pins.begin(), c.pins.end(), supply))
+            fail(path, "pins", supply + " is missing (every cell has the ports VGND, VNB, VPB and VPWR)");
 
+    // search limits
     if (c.kind == CellKind::Logic) {
         auto rlimit = t["rlimit"].value<std::int64_t>();
         if (!rlimit || *rlimit <= 0)

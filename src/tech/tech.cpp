@@ -266,13 +266,13 @@ LayerMap load_layers(const std::string &path) {
 Tech Tech::load(const std::string &dir) {
     Tech tech;
     tech.rules = Rules::load(dir + "/rules.toml");
-    tech.cell = Template::load(dir + "/template.toml");
+    tech.row_template = Template::load(dir + "/template.toml");
     tech.layers = load_layers(dir + "/layers.toml");
 
     // end caps of rows flipped about a rail must keep poly.2 between them
     Coord edge = tech.rules.drawn("poly.8") + (tech.rules.drawn("poly.2") + 1) / 2;
-    for (auto [key, value] : {std::pair<const char *, Coord>{"ndiff.gate_edge", tech.cell.ndiff_gate_edge},
-                              {"pdiff.gate_edge", tech.cell.pdiff_gate_edge}})
+    for (auto [key, value] : {std::pair<const char *, Coord>{"ndiff.gate_edge", tech.row_template.ndiff_gate_edge},
+                              {"pdiff.gate_edge", tech.row_template.pdiff_gate_edge}})
         if (value < edge)
             fail(dir + "/template.toml", key,
                  um_text(value) + " um leaves gate end caps of flipped rows closer than poly.2 (legal range: " +

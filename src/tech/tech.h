@@ -83,7 +83,7 @@ LayerMap load_layers(const std::string &path);
 
 struct Tech {
     Rules rules;
-    Template cell;
+    Template row_template;
     LayerMap layers;
 
     // tech/rules.toml, tech/template.toml and tech/layers.toml under dir

@@ -29,7 +29,7 @@ void layer_groups(std::ostringstream &out, const std::vector<Shape> &shapes, con
 } // namespace
 
 std::string lef_text(const Tech &tech, const DrawnCell &cell, bool tap) {
-    const Template &t = tech.cell;
+    const Template &t = tech.row_template;
     const std::string &name = cell.cell.name;
     std::ostringstream out;
     out << "# Written by avid cell; do not edit.\n";

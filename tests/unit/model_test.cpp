@@ -26,22 +26,6 @@ namespace {
 
 // ---- helpers ----------------------------------------------------------------
 
-struct Outcome {
-    int status = 0;
-    std::string log;
-};
-
-Outcome run_cell(const std::string &cell_file, const fs::path &out) {
-    fs::path log = out.parent_path() / (out.filename().string() + ".log");
-    int status = run_avid("cell " + cell_file + " --out '" + out.string() + "'", log);
-    return {status, contents(log)};
-}
-
-void expect_no_views(const fs::path &out, const std::string &cell) {
-    for (const std::string ext : {".gds", ".lef", ".cdl", ".gds.partial"})
-        EXPECT_FALSE(fs::exists(out / (cell + ext))) << "written after a failed run: " << cell + ext;
-}
-
 Coord sites_for(Coord length, Coord site) { return (length + site - 1) / site; }
 
 class Bound : public ::testing::Test {
@@ -132,8 +116,7 @@ TEST(CellRun, NarrowDeviceWritesNothing) {
     EXPECT_NE(run.log.find("MN0"), std::string::npos) << run.log;
     EXPECT_NE(run.log.find("w:"), std::string::npos) << run.log;
     EXPECT_NE(run.log.find("0.42"), std::string::npos) << run.log;
-    expect_no_views(out, "inv_narrow");
-    EXPECT_FALSE(fs::exists(out / "inv_narrow.report"));
+    expect_failure_report(out, "inv_narrow", run.log);
 }
 
 TEST(CellRun, SmallRlimitWritesNoView) {
@@ -142,19 +125,12 @@ TEST(CellRun, SmallRlimitWritesNoView) {
     Outcome run = run_cell("tests/cases/inv_1_rlimit.cell", out);
 
     EXPECT_NE(run.status, 0) << run.log;
-    expect_no_views(out, "inv_1");
+    EXPECT_NE(run.log.find("tests/cases/inv_1_rlimit.cell"), std::string::npos) << run.log;
+    expect_failure_report(out, "inv_1", run.log);
 
-    fs::path report = out / "inv_1.report";
-    if (fs::exists(report)) {
-        std::string text = contents(report);
-        auto at = text.find("failure ");
-        ASSERT_NE(at, std::string::npos) << "report does not name the failure:\n" << text;
-        EXPECT_NE(text.find("rlimit_limit  10\n"), std::string::npos) << text;
-        EXPECT_NE(text.find("found_sites   0\n"), std::string::npos) << text;
-        std::string failure = text.substr(at + 8, text.find('\n', at) - at - 8);
-        failure.erase(0, failure.find_first_not_of(' '));
-        EXPECT_NE(run.log.find(failure), std::string::npos) << "report and message differ:\n" << run.log;
-    }
+    std::string text = contents(out / "inv_1.report");
+    EXPECT_EQ(report_value(text, "rlimit_limit"), "10") << text;
+    EXPECT_EQ(report_value(text, "found_sites"), "0") << text;
 }
 
 // ---- band limits ------------------------------------------------------------
@@ -166,7 +142,7 @@ TEST(CellRun, FingerOneStepOverItsBandRefused) {
         Outcome run = run_cell("tests/cases/" + cell + ".cell", out);
         EXPECT_NE(run.status, 0) << run.log;
         EXPECT_NE(run.log.find("up to " + legal + " um"), std::string::npos) << run.log;
-        expect_no_views(out, cell);
+        expect_failure_report(out, cell, run.log);
     }
 }
 
@@ -185,7 +161,7 @@ TEST(CellRun, NetOnGateAndDrainRefusedByName) {
     Outcome run = run_cell("tests/cases/buf_chain.cell", out);
     EXPECT_NE(run.status, 0) << run.log;
     EXPECT_NE(run.log.find("net n1 drives a gate"), std::string::npos) << run.log;
-    expect_no_views(out, "buf_chain");
+    expect_failure_report(out, "buf_chain", run.log);
 }
 
 // ---- search limits ----------------------------------------------------------
@@ -194,15 +170,19 @@ TEST(CellRun, SearchLimitsRefused) {
     ScratchDir scratch("limits");
     struct Case {
         std::string cell, says;
+        bool in_cell_file;      // refused while the .cell file is read
     };
-    for (const Case &c : {Case{"inv_1_start_above_max", "start_sites: 6 is above max_sites 5"},
-                          Case{"inv_1_start_text", "start_sites: not a whole number"},
-                          Case{"inv_1_max_below_bound", "max_sites 3 is below the first width searched, 4"}}) {
+    for (const Case &c : {Case{"inv_1_start_above_max", "start_sites: 6 is above max_sites 5", true},
+                          Case{"inv_1_start_text", "start_sites: not a whole number", true},
+                          Case{"inv_1_max_below_bound", "max_sites 3 is below the first width searched, 4", false}}) {
         fs::path out = scratch.path() / c.cell;
         Outcome run = run_cell("tests/cases/" + c.cell + ".cell", out);
         EXPECT_NE(run.status, 0) << c.cell << "\n" << run.log;
         EXPECT_NE(run.log.find(c.says), std::string::npos) << run.log;
-        expect_no_views(out, "inv_1");
+        if (c.in_cell_file)
+            EXPECT_FALSE(fs::exists(out)) << c.cell << " wrote into the output folder";
+        else
+            expect_failure_report(out, "inv_1", run.log);
     }
 }
 
@@ -231,7 +211,7 @@ TEST(CellRun, RlimitHoldsAtTheMeasuredCount) {
             EXPECT_NE(run.status, 0) << run.log;
             EXPECT_NE(run.log.find("rlimit of " + std::to_string(limit) + " exhausted"), std::string::npos)
                 << run.log;
-            expect_no_views(out, "inv_1");
+            expect_failure_report(out, "inv_1", run.log);
         }
     }
 }
@@ -249,7 +229,7 @@ TEST(CellRun, MissingOrGarbledSchematicRefused) {
         Outcome run = run_cell("tests/cases/" + c.cell + ".cell", out);
         EXPECT_NE(run.status, 0) << c.cell << "\n" << run.log;
         EXPECT_NE(run.log.find(c.says), std::string::npos) << run.log;
-        expect_no_views(out, c.name);
+        expect_failure_report(out, c.name, run.log);
     }
 }
 

@@ -161,9 +161,9 @@ TEST_F(RealRules, EveryRequiredRowPresent) {
 
 TEST(RealTech, LoadsTemplateAndLayers) {
     Tech tech = Tech::load(kSource + "/tech");
-    EXPECT_EQ(tech.cell.height, from_um(4.07));
-    EXPECT_EQ(tech.cell.site_width, from_um(0.48));
-    EXPECT_EQ(tech.cell.site, "avid_hv");
+    EXPECT_EQ(tech.row_template.height, from_um(4.07));
+    EXPECT_EQ(tech.row_template.site_width, from_um(0.48));
+    EXPECT_EQ(tech.row_template.site, "avid_hv");
     EXPECT_EQ(tech.layers.at("poly"), std::make_pair(66, 20));
     EXPECT_EQ(tech.layers.at("li1.pin"), std::make_pair(67, 16));
     EXPECT_EQ(tech.layers.at("met1.label"), std::make_pair(68, 5));
@@ -244,9 +244,7 @@ TEST_P(BadTechFile, RefusedWithMessage) {
                        "' --out '" + out.string() + "' > '" + log.string() + "' 2>&1");
     EXPECT_NE(status, 0);
     named(contents(log));
-    if (fs::exists(out))
-        for (const auto &entry : fs::directory_iterator(out))
-            ADD_FAILURE() << "written after a refused tech file: " << entry.path();
+    expect_failure_report(out, "inv_1", contents(log));
 }
 
 INSTANTIATE_TEST_SUITE_P(

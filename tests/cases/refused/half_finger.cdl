@@ -1,0 +1,5 @@
+* half_finger: inverter with nf=1.5 on the nfet
+.subckt half_finger A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1.5
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ends

@@ -1,0 +1,3 @@
+* tap_no_vpb: tap whose subcircuit has no VPB port
+.subckt tap_no_vpb VGND VNB VPWR
+.ends

@@ -1,0 +1,5 @@
+* twin_port: inverter with its input port written twice
+.subckt twin_port A A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ends

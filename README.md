@@ -34,7 +34,23 @@ A single cell is drawn with:
 build/cmake/avid cell cells/inv_1.cell
 ```
 
-It writes build/cells/inv_1.gds, inv_1.lef, inv_1.cdl and inv_1.report. The report gives the lower bound on the width, the result at every width searched, the width found and the z3 resource count (rlimit) that the search used. The search starts at the lower bound and stops at the first satisfiable width, so the width found is the least one. A .cell file may set start_sites to skip narrower widths, which are then reported as not tried with least_proved = no, and `avid` says so on its error output. The rlimit of each .cell file is its measured count with headroom. A search that needs more, or that z3 leaves undecided, fails the cell and writes no view.
+It writes build/cells/inv_1.gds, inv_1.lef, inv_1.cdl and inv_1.report. The report gives the lower bound on the width, the result at every width searched, the width found and the z3 resource count (rlimit) that the search used. The search starts at the lower bound and stops at the first satisfiable width, so the width found is the least one. A .cell file may set start_sites to skip narrower widths, which are then reported as not tried with least_proved = no, and `avid` says so on its error output. The rlimit of each .cell file is its measured count with headroom. A search that needs more, or that z3 leaves undecided, fails the cell.
+
+The keys of a .cell file are listed below. Any other key is refused, and so are the solver keys in a tap's file.
+
+| Key | Meaning |
+|---|---|
+| name | cell name: a letter, then letters, digits and underscores |
+| kind | logic (default) or tap |
+| schematic | path of the hand-written CDL, which holds `.subckt NAME` |
+| pins | LEF pin order, equal to the .subckt port order; each name once, and VGND, VNB, VPB and VPWR always present |
+| seed | z3 random seed (logic cells) |
+| rlimit | z3 resource limit of the whole search (logic cells) |
+| start_sites, max_sites | first and last width searched, 1 to 256 sites (logic cells; default bound and 64) |
+
+The schematic must give every device a name of its own, w and l in um, and a whole number of fingers (nf, 1 or more).
+
+A failed run follows one rule. If the .cell file cannot be read or is refused, or if the output folder holds the .cell file, the schematic or a tech file, nothing in the output folder is touched. Any later failure removes the cell's GDS, LEF, CDL and report of an earlier run and writes only NAME.report, whose failure line repeats the error message. The exit status is then non-zero.
 
 ## 3. Sign-off
 
