@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 TECH    := $(wildcard tech/*.toml)
 
-.PHONY: all deps tool cells cases views test unit signoff signoff-cases clean
+.PHONY: all deps tool cells cases views test unit signoff signoff-cases model-bench fa1-scaling clean
 
 all: cells
 
@@ -36,12 +36,15 @@ build/cells/%.gds: cells/%.cell cells/%.cdl $(TECH) $(AVID)
 	  status=$$?; echo "==== time avid cell $*: $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
 # layout test cases, drawn beside a tap of their own
-CASES := widest/inv_widest mixed/inv_mixed
+CASES := widest/inv_widest mixed/inv_mixed route/buf_chain route/nand3_stack route/nor3_join
 
 cases: $(foreach c,$(CASES),build/cases/$(notdir $(c)).gds) build/cases/tap.gds
 
-build/cases/inv_%.gds: $(AVID) $(TECH) $(wildcard tests/cases/*/inv_*.cell tests/cases/*/inv_*.cdl)
-	$(AVID) cell $(filter %/inv_$*.cell,$(foreach c,$(CASES),tests/cases/$(c).cell)) --out build/cases
+define case_rule
+build/cases/$(notdir $(1)).gds: tests/cases/$(1).cell tests/cases/$(1).cdl $(TECH) $(AVID)
+	$(AVID) cell tests/cases/$(1).cell --out build/cases
+endef
+$(foreach c,$(CASES),$(eval $(call case_rule,$(c))))
 
 build/cases/tap.gds: cells/tap.cell cells/tap.cdl $(TECH) $(AVID)
 	$(AVID) cell cells/tap.cell --out build/cases
@@ -51,6 +54,17 @@ views: cells
 	mkdir -p views/lef views/cdl
 	cp $(foreach c,$(CELLS),build/cells/$(c).lef) views/lef/
 	cp $(foreach c,$(CELLS),build/cells/$(c).cdl) views/cdl/
+
+# ---- model measurements --------------------------------------------------------
+# Benchmarks outside CI; neither gates anything.
+
+model-bench: tool
+	AVID=$(AVID) bash scripts/model_bench.sh cells/*.cell $(foreach c,$(CASES),tests/cases/$(c).cell)
+
+# the full model on the draft full adder, once
+fa1-scaling: tool
+	AVID=$(AVID) bash scripts/model_bench.sh tests/cases/fa1_draft/fa_1_draft.cell
+	cat build/bench/fa_1_draft.report
 
 # ---- tests --------------------------------------------------------------------
 

@@ -6,8 +6,9 @@ The library is drawn on the 4.07 um template of tech/template.toml with the
 drawn rules of tech/rules.toml, and every failing case found against that
 design is carried here as a row. Rows R1 to R14 come from the design review
 made before any cell was drawn, rows C1 to C6 from a second reading after the
-first cells and from review passes over the changes that followed, and rows C7
-on from runs of ``avid cell`` on bad input. Severity is graded as
+first cells and from review passes over the changes that followed, rows C7 and
+C8 from runs of ``avid cell`` on bad input, and rows C9 on from building the
+full cell model. Severity is graded as
 blocker (every cell fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -291,3 +292,67 @@ the last column says so.
        while the .cell file is read.
      - Unit tests (ctest): RefusedSource.NamedAndNothingDrawn/escaped and
        RefusedSource.EscapedNameWritesNothingBesideTheOutputFolder.
+   * - C9
+     - A joint of two mcons side by side is 0.71 um of met1 and 0.59 um of
+       li1 across a 0.37 um strap. It cannot sit on a strap near the side
+       edge (met1.2 and li.3 halves) or between two gate pads, so nand2_1
+       came out at 6 sites against the kit's 5.
+     - major
+     - The model chooses each joint's orientation. An upright joint puts the
+       two mcons one above the other inside the strap, 0.27 um of met1 wide
+       and 0.71 um tall, and keeps met1.2 from wires and pads on the tracks
+       it reaches. nand2_1 is now 5 sites.
+     - ``avid cell cells/nand2_1.cell`` in CI (report: width 5 sat, bound 5,
+       least_proved yes); unit test FullModel.Nand2LeastWidthFromTheRules;
+       signoff run signoff/avid_hv.toml, drc, lvs and abutment of nand2_1.
+   * - C10
+     - Two joints of one net on one trunk with their pads closer than met1.2
+       leave a notch beside the 0.14 um wire, which the kit's deck measures
+       as a met1 spacing. A rule that only kept their mcons ct.2 apart let
+       this through.
+     - major
+     - Joint pads of any two straps keep met1.2 apart, on one net too.
+     - Model constraint group "met1 spacing"; signoff drc of aoi21_1,
+       nand3_stack and nor3_join, whose trunks carry several joints.
+   * - C11
+     - The realisation's self-check took the part of an n gate below its bar
+       and the bar of another finger of the same net, 0.10 um apart on one
+       edge, for a poly.2 error. The decks see both merged into one shape,
+       which is legal.
+     - minor
+     - The self-check compares only shapes of two nets, corner to corner as
+       the decks measure. Shapes of one net are judged by signoff's decks
+       alone, and the model keeps its own rule for them (overlap by the
+       layer's width or keep the spacing).
+     - signoff run signoff/cases.toml, drc of nand3_stack, whose A gate hangs
+       below a merged bar.
+   * - C12
+     - The realisation's connection check joined met1 boxes only where they
+       overlapped by li.1 (0.17 um), so a 0.14 um wire reaching a joint pad
+       read as an open net, and aoi21_1 failed with "net Y is drawn in more
+       than one piece".
+     - minor
+     - met1 boxes join where they overlap by met1.1, and li1 and met1 meet
+       where a joint's li1 and met1 boxes share a centre.
+     - ``avid cell cells/aoi21_1.cell`` in CI, which runs the check.
+   * - C13
+     - Shortening the wiring by steps of one grid unit took 463 solver calls
+       on inv_1, and on aoi21_1 the wire-length search spent more rlimit
+       than the width search.
+     - minor
+     - The wire length is bisected between a proved lower limit and the
+       shortest layout found, under a budget of its own (wire_rlimit). The
+       report says whether the length was proved least or only found within
+       that budget.
+     - Reports of every cell (wire_steps, wire_proved, wire_rlimit); inv_1
+       and nand2_1 prove their length least, aoi21_1 does not.
+   * - C14
+     - The unsat core that z3 returns is not minimal. For aoi21_1 at 7 sites
+       it named 21 of the model's groups, so it shows where to look rather
+       than the one cause.
+     - minor
+     - None in the model. The core is printed as z3 gives it, and the test
+       FullModel.UnsatCoreNamesThePin only asks that the group at fault is
+       named and an innocent one is not.
+     - Unit test FullModel.UnsatCoreNamesThePin.
+

@@ -66,7 +66,7 @@ DrawnCell draw_cell(const Tech &tech, const CellSource &source, const Schematic 
         return draw_tap_cell(tech, source, schematic);
     }
     CellPlan plan = solve_cell(tech, source, schematic, search);
-    report = report_text(search) + "wire_length   not minimised\n";
+    report = report_text(search);
     if (search.start > search.bound)
         std::cerr << source.name << ": widths " << search.bound << " to " << search.start - 1
                   << " sites were not tried (start_sites), so the least width is not proved\n";

@@ -36,6 +36,17 @@ struct ContactSlot {
 // width. Shared: gates on both sides.
 ContactSlot contact_slot(const Rules &rules, Coord w, SlotEnd end);
 
+// The cut array of a diffusion w wide on its own: x from the array's left
+// edge, y from the diffusion's bottom edge.
+struct ContactShape {
+    bool across = false;
+    Coord span_x = 0;         // cut array along the channel
+    Coord enclose_x = 0;      // diffusion beyond the array at a strip end
+    std::vector<Rect> cuts;
+    Rect li1;
+};
+ContactShape contact_shape(const Rules &rules, Coord w);
+
 // Uncontacted slot between two gates.
 Coord plain_slot_width(const Rules &rules);
 

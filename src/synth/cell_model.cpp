@@ -4,7 +4,9 @@
 #include "synth/cell_model.h"
 
 #include <algorithm>
+#include <functional>
 #include <map>
+#include <memory>
 #include <set>
 #include <sstream>
 
@@ -16,44 +18,83 @@ namespace avid {
 namespace {
 
 const std::string kGround = "VGND", kPower = "VPWR", kSubstrate = "VNB", kWell = "VPB";
+constexpr int kGroundId = 0, kPowerId = 1;
 
 Coord half_up(Coord v) { return (v + 1) / 2; }
 
-// ---- per finger constants ---------------------------------------------------
-
-struct FingerSlots {
-    Coord end_left = 0, end_right = 0, shared = 0;
-    Coord span_x = 0;        // cut array along the channel
-    Coord li_x = 0;          // li1 enclosure of the cuts along the channel
-    Coord li_y0 = 0, li_y1 = 0;   // strap across the diffusion, in cell y
-};
-
-FingerSlots slots_of(const Tech &tech, const Finger &f) {
-    const Rules &r = tech.rules;
-    FingerSlots slots;
-    ContactSlot left = contact_slot(r, f.w, SlotEnd::Left);
-    ContactSlot right = contact_slot(r, f.w, SlotEnd::Right);
-    ContactSlot shared = contact_slot(r, f.w, SlotEnd::Shared);
-    slots.end_left = left.width;
-    slots.end_right = right.width;
-    slots.shared = shared.width;
-    Rect cuts = shared.cuts.front();
-    for (const auto &c : shared.cuts)
-        cuts = bounding(cuts, c);
-    slots.span_x = cuts.width();
-    slots.li_x = cuts.x0 - shared.li1.x0;
-    Coord diff_y0 = f.type == FetType::N ? tech.row_template.ndiff_top - f.w : tech.row_template.pdiff_bottom;
-    slots.li_y0 = diff_y0 + shared.li1.y0;
-    slots.li_y1 = diff_y0 + shared.li1.y1;
-    return slots;
+std::string text_of(WidthResult r) {
+    switch (r) {
+    case WidthResult::Unsat: return "unsat";
+    case WidthResult::Sat: return "sat";
+    case WidthResult::Unknown: return "unknown";
+    default: return "not tried";
+    }
 }
 
-// ---- net classes ------------------------------------------------------------
+// ---- drawn constants --------------------------------------------------------
+
+struct Drawn {
+    Coord to_gate, cut, cut_space, pad_span;
+    Coord li_space, li_width, poly_space, poly_width, met_space;
+    Coord li_keep, poly_keep, npc_keep, met_keep;
+    Coord strap_floor, strap_ceiling;
+    Coord pad_licon_y0, gate_band_y0, gate_band_y1;
+    Coord pad_poly_x, pad_li_x, npc_enclose;
+    Coord mcon, mcon_span, mcon_li, joint_li_long, joint_li_short, joint_met_long, joint_met_short, wire_half;
+    Coord footprint, access_x, access_y;
+    Coord poly_extension, break_space, plain_space;
+
+    Drawn(const Tech &tech) {
+        const Rules &r = tech.rules;
+        const Template &t = tech.row_template;
+        to_gate = r.drawn("licon.11");
+        cut = r.drawn("licon.1");
+        cut_space = r.drawn("licon.2");
+        pad_span = 2 * cut + cut_space;
+        li_space = r.drawn("li.3");
+        li_width = r.drawn("li.1");
+        poly_space = r.drawn("poly.2");
+        poly_width = r.drawn("poly.1a");
+        met_space = r.drawn("met1.2");
+        li_keep = half_up(li_space);
+        poly_keep = half_up(poly_space);
+        npc_keep = half_up(r.drawn("npc.2"));
+        met_keep = half_up(met_space);
+        strap_floor = t.rail_li1_width / 2 + li_space;
+        strap_ceiling = t.height - strap_floor;
+
+        pad_licon_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2;
+        gate_band_y0 = pad_licon_y0 - std::max(r.drawn("licon.8a"), r.drawn("li.5"));
+        gate_band_y1 = pad_licon_y0 + cut + std::max(r.drawn("licon.8a"), r.drawn("li.5"));
+        pad_poly_x = r.drawn("licon.8");
+        pad_li_x = r.drawn("licon.4");
+        npc_enclose = r.drawn("licon.15");
+
+        mcon = r.drawn("ct.1");
+        mcon_span = 2 * mcon + r.drawn("ct.2");
+        mcon_li = r.drawn("ct.4");
+        joint_li_long = mcon_span / 2 + mcon_li;
+        joint_li_short = mcon / 2 + mcon_li;
+        joint_met_long = mcon_span / 2 + r.drawn("met1.5");
+        joint_met_short = mcon / 2 + r.drawn("met1.4");
+        wire_half = r.drawn("met1.1") / 2;
+        footprint = mcon / 2 + mcon_li;
+        access_x = t.access_met1_width / 2;
+        access_y = t.access_met1_height / 2;
+
+        poly_extension = r.drawn("poly.7");
+        break_space = r.drawn("hvdifftap.15a");
+        plain_space = plain_slot_width(r);
+    }
+};
+
+// ---- nets -------------------------------------------------------------------
 
 struct Nets {
     std::map<std::string, int> id;
     std::vector<std::string> name;
-    std::set<int> gate_nets, ports, plain_ok;
+    std::set<int> gate_nets, ports, plain_ok, signal_ports;
+    std::set<int> on_row[2];     // nets on a source or drain of the row
 
     int of(const std::string &net) {
         auto it = id.find(net);
@@ -64,33 +105,811 @@ struct Nets {
         name.push_back(net);
         return n;
     }
+    bool signal(int net) const { return net != kGroundId && net != kPowerId; }
 };
 
-// One source/drain slot that may carry contacts.
-struct Slot {
-    bool p_row = false;
-    z3::expr active, net, lo, hi, y0, y1;
+// ---- model pieces -----------------------------------------------------------
+
+// An li1 rectangle whose net may depend on the placement.
+struct Box {
+    z3::expr active, net, x0, y0, x1, y1;
 };
 
-z3::expr select(z3::context &ctx, const std::vector<z3::expr> &at, const std::vector<Coord> &values) {
-    z3::expr sum = ctx.int_val(0);
-    for (std::size_t i = 0; i < at.size(); ++i)
-        sum = sum + z3::ite(at[i], ctx.int_val(static_cast<int64_t>(values[i])), ctx.int_val(0));
-    return sum.simplify();
-}
+// An li1 anchor: a source/drain contact or a gate pad, with its strap and
+// its optional joint to the net's met1 trunk.
+struct Anchor {
+    bool pad = false;
+    int row = 0;                 // contacts: 0 n, 1 p
+    int index = 0;               // contacts: position; pads: finger
+    bool right = false;          // contacts: right of the gate
+    int static_net = -1;         // pads
+    std::vector<Coord> widths;   // contacts: finger widths the slot may take
+    z3::expr active, net, x, center;
+    Box box;                     // the strap
+    z3::expr joint, joint_track;
+    Box joint_box;               // li1 of the joint
+    Box joint_met;               // met1 of the joint
+    z3::expr upright;            // cuts one above the other, else side by side
+    z3::expr level, root;
+};
 
-z3::expr separated(const z3::expr &lo_a, const z3::expr &hi_a, const z3::expr &lo_b, const z3::expr &hi_b,
-                   Coord space) {
-    return hi_a + static_cast<int>(space) <= lo_b || hi_b + static_cast<int>(space) <= lo_a;
-}
+struct Trunk {
+    int net;
+    z3::expr used, track, x0, x1;
+};
 
-std::string text_of(WidthResult r) {
-    switch (r) {
-    case WidthResult::Unsat: return "unsat";
-    case WidthResult::Sat: return "sat";
-    case WidthResult::Unknown: return "unknown";
-    default: return "not tried";
+struct Pin {
+    int net;
+    z3::expr column, track;
+};
+
+struct Row {
+    std::vector<int> members;
+    std::vector<std::vector<z3::expr>> at;   // [position][member]
+    std::vector<z3::expr> gate_x, gap, net_left, net_right, w, l;
+    std::vector<Coord> widths;               // distinct finger widths
+};
+
+// ---- the builder ------------------------------------------------------------
+
+class Builder {
+  public:
+    Builder(const Tech &tech, const CellSource &source, const Schematic &schematic, std::vector<Finger> fingers)
+        : tech_(tech), t_(tech.row_template), r_(tech.rules), d_(tech), source_(source), schematic_(schematic),
+          fingers_(std::move(fingers)), solver_(ctx_), width_(ctx_.int_const("width")),
+          cell_x_(width_ * num(t_.site_width)), wire_(ctx_.int_val(0)), li1_(ctx_.int_val(0)),
+          met1_(ctx_.int_val(0)), poly_(ctx_.int_val(0)) {
+        z3::params params(ctx_);
+        params.set("random_seed", source.seed);
+        solver_.set(params);
     }
+
+    void build();
+    CellPlan solve(SearchReport &report, int bound);
+
+  private:
+    z3::expr num(Coord v) { return ctx_.int_val(static_cast<int64_t>(v)); }
+    z3::expr var(const std::string &name) { return ctx_.int_const(name.c_str()); }
+    z3::expr flag(const std::string &name) { return ctx_.bool_const(name.c_str()); }
+
+    // constraints go into named groups, so that an unsat core names them
+    void require(const std::string &group, const z3::expr &e);
+    std::string failure(const std::string &text);
+
+    void collect_nets();
+    void place_row(int row);
+    void add_contacts(int row);
+    void add_gates();
+    void add_anchor_joints();
+    void add_li1_spacing();
+    void add_met1();
+    void add_connections();
+    void add_pins();
+    void add_symmetry();
+
+    z3::expr separated(const Box &a, const Box &b, Coord space);
+
+    // Straps of two contacts in one row are kept apart by a gate or a break
+    // wider than li.3, so they never meet.
+    static bool same_row(const Anchor &a, const Anchor &b) { return !a.pad && !b.pad && a.row == b.row; }
+    z3::expr overlapping(const Box &a, const Box &b, Coord least);
+    z3::expr member(const Anchor &a, int net);
+    z3::expr by_width(int row, int k, const std::function<Coord(Coord)> &of);
+    z3::expr track_y(const z3::expr &track) { return num(t_.met1_first) + track * num(t_.met1_pitch); }
+    Box wire(const Trunk &trunk) {
+        z3::expr y = track_y(trunk.track);
+        return Box{trunk.used, ctx_.int_val(trunk.net), trunk.x0, y - num(d_.wire_half), trunk.x1,
+                   y + num(d_.wire_half)};
+    }
+
+    const Tech &tech_;
+    const Template &t_;
+    const Rules &r_;
+    Drawn d_;
+    const CellSource &source_;
+    const Schematic &schematic_;
+    std::vector<Finger> fingers_;
+
+    z3::context ctx_;
+    z3::solver solver_;
+    z3::expr width_, cell_x_;
+    std::map<std::string, z3::expr> groups_;
+    std::vector<std::string> group_order_;
+
+    Nets nets_;
+    Row rows_[2];
+    std::vector<z3::expr> finger_x_;         // gate left edge of each finger
+    std::vector<Anchor> anchors_;
+    std::vector<z3::expr> strip_x0_[2], strip_x1_[2];   // diffusion edges at each position
+    struct Gate {
+        z3::expr pad, licon_x, bar_x0, bar_x1;
+        int anchor;
+    };
+    std::vector<Gate> gates_;
+    std::map<int, Trunk> trunks_;
+    std::vector<Pin> pins_;
+    z3::expr wire_, li1_, met1_, poly_;
+};
+
+void Builder::require(const std::string &group, const z3::expr &e) {
+    auto it = groups_.find(group);
+    if (it == groups_.end()) {
+        it = groups_.emplace(group, flag("group " + group)).first;
+        group_order_.push_back(group);
+    }
+    solver_.add(z3::implies(it->second, e));
+}
+
+std::string Builder::failure(const std::string &text) { return source_.path + ": " + text; }
+
+z3::expr Builder::separated(const Box &a, const Box &b, Coord space) {
+    z3::expr s = num(space);
+    return a.x1 + s <= b.x0 || b.x1 + s <= a.x0 || a.y1 + s <= b.y0 || b.y1 + s <= a.y0;
+}
+
+z3::expr Builder::overlapping(const Box &a, const Box &b, Coord least) {
+    z3::expr m = num(least);
+    return a.x1 >= b.x0 + m && b.x1 >= a.x0 + m && a.y1 >= b.y0 + m && b.y1 >= a.y0 + m;
+}
+
+z3::expr Builder::member(const Anchor &a, int net) {
+    if (a.pad)
+        return a.static_net == net ? a.active : ctx_.bool_val(false);
+    if (!nets_.on_row[a.row].count(net))
+        return ctx_.bool_val(false);
+    return a.active && a.net == net;
+}
+
+// A quantity of the finger width at a position, as an expression.
+z3::expr Builder::by_width(int row, int k, const std::function<Coord(Coord)> &of) {
+    const Row &rv = rows_[row];
+    z3::expr value = num(of(rv.widths.back()));
+    for (int i = static_cast<int>(rv.widths.size()) - 2; i >= 0; --i)
+        value = z3::ite(rv.w[k] == num(rv.widths[i]), num(of(rv.widths[i])), value);
+    return value;
+}
+
+// ---- nets -------------------------------------------------------------------
+
+void Builder::collect_nets() {
+    nets_.of(kGround);
+    nets_.of(kPower);
+    for (const auto &p : schematic_.ports) {
+        int net = nets_.of(p);
+        nets_.ports.insert(net);
+        if (p != kGround && p != kPower && p != kSubstrate && p != kWell)
+            nets_.signal_ports.insert(net);
+    }
+    std::map<int, int> terminals;
+    for (const auto &f : fingers_) {
+        nets_.gate_nets.insert(nets_.of(f.gate));
+        int row = f.type == FetType::P;
+        for (const auto &net : {f.drain, f.source}) {
+            ++terminals[nets_.of(net)];
+            nets_.on_row[row].insert(nets_.of(net));
+        }
+    }
+    for (const auto &[net, count] : terminals)
+        if (count == 2 && !nets_.ports.count(net) && !nets_.gate_nets.count(net))
+            nets_.plain_ok.insert(net);
+}
+
+// ---- rows -------------------------------------------------------------------
+
+void Builder::place_row(int row) {
+    Row &rv = rows_[row];
+    const std::string tag = row ? "p" : "n";
+    const std::string group = "placement of the " + tag + " row";
+    for (std::size_t i = 0; i < fingers_.size(); ++i)
+        if ((fingers_[i].type == FetType::P) == (row == 1))
+            rv.members.push_back(static_cast<int>(i));
+    const int count = static_cast<int>(rv.members.size());
+    std::set<Coord> widths;
+    for (int f : rv.members)
+        widths.insert(fingers_[f].w);
+    rv.widths.assign(widths.begin(), widths.end());
+    if (!count)
+        return;
+
+    // placement permutation
+    rv.at.assign(count, {});
+    for (int k = 0; k < count; ++k)
+        for (int m = 0; m < count; ++m)
+            rv.at[k].push_back(flag("at " + tag + std::to_string(k) + " f" + std::to_string(rv.members[m])));
+    for (int k = 0; k < count; ++k) {
+        z3::expr_vector one(ctx_);
+        for (int m = 0; m < count; ++m)
+            one.push_back(rv.at[k][m]);
+        require(group, z3::atmost(one, 1) && z3::atleast(one, 1));
+    }
+    for (int m = 0; m < count; ++m) {
+        z3::expr_vector one(ctx_);
+        for (int k = 0; k < count; ++k)
+            one.push_back(rv.at[k][m]);
+        require(group, z3::atmost(one, 1) && z3::atleast(one, 1));
+    }
+
+    // position values
+    for (int k = 0; k < count; ++k) {
+        std::string at = tag + std::to_string(k);
+        rv.gate_x.push_back(var("gate_x " + at));
+        rv.net_left.push_back(var("net_left " + at));
+        rv.net_right.push_back(var("net_right " + at));
+        rv.w.push_back(var("w " + at));
+        rv.l.push_back(var("l " + at));
+        for (int m = 0; m < count; ++m) {
+            const Finger &f = fingers_[rv.members[m]];
+            z3::expr flip = flag("flip f" + std::to_string(rv.members[m]));
+            int drain = nets_.of(f.drain), source = nets_.of(f.source);
+            require(group, z3::implies(rv.at[k][m],
+                                       rv.w[k] == num(f.w) && rv.l[k] == num(f.l) &&
+                                           rv.net_left[k] == z3::ite(flip, ctx_.int_val(drain), ctx_.int_val(source)) &&
+                                           rv.net_right[k] == z3::ite(flip, ctx_.int_val(source), ctx_.int_val(drain)) &&
+                                           finger_x_[rv.members[m]] == rv.gate_x[k]));
+        }
+    }
+
+    // device fingers in written order
+    auto position = [&](int m) {
+        z3::expr sum = ctx_.int_val(0);
+        for (int k = 0; k < count; ++k)
+            sum = sum + z3::ite(rv.at[k][m], ctx_.int_val(k), ctx_.int_val(0));
+        return sum;
+    };
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (fingers_[rv.members[a]].device == fingers_[rv.members[b]].device)
+                require("symmetry", position(a) < position(b));
+
+    // mirror image: a one-finger n device stays in the left half
+    if (row == 0)
+        for (int m = 0; m < count; ++m) {
+            int device = fingers_[rv.members[m]].device;
+            int same = 0;
+            for (int f : rv.members)
+                same += fingers_[f].device == device;
+            if (same == 1) {
+                require("symmetry", 2 * position(m) <= ctx_.int_val(count - 1));
+                break;
+            }
+        }
+
+    // gaps
+    for (int k = 0; k + 1 < count; ++k) {
+        z3::expr gap = var("gap " + tag + std::to_string(k));
+        rv.gap.push_back(gap);
+        require(group, gap >= 0 && gap <= 2);
+        require("shared diffusion", z3::implies(gap != 2, rv.net_right[k] == rv.net_left[k + 1] &&
+                                                              rv.w[k] == rv.w[k + 1]));
+        z3::expr plain_ok = ctx_.bool_val(false);
+        for (int net : nets_.plain_ok)
+            plain_ok = plain_ok || rv.net_right[k] == net;
+        require("shared diffusion", z3::implies(gap == 0, plain_ok));
+        require(group, z3::implies(gap == 0, rv.gate_x[k + 1] >= rv.gate_x[k] + rv.l[k] + num(d_.plain_space)));
+    }
+}
+
+void Builder::add_contacts(int row) {
+    Row &rv = rows_[row];
+    const int count = static_cast<int>(rv.members.size());
+    const std::string tag = row ? "p" : "n";
+    const std::string group = "placement of the " + tag + " row";
+    const Coord side = row ? t_.pdiff_side : t_.ndiff_side;
+    for (int k = 0; k < count; ++k) {
+        strip_x0_[row].push_back(var("strip_x0 " + tag + std::to_string(k)));
+        strip_x1_[row].push_back(var("strip_x1 " + tag + std::to_string(k)));
+    }
+
+    for (int k = 0; k < count; ++k)
+        for (bool right : {false, true}) {
+            std::string at = tag + std::to_string(k) + (right ? "r" : "l");
+            z3::expr active = right ? (k + 1 == count ? ctx_.bool_val(true) : rv.gap[k] != 0)
+                                    : (k == 0 ? ctx_.bool_val(true) : rv.gap[k - 1] == 2);
+            z3::expr x = var("cut_x " + at);
+            auto shape = [&](Coord w) { return contact_shape(r_, w); };
+            z3::expr span = by_width(row, k, [&](Coord w) { return shape(w).span_x; });
+            z3::expr enclose = by_width(row, k, [&](Coord w) { return shape(w).enclose_x; });
+            z3::expr gate_end = rv.gate_x[k] + rv.l[k];
+
+            // cut array beside its gate, diffusion edge beyond it
+            if (right) {
+                require(group, z3::implies(active, x >= gate_end + num(d_.to_gate)));
+                z3::expr shared = k + 1 < count ? rv.gap[k] == 1 : ctx_.bool_val(false);
+                if (k + 1 < count)
+                    require(group, z3::implies(shared, x + span + num(d_.to_gate) <= rv.gate_x[k + 1]));
+                require(group, z3::implies(active && !shared,
+                                           strip_x1_[row][k] == x + span + enclose &&
+                                               strip_x1_[row][k] >= gate_end + num(d_.poly_extension)));
+            } else {
+                require(group, z3::implies(active, x + span + num(d_.to_gate) <= rv.gate_x[k]));
+                require(group, z3::implies(active, strip_x0_[row][k] == x - enclose &&
+                                                       strip_x0_[row][k] + num(d_.poly_extension) <= rv.gate_x[k]));
+            }
+
+            Anchor a{false, row, k, right, -1, rv.widths, active,
+                     right ? rv.net_right[k] : rv.net_left[k], x, ctx_.int_val(0),
+                     Box{active, ctx_.int_val(0), x, x, x, x}, flag("joint " + at), var("joint_track " + at),
+                     Box{active, ctx_.int_val(0), x, x, x, x}, Box{active, ctx_.int_val(0), x, x, x, x},
+                     flag("upright " + at), var("level " + at), flag("root " + at)};
+            a.box.net = a.net;
+            a.box.x0 = x + by_width(row, k, [&](Coord w) { return shape(w).li1.x0; });
+            a.box.x1 = x + by_width(row, k, [&](Coord w) { return shape(w).li1.x1; });
+            a.center = x + by_width(row, k, [&](Coord w) { return (shape(w).li1.x0 + shape(w).li1.x1) / 2; });
+            a.box.y0 = var("strap_y0 " + at);
+            a.box.y1 = var("strap_y1 " + at);
+            auto diff_y0 = [&](Coord w) { return row ? t_.pdiff_bottom : t_.ndiff_top - w; };
+            z3::expr own_y0 = by_width(row, k, [&](Coord w) { return diff_y0(w) + shape(w).li1.y0; });
+            z3::expr own_y1 = by_width(row, k, [&](Coord w) { return diff_y0(w) + shape(w).li1.y1; });
+
+            // straps: rail nets to their rail, signals anywhere between
+            std::string contacts = "contacts in the " + tag + " row";
+            int rail = row ? kPowerId : kGroundId;
+            int other_rail = row ? kGroundId : kPowerId;
+            require(contacts, z3::implies(active, a.net != other_rail));
+            if (row)
+                require(contacts, z3::implies(active && a.net == rail,
+                                              a.box.y0 == own_y0 && a.box.y1 == num(t_.height)));
+            else
+                require(contacts, z3::implies(active && a.net == rail, a.box.y0 == 0 && a.box.y1 == own_y1));
+            require(contacts, z3::implies(active && a.net != rail,
+                                          a.box.y0 <= own_y0 && a.box.y1 >= own_y1 &&
+                                              a.box.y0 >= num(d_.strap_floor) && a.box.y1 <= num(d_.strap_ceiling)));
+            require("cell edges", z3::implies(active, a.box.x0 >= num(d_.li_keep) &&
+                                                          a.box.x1 + num(d_.li_keep) <= cell_x_));
+
+            li1_ = li1_ + z3::ite(active && a.net != rail, a.box.y1 - a.box.y0, ctx_.int_val(0));
+            anchors_.push_back(a);
+        }
+
+    // row ends
+    require(group, strip_x0_[row][0] >= num(side));
+    require(group, strip_x1_[row][count - 1] + num(side) <= cell_x_);
+    for (int k = 0; k + 1 < count; ++k)
+        require(group, z3::implies(rv.gap[k] == 2, strip_x1_[row][k] + num(d_.break_space) <= strip_x0_[row][k + 1]));
+}
+
+// ---- gates ------------------------------------------------------------------
+
+void Builder::add_gates() {
+    for (std::size_t f = 0; f < fingers_.size(); ++f) {
+        const Finger &finger = fingers_[f];
+        int net = nets_.of(finger.gate);
+        std::string at = "f" + std::to_string(f);
+        std::string group = "gate line of " + finger.gate;
+        Gate g{flag("pad " + at), var("licon_x " + at), var("bar_x0 " + at), var("bar_x1 " + at), -1};
+        z3::expr gate_x = finger_x_[f];
+
+        // poly bar in the gap row over the gate and the pad
+        require(group, g.bar_x0 <= gate_x && g.bar_x1 >= gate_x + num(finger.l));
+        require(group, z3::implies(g.pad, g.bar_x0 + num(d_.pad_poly_x) <= g.licon_x &&
+                                              g.licon_x + num(d_.pad_span + d_.pad_poly_x) <= g.bar_x1));
+        require("cell edges", g.bar_x0 >= num(d_.poly_keep) && g.bar_x1 + num(d_.poly_keep) <= cell_x_);
+        require("cell edges", z3::implies(g.pad, g.licon_x - num(d_.npc_enclose) >= num(d_.npc_keep) &&
+                                                     g.licon_x + num(d_.pad_span + d_.npc_enclose + d_.npc_keep) <=
+                                                         cell_x_));
+        poly_ = poly_ + (g.bar_x1 - g.bar_x0);
+
+        // the pad's li1 is an anchor of the gate net
+        Anchor a{true, 0, static_cast<int>(f), false, net, {}, g.pad, ctx_.int_val(net), g.licon_x,
+                 g.licon_x + num(d_.pad_span / 2),
+                 Box{g.pad, ctx_.int_val(net), g.licon_x - num(d_.pad_li_x), var("strap_y0 " + at),
+                     g.licon_x + num(d_.pad_span + d_.pad_li_x), var("strap_y1 " + at)},
+                 flag("joint " + at), var("joint_track " + at),
+                 Box{g.pad, ctx_.int_val(net), g.licon_x, g.licon_x, g.licon_x, g.licon_x},
+                 Box{g.pad, ctx_.int_val(net), g.licon_x, g.licon_x, g.licon_x, g.licon_x}, flag("upright " + at),
+                 var("level " + at), flag("root " + at)};
+        require(group, z3::implies(g.pad, a.box.y0 <= num(d_.gate_band_y0) && a.box.y1 >= num(d_.gate_band_y1) &&
+                                              a.box.y0 >= num(d_.strap_floor) &&
+                                              a.box.y1 <= num(d_.strap_ceiling)));
+        require("cell edges", z3::implies(g.pad, a.box.x0 >= num(d_.li_keep) &&
+                                                     a.box.x1 + num(d_.li_keep) <= cell_x_));
+        li1_ = li1_ + z3::ite(g.pad, a.box.y1 - a.box.y0, ctx_.int_val(0));
+        g.anchor = static_cast<int>(anchors_.size());
+        anchors_.push_back(a);
+        gates_.push_back(g);
+    }
+
+    // bars of one net may merge; every gate reaches a pad
+    for (std::size_t f = 0; f < gates_.size(); ++f) {
+        const std::string &net = fingers_[f].gate;
+        z3::expr reached = gates_[f].pad;
+        for (std::size_t g = 0; g < gates_.size(); ++g) {
+            if (g == f)
+                continue;
+            Box a{ctx_.bool_val(true), ctx_.int_val(0), gates_[f].bar_x0, num(d_.gate_band_y0), gates_[f].bar_x1,
+                  num(d_.gate_band_y1)};
+            Box b{ctx_.bool_val(true), ctx_.int_val(0), gates_[g].bar_x0, num(d_.gate_band_y0), gates_[g].bar_x1,
+                  num(d_.gate_band_y1)};
+            bool same = fingers_[g].gate == net;
+            if (same) {
+                z3::expr merged = overlapping(a, b, d_.poly_width);
+                reached = reached || (merged && gates_[g].pad);
+                if (g > f) {
+                    require("poly spacing", merged || separated(a, b, d_.poly_space));
+                    require("gate line of " + net, z3::implies(merged, !(gates_[f].pad && gates_[g].pad)));
+                }
+            } else if (g > f) {
+                require("poly spacing", separated(a, b, d_.poly_space));
+            }
+        }
+        require("gate line of " + net, reached);
+    }
+}
+
+// ---- joints to met1 ---------------------------------------------------------
+
+void Builder::add_anchor_joints() {
+    for (auto &a : anchors_) {
+        z3::expr y = track_y(a.joint_track);
+        auto half = [&](Coord upright, Coord flat) { return z3::ite(a.upright, num(upright), num(flat)); };
+        z3::expr li_x = half(d_.joint_li_short, d_.joint_li_long), li_y = half(d_.joint_li_long, d_.joint_li_short);
+        z3::expr met_x = half(d_.joint_met_short, d_.joint_met_long);
+        z3::expr met_y = half(d_.joint_met_long, d_.joint_met_short);
+        a.joint_box = Box{a.active && a.joint, a.net, a.center - li_x, y - li_y, a.center + li_x, y + li_y};
+        a.joint_met = Box{a.active && a.joint, a.net, a.center - met_x, y - met_y, a.center + met_x, y + met_y};
+        std::string group = "met1 joints";
+        require(group, z3::implies(a.joint, a.active && a.joint_track >= t_.signal_first &&
+                                                a.joint_track <= t_.signal_last));
+        require(group, z3::implies(a.joint, a.box.y0 <= a.joint_box.y0 && a.box.y1 >= a.joint_box.y1));
+        require("cell edges", z3::implies(a.joint, a.joint_box.x0 >= num(d_.li_keep) &&
+                                                       a.joint_box.x1 + num(d_.li_keep) <= cell_x_ &&
+                                                       a.joint_met.x0 >= num(d_.met_keep) &&
+                                                       a.joint_met.x1 + num(d_.met_keep) <= cell_x_));
+        if (!a.pad)
+            require(group, z3::implies(a.joint, a.net != kGroundId && a.net != kPowerId));
+    }
+}
+
+// ---- li1 spacing ------------------------------------------------------------
+
+// Every pair of li1 boxes either overlaps by a legal width on one net or
+// keeps li.3 apart, so that no notch or neck narrower than the rules forms.
+void Builder::add_li1_spacing() {
+    std::vector<const Box *> boxes;
+    for (const auto &a : anchors_) {
+        boxes.push_back(&a.box);
+        boxes.push_back(&a.joint_box);
+    }
+    for (std::size_t i = 0; i < boxes.size(); ++i)
+        for (std::size_t j = i + 1; j < boxes.size(); ++j) {
+            if (i / 2 == j / 2 || (i % 2 == 0 && j % 2 == 0 && same_row(anchors_[i / 2], anchors_[j / 2])))
+                continue;
+            const Box &a = *boxes[i], &b = *boxes[j];
+            z3::expr legal = separated(a, b, d_.li_space) || (a.net == b.net && overlapping(a, b, d_.li_width));
+            require("li1 spacing", z3::implies(a.active && b.active, legal));
+        }
+}
+
+// ---- met1 trunks ------------------------------------------------------------
+
+void Builder::add_met1() {
+    std::set<int> routed;
+    for (int row = 0; row < 2; ++row)
+        for (int net : nets_.on_row[row])
+            if (nets_.signal(net))
+                routed.insert(net);
+    for (int net : nets_.gate_nets)
+        routed.insert(net);
+
+    // one trunk a net, reaching the middle of each of its joints
+    for (int net : routed) {
+        std::string name = nets_.name[net];
+        Trunk trunk{net, flag("trunk " + name), var("track " + name), var("trunk_x0 " + name),
+                    var("trunk_x1 " + name)};
+        std::string group = "met1 of " + name;
+        require(group, z3::implies(trunk.used, trunk.track >= t_.signal_first && trunk.track <= t_.signal_last &&
+                                                   trunk.x0 >= num(d_.met_keep) &&
+                                                   trunk.x1 + num(d_.met_keep) <= cell_x_ && trunk.x0 < trunk.x1));
+        met1_ = met1_ + z3::ite(trunk.used, trunk.x1 - trunk.x0, ctx_.int_val(0));
+        for (const auto &a : anchors_) {
+            z3::expr mine = member(a, net) && a.joint;
+            require(group, z3::implies(mine, trunk.used && a.joint_track == trunk.track &&
+                                                 trunk.x0 + num(d_.wire_half) <= a.center &&
+                                                 a.center + num(d_.wire_half) <= trunk.x1));
+        }
+        trunks_.emplace(net, trunk);
+    }
+
+    // Wires and joint pads of two nets keep met1.2, and so do two joints
+    // of one net, whose pads would otherwise leave a notch or crowd the cuts.
+    std::string group = "met1 spacing";
+    for (auto i = trunks_.begin(); i != trunks_.end(); ++i)
+        for (auto j = std::next(i); j != trunks_.end(); ++j)
+            require(group, z3::implies(i->second.used && j->second.used, separated(wire(i->second), wire(j->second),
+                                                                                  d_.met_space)));
+    for (const auto &[net, trunk] : trunks_)
+        for (const auto &a : anchors_)
+            require(group, z3::implies(trunk.used && a.joint_met.active && a.net != net,
+                                       separated(wire(trunk), a.joint_met, d_.met_space)));
+    for (std::size_t i = 0; i < anchors_.size(); ++i)
+        for (std::size_t j = i + 1; j < anchors_.size(); ++j) {
+            const Box &a = anchors_[i].joint_met, &b = anchors_[j].joint_met;
+            require(group, z3::implies(a.active && b.active, separated(a, b, d_.met_space)));
+        }
+}
+
+// ---- connections ------------------------------------------------------------
+
+// Each anchor of a signal net reaches a root through li1 overlaps, by
+// strictly falling levels. The root is the net's met1 trunk, reached at
+// every joint, or else one anchor of the net.
+void Builder::add_connections() {
+    const int count = static_cast<int>(anchors_.size());
+    for (int i = 0; i < count; ++i) {
+        Anchor &a = anchors_[i];
+        require("connections", z3::implies(a.root, a.active));
+        require("connections", a.level >= 1 && a.level <= count);
+        require("connections", z3::implies(a.active, (a.level == 1) == (a.joint || a.root)));
+        z3::expr reached = ctx_.bool_val(false);
+        for (int j = 0; j < count; ++j) {
+            if (j == i || same_row(a, anchors_[j]))
+                continue;
+            const Anchor &b = anchors_[j];
+            reached = reached || (b.active && a.net == b.net && overlapping(a.box, b.box, d_.li_width) &&
+                                  b.level < a.level);
+        }
+        for (const auto &[net, trunk] : trunks_) {
+            std::string group = "connection of " + nets_.name[net];
+            z3::expr mine = member(a, net);
+            if (mine.is_false())
+                continue;
+            require(group, z3::implies(mine && a.level > 1, reached));
+            require(group, z3::implies(mine && a.root, !trunk.used));
+            z3::expr rooted = trunk.used;
+            for (int j = 0; j < count; ++j)
+                rooted = rooted || (member(anchors_[j], net) && anchors_[j].root);
+            require(group, z3::implies(mine, rooted));
+            for (int j = i + 1; j < count; ++j)
+                require(group, !(mine && a.root && member(anchors_[j], net) && anchors_[j].root));
+        }
+    }
+}
+
+// ---- pins -------------------------------------------------------------------
+
+// Each signal port is a crossing of an li1 column and a met1 track that its
+// own li1 covers, with room for the router's via clear of other met1.
+void Builder::add_pins() {
+    for (int net : nets_.signal_ports) {
+        const std::string &name = nets_.name[net];
+        std::string group = "pin " + name;
+        Pin pin{net, var("column " + name), var("pin_track " + name)};
+        z3::expr x = num(t_.li1_first) + pin.column * num(t_.li1_pitch);
+        z3::expr y = track_y(pin.track);
+        require(group, pin.column >= 0 && pin.column < width_ && pin.track >= t_.signal_first &&
+                           pin.track <= t_.signal_last);
+        Box spot{ctx_.bool_val(true), ctx_.int_val(net), x - num(d_.footprint), y - num(d_.footprint),
+                 x + num(d_.footprint), y + num(d_.footprint)};
+        auto covers = [&](const Box &b) {
+            return b.x0 <= spot.x0 && b.x1 >= spot.x1 && b.y0 <= spot.y0 && b.y1 >= spot.y1;
+        };
+        z3::expr covered = ctx_.bool_val(false);
+        for (const auto &a : anchors_) {
+            z3::expr mine = member(a, net);
+            if (mine.is_false())
+                continue;
+            covered = covered || (mine && covers(a.box)) || (mine && a.joint && covers(a.joint_box));
+        }
+        require(group, covered);
+
+        Box via{ctx_.bool_val(true), ctx_.int_val(net), x - num(d_.access_x), y - num(d_.access_y),
+                x + num(d_.access_x), y + num(d_.access_y)};
+        for (const auto &[other, trunk] : trunks_)
+            if (other != net)
+                require(group, z3::implies(trunk.used, separated(wire(trunk), via, d_.met_space)));
+        for (const auto &a : anchors_)
+            require(group, z3::implies(a.joint_met.active, separated(a.joint_met, via, d_.met_space)));
+        for (const auto &p : pins_)
+            require("pins apart", p.column != pin.column || p.track != pin.track);
+        pins_.push_back(pin);
+    }
+}
+
+// ---- the whole model --------------------------------------------------------
+
+void Builder::build() {
+    collect_nets();
+    for (std::size_t f = 0; f < fingers_.size(); ++f)
+        finger_x_.push_back(var("finger_x f" + std::to_string(f)));
+    for (int row = 0; row < 2; ++row) {
+        place_row(row);
+        if (!rows_[row].members.empty())
+            add_contacts(row);
+    }
+    add_gates();
+    add_anchor_joints();
+    add_met1();
+    add_li1_spacing();
+    add_connections();
+    add_pins();
+    wire_ = li1_ + met1_ + poly_;
+}
+
+// ---- width search and wire length -------------------------------------------
+
+CellPlan Builder::solve(SearchReport &report, int bound) {
+    report.bound = bound;
+    report.requested = source_.start_sites;
+    report.start = std::max(bound, source_.start_sites);
+    report.rlimit_limit = source_.rlimit;
+    report.wire_rlimit_limit = source_.wire_rlimit;
+    for (int w = bound; w < report.start; ++w)
+        report.widths.push_back({w, WidthResult::NotTried});
+    if (source_.max_sites < report.start)
+        throw ModelError(failure("max_sites " + std::to_string(source_.max_sites) +
+                                 " is below the first width searched, " + std::to_string(report.start) + " sites"));
+
+    // z3 counts rlimit while the model is built, so that count is taken off.
+    auto rlimit_count = [&]() {
+        z3::stats stats = solver_.statistics();
+        for (unsigned i = 0; i < stats.size(); ++i)
+            if (stats.key(i) == "rlimit count")
+                return static_cast<std::uint64_t>(stats.is_uint(i) ? stats.uint_value(i) : stats.double_value(i));
+        throw ModelError("z3 reports no rlimit count");
+    };
+    const std::uint64_t baseline = rlimit_count();
+
+    std::vector<z3::expr> group_flags;
+    for (const auto &name : group_order_)
+        group_flags.push_back(groups_.at(name));
+    auto check = [&](const std::vector<z3::expr> &extra, std::uint64_t budget) {
+        z3::params limit(ctx_);
+        limit.set("rlimit", static_cast<unsigned>(std::min<std::uint64_t>(budget, 4000000000u)));
+        solver_.set(limit);
+        z3::expr_vector assumptions(ctx_);
+        for (const auto &g : group_flags)
+            assumptions.push_back(g);
+        for (const auto &e : extra)
+            assumptions.push_back(e);
+        return solver_.check(assumptions);
+    };
+    auto core_names = [&](const z3::expr &width_flag) {
+        std::vector<std::string> names;
+        z3::expr_vector core = solver_.unsat_core();
+        for (unsigned i = 0; i < core.size(); ++i) {
+            if (z3::eq(core[i], width_flag)) {
+                names.push_back("row width");
+                continue;
+            }
+            for (const auto &[name, flag] : groups_)
+                if (z3::eq(core[i], flag))
+                    names.push_back(name);
+        }
+        std::sort(names.begin(), names.end());
+        return names;
+    };
+
+    std::uint64_t used = 0;
+    int found = 0;
+    z3::expr found_flag = ctx_.bool_val(true);
+    for (int w = report.start; w <= source_.max_sites; ++w) {
+        if (used >= source_.rlimit) {
+            report.failure = "rlimit of " + std::to_string(source_.rlimit) + " exhausted before width " +
+                             std::to_string(w);
+            throw ModelError(failure(report.failure));
+        }
+        z3::expr width_flag = flag("width " + std::to_string(w));
+        solver_.add(z3::implies(width_flag, width_ == w));
+        z3::check_result result = check({width_flag}, source_.rlimit - used);
+        used = rlimit_count() - baseline;
+        report.rlimit_used = used;
+
+        // z3 looks at its limit only now and then, so a check can overrun it.
+        if (used > source_.rlimit || result == z3::unknown) {
+            report.widths.push_back({w, WidthResult::Unknown});
+            if (used >= source_.rlimit)
+                report.failure = "rlimit of " + std::to_string(source_.rlimit) + " exhausted at width " +
+                                 std::to_string(w) + " (" + std::to_string(used) + " used)";
+            else
+                report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" +
+                                 solver_.reason_unknown() + ")";
+            throw ModelError(failure(report.failure));
+        }
+        if (result == z3::unsat) {
+            report.widths.push_back({w, WidthResult::Unsat});
+            report.core = core_names(width_flag);
+            continue;
+        }
+        report.widths.push_back({w, WidthResult::Sat});
+        found = w;
+        found_flag = width_flag;
+        break;
+    }
+    if (!found) {
+        std::string core;
+        for (const auto &name : report.core)
+            core += (core.empty() ? "" : ", ") + name;
+        report.failure = "no width from " + std::to_string(report.start) + " to " +
+                         std::to_string(source_.max_sites) + " sites is satisfiable; unsat core at " +
+                         std::to_string(source_.max_sites) + " sites: " + core;
+        throw ModelError(failure(report.failure));
+    }
+    report.found = found;
+    report.core.clear();
+
+    // Shorten the wiring at that width. Running out of the wire budget keeps
+    // the shortest layout found, which the report says is not proved least.
+    z3::model best = solver_.get_model();
+    std::uint64_t wire_base = rlimit_count();
+    report.wire_searched = true;
+    std::int64_t longest = best.eval(wire_, true).get_numeral_int64(), shortest = 0;
+    while (shortest < longest) {
+        std::uint64_t spent = rlimit_count() - wire_base;
+        if (spent >= source_.wire_rlimit)
+            break;
+        std::int64_t middle = shortest + (longest - shortest) / 2;
+        z3::expr within = flag("wire within " + std::to_string(middle));
+        solver_.add(z3::implies(within, wire_ <= ctx_.int_val(middle)));
+        z3::check_result result = check({found_flag, within}, source_.wire_rlimit - spent);
+        ++report.wire_steps;
+        if (rlimit_count() - wire_base > source_.wire_rlimit || result == z3::unknown)
+            break;
+        if (result == z3::sat) {
+            best = solver_.get_model();
+            longest = best.eval(wire_, true).get_numeral_int64();
+        } else {
+            shortest = middle + 1;
+        }
+    }
+    report.wire_proved = shortest >= longest;
+    report.wire_rlimit_used = rlimit_count() - wire_base;
+
+    // ---- the plan from the best model -----------------------------------------
+    auto value = [&](const z3::expr &e) { return static_cast<Coord>(best.eval(e, true).get_numeral_int64()); };
+    auto truth = [&](const z3::expr &e) { return best.eval(e, true).is_true(); };
+    report.li1_um = to_um(value(li1_));
+    report.met1_um = to_um(value(met1_));
+    report.poly_um = to_um(value(poly_));
+
+    CellPlan plan;
+    plan.sites = found;
+    plan.fingers = fingers_;
+    for (int row = 0; row < 2; ++row) {
+        RowPlan &out = row ? plan.p : plan.n;
+        const Row &rv = rows_[row];
+        for (std::size_t k = 0; k < rv.at.size(); ++k)
+            for (std::size_t m = 0; m < rv.members.size(); ++m)
+                if (truth(rv.at[k][m])) {
+                    out.finger.push_back(rv.members[m]);
+                    out.flip.push_back(truth(flag("flip f" + std::to_string(rv.members[m]))));
+                }
+        for (const auto &g : rv.gap)
+            out.gap.push_back(static_cast<int>(value(g)));
+        for (const auto &g : rv.gate_x)
+            out.gate_x.push_back(value(g));
+        for (std::size_t k = 0; k < rv.members.size(); ++k) {
+            bool starts = k == 0 || out.gap[k - 1] == 2;
+            if (!starts)
+                continue;
+            std::size_t end = k;
+            while (end + 1 < rv.members.size() && out.gap[end] != 2)
+                ++end;
+            plan.strips.push_back({row == 1, value(strip_x0_[row][k]), value(strip_x1_[row][end]),
+                                   plan.fingers[out.finger[k]].w});
+        }
+    }
+    for (const auto &a : anchors_) {
+        if (a.pad || !truth(a.active))
+            continue;
+        plan.contacts.push_back({a.row == 1, a.index, a.right, nets_.name[value(a.net)], value(a.x),
+                                 value(a.box.y0), value(a.box.y1), truth(a.joint), truth(a.upright)});
+    }
+    for (std::size_t f = 0; f < gates_.size(); ++f) {
+        const Gate &g = gates_[f];
+        const Anchor &a = anchors_[g.anchor];
+        bool pad = truth(g.pad);
+        plan.gates.push_back({static_cast<int>(f), fingers_[f].gate, value(g.bar_x0), value(g.bar_x1), pad,
+                              value(g.licon_x), pad ? value(a.box.y0) : 0, pad ? value(a.box.y1) : 0,
+                              pad && truth(a.joint), truth(a.upright)});
+    }
+    for (const auto &[net, trunk] : trunks_)
+        if (truth(trunk.used))
+            plan.trunks.push_back({nets_.name[net], static_cast<int>(value(trunk.track)), value(trunk.x0),
+                                   value(trunk.x1)});
+    for (const auto &pin : pins_)
+        plan.pins.push_back({nets_.name[pin.net], static_cast<int>(value(pin.column)),
+                             static_cast<int>(value(pin.track))});
+    return plan;
 }
 
 } // namespace
@@ -125,6 +944,32 @@ std::vector<Finger> fingers_of(const Tech &tech, const Schematic &schematic) {
     return fingers;
 }
 
+void check_drawable(const CellSource &source, const Schematic &schematic) {
+    auto refuse = [&](const std::string &text) { throw ModelError(source.path + ": " + text); };
+    if (schematic.devices.empty())
+        refuse("the subcircuit " + schematic.name + " of " + schematic.path + " holds no device");
+    for (const auto &port : schematic.ports) {
+        if (port == kGround || port == kPower || port == kSubstrate || port == kWell)
+            continue;
+        bool used = false;
+        for (const auto &d : schematic.devices)
+            used = used || d.gate == port || d.drain == port || d.source == port;
+        bool body = false;
+        for (const auto &d : schematic.devices)
+            body = body || d.body == port;
+        if (!used)
+            refuse("port " + port + (body ? " is only a body terminal" : " is on no device") +
+                   " (legal: a supply, or a gate, source or drain)");
+    }
+    for (const auto &d : schematic.devices) {
+        for (const auto &net : {d.gate, d.drain, d.source})
+            if (net == kSubstrate || net == kWell)
+                refuse("device " + d.name + " has " + net + " on a gate, source or drain (legal: body only)");
+        if (d.gate == kGround || d.gate == kPower)
+            refuse("device " + d.name + " has its gate on " + d.gate + ", and tied gates are not drawn yet");
+    }
+}
+
 int width_bound(const Tech &tech, const std::vector<Finger> &fingers) {
     const Rules &r = tech.rules;
     int bound = 1;
@@ -140,8 +985,7 @@ int width_bound(const Tech &tech, const std::vector<Finger> &fingers) {
             ++terminals[f.drain];
             ++terminals[f.source];
             length += f.l;
-            FingerSlots finger_slots = slots_of(tech, f);
-            Coord ends = finger_slots.end_left + finger_slots.end_right;
+            Coord ends = contact_slot(r, f.w, SlotEnd::Left).width + contact_slot(r, f.w, SlotEnd::Right).width;
             end_min = end_min < 0 ? ends : std::min(end_min, ends);
         }
         if (!count)
@@ -162,447 +1006,21 @@ int width_bound(const Tech &tech, const std::vector<Finger> &fingers) {
     return bound;
 }
 
-// ---- the model --------------------------------------------------------------
+// ---- entry ------------------------------------------------------------------
 
 CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic &schematic,
                     SearchReport &report) {
-    const Rules &r = tech.rules;
-    const Template &t = tech.row_template;
-
-    CellPlan plan;
-    plan.fingers = fingers_of(tech, schematic);
-    const auto &fingers = plan.fingers;
-    std::vector<FingerSlots> slot_of;
-    for (const auto &f : fingers)
-        slot_of.push_back(slots_of(tech, f));
-
-    // net classes
-    Nets nets;
-    nets.of(kGround);
-    nets.of(kPower);
-    for (const auto &p : schematic.ports)
-        nets.ports.insert(nets.of(p));
-    std::map<int, int> terminal_count;
+    check_drawable(source, schematic);
+    std::vector<Finger> fingers = fingers_of(tech, schematic);
     for (const auto &f : fingers) {
-        nets.gate_nets.insert(nets.of(f.gate));
-        ++terminal_count[nets.of(f.drain)];
-        ++terminal_count[nets.of(f.source)];
+        const std::string wrong = f.type == FetType::N ? kPower : kGround;
+        if (f.drain == wrong || f.source == wrong)
+            throw ModelError(source.path + ": device " + schematic.devices[f.device].name + " has " + wrong +
+                             " on a source or drain, which its row cannot reach");
     }
-    for (const auto &[net, n] : terminal_count) {
-        if (n == 2 && !nets.ports.count(net) && !nets.gate_nets.count(net))
-            nets.plain_ok.insert(net);
-        if (nets.gate_nets.count(net) && net != nets.of(kGround) && net != nets.of(kPower))
-            throw ModelError(schematic.path + ": net " + nets.name[net] +
-                             " drives a gate and sits on a source or drain, which needs routing on met1, not "
-                             "built yet");
-    }
-    const int ground = nets.of(kGround), power = nets.of(kPower);
-
-    z3::context ctx;
-    z3::solver solver(ctx);
-    z3::params params(ctx);
-    params.set("random_seed", source.seed);
-    solver.set(params);
-
-    auto constant = [&](Coord v) { return ctx.int_val(static_cast<int64_t>(v)); };
-    const Coord to_gate = r.drawn("licon.11");
-    const Coord li_space = r.drawn("li.3");
-    const Coord li_keep = half_up(li_space);
-    const Coord poly_keep = half_up(r.drawn("poly.2"));
-    const Coord npc_keep = half_up(r.drawn("npc.2"));
-    const Coord footprint = r.drawn("ct.1") / 2 + r.drawn("ct.4");
-    z3::expr width = ctx.int_const("width");
-
-    // ---- finger order, flips and slot kinds ---------------------------------
-    std::vector<int> row_fingers[2];
-    for (std::size_t i = 0; i < fingers.size(); ++i)
-        row_fingers[fingers[i].type == FetType::P].push_back(static_cast<int>(i));
-
-    std::vector<z3::expr> flip, gate_x_of;
-    for (std::size_t i = 0; i < fingers.size(); ++i) {
-        flip.push_back(ctx.bool_const(("flip_" + std::to_string(i)).c_str()));
-        gate_x_of.push_back(ctx.int_val(0));
-    }
-
-    struct RowVars {
-        std::vector<std::vector<z3::expr>> at_pos;   // [position][local finger]
-        std::vector<z3::expr> gap, gate_x;
-        z3::expr start;
-    };
-    std::vector<RowVars> rows;
-    std::vector<Slot> slots;
-
-    for (int row = 0; row < 2; ++row) {
-        const auto &members = row_fingers[row];
-        const int count = static_cast<int>(members.size());
-        RowVars vars{{}, {}, {}, ctx.int_const(("start_" + std::to_string(row)).c_str())};
-        if (!count) {
-            rows.push_back(vars);
-            continue;
-        }
-
-        // placement permutation
-        vars.at_pos.assign(count, {});
-        for (int k = 0; k < count; ++k)
-            for (int m = 0; m < count; ++m) {
-                auto name = "at_" + std::to_string(members[m]) + "_" + std::to_string(k);
-                vars.at_pos[k].push_back(ctx.bool_const(name.c_str()));
-            }
-        for (int k = 0; k < count; ++k) {
-            z3::expr_vector one(ctx);
-            for (int m = 0; m < count; ++m)
-                one.push_back(vars.at_pos[k][m]);
-            solver.add(z3::atmost(one, 1) && z3::atleast(one, 1));
-        }
-        for (int m = 0; m < count; ++m) {
-            z3::expr_vector one(ctx);
-            for (int k = 0; k < count; ++k)
-                one.push_back(vars.at_pos[k][m]);
-            solver.add(z3::atmost(one, 1) && z3::atleast(one, 1));
-        }
-
-        // device fingers in written order
-        auto position = [&](int m) {
-            z3::expr sum = ctx.int_val(0);
-            for (int k = 0; k < count; ++k)
-                sum = sum + z3::ite(vars.at_pos[k][m], ctx.int_val(k), ctx.int_val(0));
-            return sum;
-        };
-        for (int a = 0; a < count; ++a)
-            for (int b = a + 1; b < count; ++b)
-                if (fingers[members[a]].device == fingers[members[b]].device)
-                    solver.add(position(a) < position(b));
-
-        // An unflipped finger has its source on the left.
-        auto left_net = [&](int m) {
-            const Finger &f = fingers[members[m]];
-            return z3::ite(flip[members[m]], ctx.int_val(nets.of(f.drain)), ctx.int_val(nets.of(f.source)));
-        };
-        auto right_net = [&](int m) {
-            const Finger &f = fingers[members[m]];
-            return z3::ite(flip[members[m]], ctx.int_val(nets.of(f.source)), ctx.int_val(nets.of(f.drain)));
-        };
-        auto pick = [&](int k, auto field) {
-            std::vector<Coord> values;
-            for (int m = 0; m < count; ++m)
-                values.push_back(field(members[m]));
-            return select(ctx, vars.at_pos[k], values);
-        };
-        auto net_at = [&](int k, bool right) {
-            z3::expr net = ctx.int_val(-1);
-            for (int m = 0; m < count; ++m)
-                net = z3::ite(vars.at_pos[k][m], right ? right_net(m) : left_net(m), net);
-            return net;
-        };
-        auto length_of = [&](int i) { return fingers[i].l; };
-        auto width_of = [&](int i) { return fingers[i].w; };
-
-        for (int k = 0; k + 1 < count; ++k) {
-            z3::expr gap = ctx.int_const(("gap_" + std::to_string(row) + "_" + std::to_string(k)).c_str());
-            solver.add(gap >= 0 && gap <= 2);
-            vars.gap.push_back(gap);
-
-            // shared diffusion
-            z3::expr same_net = net_at(k, true) == net_at(k + 1, false);
-            z3::expr same_w = pick(k, width_of) == pick(k + 1, width_of);
-            solver.add(z3::implies(gap != 2, same_net && same_w));
-
-            z3::expr plain_ok = ctx.bool_val(false);
-            for (int net : nets.plain_ok)
-                plain_ok = plain_ok || net_at(k, true) == net;
-            solver.add(z3::implies(gap == 0, plain_ok));
-        }
-
-        // gate positions
-        z3::expr x = vars.start + pick(0, [&](int i) { return slot_of[i].end_left; });
-        for (int k = 0; k < count; ++k) {
-            vars.gate_x.push_back(x);
-            if (k + 1 == count)
-                break;
-            z3::expr gap_width =
-                z3::ite(vars.gap[k] == 0, constant(plain_slot_width(r)),
-                        z3::ite(vars.gap[k] == 1, pick(k, [&](int i) { return slot_of[i].shared; }),
-                                pick(k, [&](int i) { return slot_of[i].end_right; }) +
-                                    constant(r.drawn("hvdifftap.15a")) +
-                                    pick(k + 1, [&](int i) { return slot_of[i].end_left; })));
-            x = x + pick(k, length_of) + gap_width;
-        }
-        z3::expr row_end = vars.gate_x[count - 1] + pick(count - 1, length_of) +
-                           pick(count - 1, [&](int i) { return slot_of[i].end_right; });
-        Coord side = row ? t.pdiff_side : t.ndiff_side;
-        solver.add(vars.start >= constant(side));
-        solver.add(row_end + constant(side) <= width * constant(t.site_width));
-
-        for (int m = 0; m < count; ++m) {
-            z3::expr gate_left = ctx.int_val(0);
-            for (int k = 0; k < count; ++k)
-                gate_left = z3::ite(vars.at_pos[k][m], vars.gate_x[k], gate_left);
-            gate_x_of[members[m]] = gate_left;
-        }
-
-        // contact slots
-        auto add_slot = [&](int k, bool right, const z3::expr &active) {
-            z3::expr span = pick(k, [&](int i) { return slot_of[i].span_x; });
-            z3::expr li = pick(k, [&](int i) { return slot_of[i].li_x; });
-            z3::expr cut_lo = right ? vars.gate_x[k] + pick(k, length_of) + constant(to_gate)
-                                    : vars.gate_x[k] - constant(to_gate) - span;
-            Slot slot{row == 1, active, net_at(k, right), cut_lo - li, cut_lo + span + li,
-                   pick(k, [&](int i) { return slot_of[i].li_y0; }),
-                   pick(k, [&](int i) { return slot_of[i].li_y1; })};
-            slots.push_back(slot);
-        };
-        add_slot(0, false, ctx.bool_val(true));
-        for (int k = 0; k < count; ++k) {
-            z3::expr active = k + 1 == count ? ctx.bool_val(true) : vars.gap[k] != 0;
-            add_slot(k, true, active);
-            if (k + 1 < count)
-                add_slot(k + 1, false, vars.gap[k] == 2);
-        }
-        rows.push_back(vars);
-    }
-
-    // ---- nets on contacts ---------------------------------------------------
-    for (const auto &slot : slots) {
-        solver.add(z3::implies(slot.active, slot.net != (slot.p_row ? ground : power)));
-        for (int g : nets.gate_nets)
-            if (g != ground && g != power)
-                solver.add(z3::implies(slot.active, slot.net != g));
-        solver.add(z3::implies(slot.active, slot.lo >= constant(li_keep) && slot.hi + constant(li_keep) <= width * constant(t.site_width)));
-    }
-
-    // One li1 strap a signal net, so one contact a row. The strap's bar is
-    // the overlap of its two contacts and must be a legal li1 width.
-    for (std::size_t a = 0; a < slots.size(); ++a)
-        for (std::size_t b = a + 1; b < slots.size(); ++b) {
-            const Slot &one = slots[a], &other = slots[b];
-            z3::expr shared = one.active && other.active && one.net == other.net && one.net != ground && one.net != power;
-            if (one.p_row == other.p_row)
-                solver.add(!shared);
-            else
-                solver.add(z3::implies(shared, z3::min(one.hi, other.hi) - z3::max(one.lo, other.lo) >= constant(r.drawn("li.1"))));
-        }
-
-    // ---- gate contacts ------------------------------------------------------
-    const Coord cut = r.drawn("licon.1");
-    const Coord pad_span = 2 * cut + r.drawn("licon.2");
-    std::map<int, std::vector<int>> columns;   // gate net to its n and p fingers
-    for (std::size_t i = 0; i < fingers.size(); ++i)
-        columns[nets.of(fingers[i].gate)].push_back(static_cast<int>(i));
-
-    struct PadVars {
-        int net;
-        z3::expr licon_x, lo, hi;
-    };
-    std::vector<PadVars> pads;
-    for (const auto &[net, members] : columns) {
-        std::vector<int> n_side, p_side;
-        for (int i : members)
-            (fingers[i].type == FetType::N ? n_side : p_side).push_back(i);
-        if (n_side.size() != p_side.size())
-            throw ModelError(schematic.path + ": gate net " + nets.name[net] +
-                             " has unequal n and p fingers; gate lines of one n and one p finger only are built");
-
-        // n and p gates aligned
-        for (int i : n_side) {
-            z3::expr any = ctx.bool_val(false);
-            for (int j : p_side)
-                if (fingers[i].l == fingers[j].l)
-                    any = any || gate_x_of[i] == gate_x_of[j];
-            solver.add(any);
-        }
-
-        std::string base = "pad_" + std::to_string(net);
-        PadVars pad{net, ctx.int_const((base + "_x").c_str()), ctx.int_const((base + "_lo").c_str()),
-                    ctx.int_const((base + "_hi").c_str())};
-        z3::expr poly_x0 = pad.licon_x - constant(r.drawn("licon.8"));
-        z3::expr poly_x1 = pad.licon_x + constant(pad_span + r.drawn("licon.8"));
-        // gap-row poly
-        z3::expr lo_is = pad.lo == poly_x0, hi_is = pad.hi == poly_x1;
-        solver.add(pad.lo <= poly_x0 && pad.hi >= poly_x1);
-        for (int i : members) {
-            z3::expr gate_end = gate_x_of[i] + constant(fingers[i].l);
-            solver.add(pad.lo <= gate_x_of[i] && pad.hi >= gate_end);
-            lo_is = lo_is || pad.lo == gate_x_of[i];
-            hi_is = hi_is || pad.hi == gate_end;
-        }
-        solver.add(lo_is && hi_is);
-        solver.add(pad.lo >= constant(poly_keep) && pad.hi + constant(poly_keep) <= width * constant(t.site_width));
-        solver.add(pad.licon_x - constant(r.drawn("licon.15")) >= constant(npc_keep));
-        solver.add(pad.licon_x + constant(pad_span + r.drawn("licon.15") + npc_keep) <= width * constant(t.site_width));
-        pads.push_back(pad);
-    }
-
-    auto pad_li_lo = [&](const PadVars &p) { return p.licon_x - constant(r.drawn("licon.4")); };
-    auto pad_li_hi = [&](const PadVars &p) { return p.licon_x + constant(pad_span + r.drawn("licon.4")); };
-
-    for (std::size_t a = 0; a < pads.size(); ++a)
-        for (std::size_t b = a + 1; b < pads.size(); ++b) {
-            solver.add(separated(pads[a].lo, pads[a].hi, pads[b].lo, pads[b].hi, r.drawn("poly.2")));
-            solver.add(separated(pad_li_lo(pads[a]), pad_li_hi(pads[a]), pad_li_lo(pads[b]), pad_li_hi(pads[b]),
-                                 li_space));
-        }
-
-    // straps across the gap row clear of gate pads
-    for (const auto &n_slot : slots)
-        for (const auto &p_slot : slots) {
-            if (n_slot.p_row || !p_slot.p_row)
-                continue;
-            z3::expr crossing = n_slot.active && p_slot.active && n_slot.net == p_slot.net && n_slot.net != ground && n_slot.net != power;
-            z3::expr bar_lo = z3::max(n_slot.lo, p_slot.lo), bar_hi = z3::min(n_slot.hi, p_slot.hi);
-            for (const auto &p : pads)
-                solver.add(z3::implies(crossing, separated(bar_lo, bar_hi, pad_li_lo(p), pad_li_hi(p), li_space)));
-        }
-
-    // ---- pins ---------------------------------------------------------------
-    // Gate pins sit on the lowest track that the pad reaches.
-    Coord pad_li_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2 - r.drawn("li.5");
-    int gate_track = t.signal_first;
-    while (t.track_y(gate_track) - footprint < pad_li_y0)
-        ++gate_track;
-
-    std::vector<std::pair<std::string, z3::expr>> pin_column, pin_track;
-    std::vector<z3::expr> output_tracks;
-    for (const auto &port : schematic.ports) {
-        if (port == kGround || port == kPower || port == kSubstrate || port == kWell)
-            continue;
-        int net = nets.of(port);
-        z3::expr column = ctx.int_const(("column_" + port).c_str());
-        z3::expr column_x = constant(t.li1_first) + column * constant(t.li1_pitch);
-        solver.add(column >= 0);
-        if (nets.gate_nets.count(net)) {
-            bool found = false;
-            for (const auto &p : pads)
-                if (p.net == net) {
-                    solver.add(pad_li_lo(p) <= column_x - constant(footprint) &&
-                               pad_li_hi(p) >= column_x + constant(footprint));
-                    found = true;
-                }
-            if (!found)
-                throw ModelError(schematic.path + ": port " + port + " has no gate contact");
-            pin_column.push_back({port, column});
-            pin_track.push_back({port, ctx.int_val(gate_track)});
-            continue;
-        }
-
-        z3::expr track = ctx.int_const(("track_" + port).c_str());
-        z3::expr track_y = constant(t.met1_first) + track * constant(t.met1_pitch);
-        solver.add(track >= t.signal_first && track <= t.signal_last && track != gate_track);
-        z3::expr every_x = ctx.bool_val(true), reach_low = ctx.bool_val(false), reach_high = ctx.bool_val(false);
-        for (const auto &slot : slots) {
-            z3::expr mine = slot.active && slot.net == net;
-            every_x = every_x && z3::implies(mine, slot.lo <= column_x - constant(footprint) &&
-                                                       slot.hi >= column_x + constant(footprint));
-            reach_low = reach_low || (mine && slot.y0 <= track_y - constant(footprint));
-            reach_high = reach_high || (mine && slot.y1 >= track_y + constant(footprint));
-        }
-        solver.add(every_x && reach_low && reach_high);
-        for (const auto &other : output_tracks)
-            solver.add(track != other);
-        output_tracks.push_back(track);
-        pin_column.push_back({port, column});
-        pin_track.push_back({port, track});
-    }
-
-    // ---- width search -------------------------------------------------------
-    report.bound = width_bound(tech, fingers);
-    report.requested = source.start_sites;
-    report.start = std::max(report.bound, source.start_sites);
-    report.rlimit_limit = source.rlimit;
-    for (int w = report.bound; w < report.start; ++w)
-        report.widths.push_back({w, WidthResult::NotTried});
-
-    // z3 counts rlimit while the model is built, so that count is taken off.
-    auto rlimit_count = [&]() {
-        z3::stats stats = solver.statistics();
-        for (unsigned i = 0; i < stats.size(); ++i)
-            if (stats.key(i) == "rlimit count")
-                return static_cast<std::uint64_t>(stats.is_uint(i) ? stats.uint_value(i) : stats.double_value(i));
-        throw ModelError("z3 reports no rlimit count");
-    };
-    const std::uint64_t baseline = rlimit_count();
-
-    if (source.max_sites < report.start)
-        throw ModelError(source.path + ": max_sites " + std::to_string(source.max_sites) +
-                         " is below the first width searched, " + std::to_string(report.start) + " sites");
-
-    std::uint64_t used = 0;
-    for (int w = report.start; w <= source.max_sites; ++w) {
-        if (used >= source.rlimit) {
-            report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted before width " +
-                             std::to_string(w);
-            throw ModelError(source.path + ": " + report.failure);
-        }
-        z3::params limit(ctx);
-        limit.set("rlimit", static_cast<unsigned>(std::min<std::uint64_t>(source.rlimit - used, 4000000000u)));
-        solver.set(limit);
-        solver.push();
-        solver.add(width == w);
-        z3::check_result result = solver.check();
-        used = rlimit_count() - baseline;
-        report.rlimit_used = used;
-
-        // z3 looks at its limit only now and then, so a check can overrun it.
-        if (used > source.rlimit) {
-            report.widths.push_back({w, WidthResult::Unknown});
-            report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted at width " +
-                             std::to_string(w) + " (" + std::to_string(used) + " used)";
-            throw ModelError(source.path + ": " + report.failure);
-        }
-
-        if (result == z3::unknown) {
-            report.widths.push_back({w, WidthResult::Unknown});
-            std::string reason = solver.reason_unknown();
-            if (used >= source.rlimit)
-                report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted at width " +
-                                 std::to_string(w) + " (z3: " + reason + ")";
-            else
-                report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" + reason + ")";
-            throw ModelError(source.path + ": " + report.failure);
-        }
-        if (result == z3::unsat) {
-            report.widths.push_back({w, WidthResult::Unsat});
-            solver.pop();
-            continue;
-        }
-
-        report.widths.push_back({w, WidthResult::Sat});
-        report.found = w;
-        z3::model model = solver.get_model();
-        auto value = [&](const z3::expr &e) {
-            return static_cast<Coord>(model.eval(e, true).get_numeral_int64());
-        };
-        auto truth = [&](const z3::expr &e) { return model.eval(e, true).is_true(); };
-
-        plan.sites = w;
-        for (int row = 0; row < 2; ++row) {
-            RowPlan &out = row ? plan.p : plan.n;
-            const RowVars &vars = rows[row];
-            const auto &members = row_fingers[row];
-            for (std::size_t k = 0; k < vars.at_pos.size(); ++k)
-                for (std::size_t m = 0; m < members.size(); ++m)
-                    if (truth(vars.at_pos[k][m])) {
-                        out.finger.push_back(members[m]);
-                        out.flip.push_back(truth(flip[members[m]]));
-                    }
-            for (const auto &g : vars.gap)
-                out.gap.push_back(static_cast<int>(value(g)));
-            for (const auto &g : vars.gate_x)
-                out.gate_x.push_back(value(g));
-            if (!members.empty())
-                out.start = value(vars.start);
-        }
-        for (const auto &p : pads)
-            plan.pads.push_back({nets.name[p.net], value(p.licon_x), value(p.lo), value(p.hi)});
-        for (std::size_t i = 0; i < pin_column.size(); ++i)
-            plan.pins.push_back({pin_column[i].first, static_cast<int>(value(pin_column[i].second)),
-                                 static_cast<int>(value(pin_track[i].second))});
-        solver.pop();
-        return plan;
-    }
-
-    report.failure = "no width from " + std::to_string(report.start) + " to " + std::to_string(source.max_sites) +
-                     " sites is satisfiable";
-    throw ModelError(source.path + ": " + report.failure);
+    Builder builder(tech, source, schematic, fingers);
+    builder.build();
+    return builder.solve(report, width_bound(tech, fingers));
 }
 
 std::string report_text(const SearchReport &report) {
@@ -622,6 +1040,20 @@ std::string report_text(const SearchReport &report) {
     out << "least_proved  " << (report.found && proved ? "yes" : "no") << "\n";
     out << "rlimit_used   " << report.rlimit_used << "\n";
     out << "rlimit_limit  " << report.rlimit_limit << "\n";
+    if (report.wire_searched) {
+        out << "li1_um        " << report.li1_um << "\n";
+        out << "met1_um       " << report.met1_um << "\n";
+        out << "poly_bar_um   " << report.poly_um << "\n";
+        out << "wire_steps    " << report.wire_steps << "\n";
+        out << "wire_proved   " << (report.wire_proved ? "yes (least)" : "no (found within the limit)") << "\n";
+        out << "wire_rlimit   " << report.wire_rlimit_used << " of " << report.wire_rlimit_limit << "\n";
+    }
+    if (!report.core.empty()) {
+        out << "unsat_core   ";
+        for (const auto &name : report.core)
+            out << " " << name << ";";
+        out << "\n";
+    }
     if (!report.failure.empty())
         out << "failure       " << report.failure << "\n";
     return out.str();

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -20,19 +21,53 @@ struct Finger {
     Coord w = 0, l = 0;
 };
 
+// ---- solved plan ------------------------------------------------------------
+
 // Placement of one diffusion row, in position order.
 struct RowPlan {
     std::vector<int> finger;     // finger index at each position
     std::vector<bool> flip;      // drain on the left
     std::vector<int> gap;        // between positions: 0 plain, 1 contacted, 2 break
     std::vector<Coord> gate_x;   // left edge of each gate
-    Coord start = 0;             // left edge of the diffusion
 };
 
-struct GatePad {
+// A source/drain contact with its li1 strap and, where it joins met1, its
+// joint on the net's track.
+struct ContactPlan {
+    bool p_row = false;
+    int position = 0;
+    bool right = false;          // right of the gate at position, else left
     std::string net;
+    Coord cut_x = 0;             // left edge of the cut array
+    Coord strap_y0 = 0, strap_y1 = 0;
+    bool joint = false;
+    bool upright = false;        // joint cuts one above the other
+};
+
+// Diffusion strip between two end contacts.
+struct StripPlan {
+    bool p_row = false;
+    Coord x0 = 0, x1 = 0;
+    Coord w = 0;
+};
+
+// Gate of one finger: its poly bar in the gap row and, where it has one,
+// its licon pad with the pad's li1 strap and joint.
+struct GatePlan {
+    int finger = 0;
+    std::string net;
+    Coord bar_x0 = 0, bar_x1 = 0;
+    bool pad = false;
     Coord licon_x = 0;           // left edge of the left cut
-    Coord poly_x0 = 0, poly_x1 = 0;
+    Coord strap_y0 = 0, strap_y1 = 0;
+    bool joint = false;
+    bool upright = false;
+};
+
+struct TrunkPlan {
+    std::string net;
+    int track = 0;
+    Coord x0 = 0, x1 = 0;
 };
 
 struct PinPlace {
@@ -44,9 +79,14 @@ struct CellPlan {
     int sites = 0;
     std::vector<Finger> fingers;
     RowPlan n, p;
-    std::vector<GatePad> pads;
+    std::vector<ContactPlan> contacts;
+    std::vector<StripPlan> strips;
+    std::vector<GatePlan> gates;
+    std::vector<TrunkPlan> trunks;
     std::vector<PinPlace> pins;
 };
+
+// ---- search report ----------------------------------------------------------
 
 enum class WidthResult { Unsat, Sat, Unknown, NotTried };
 
@@ -58,6 +98,16 @@ struct SearchReport {
     int found = 0;
     std::uint64_t rlimit_used = 0;
     std::uint64_t rlimit_limit = 0;
+    std::vector<std::string> core;  // constraint groups of the last unsat width
+
+    // wire length at the found width, in um
+    bool wire_searched = false;
+    double li1_um = 0, met1_um = 0, poly_um = 0;
+    bool wire_proved = false;
+    int wire_steps = 0;
+    std::uint64_t wire_rlimit_used = 0;
+    std::uint64_t wire_rlimit_limit = 0;
+
     std::string failure;         // empty on success
 };
 
@@ -71,9 +121,12 @@ int width_bound(const Tech &tech, const std::vector<Finger> &fingers);
 
 std::vector<Finger> fingers_of(const Tech &tech, const Schematic &schematic);
 
-// Searches widths upward from the bound (or start_sites) and returns the
-// first satisfiable plan. Fills report; throws ModelError on unknown, an
-// exhausted rlimit or no width up to max_sites.
+// Refuses, before any search, a schematic that no layout can draw.
+void check_drawable(const CellSource &source, const Schematic &schematic);
+
+// Searches widths upward from the bound (or start_sites), then shortens the
+// wiring at the first satisfiable width. Fills report; throws ModelError on
+// unknown, an exhausted rlimit or no width up to max_sites.
 CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic &schematic,
                     SearchReport &report);
 

@@ -4,6 +4,8 @@
 #include "synth/realise.h"
 
 #include <algorithm>
+#include <functional>
+#include <map>
 #include <set>
 
 #include "devices/contacts.h"
@@ -61,25 +63,69 @@ void draw_frame(const Tech &tech, DrawnCell &out, bool tap) {
         out.direction[net] = "INOUT";
 }
 
-// ---- spacing self-check -----------------------------------------------------
+// ---- self-check -------------------------------------------------------------
 
-// Squared distance between two rectangles, 0 when they touch or overlap.
-Coord distance2(const Rect &a, const Rect &b) {
-    Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
-    Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
-    return dx * dx + dy * dy;
+struct NetBox {
+    std::string net;
+    Rect box;
+};
+
+// Gaps between two boxes along x and y, negative where they overlap.
+std::pair<Coord, Coord> gaps(const Rect &a, const Rect &b) {
+    return {std::max(b.x0 - a.x1, a.x0 - b.x1), std::max(b.y0 - a.y1, a.y0 - b.y1)};
 }
 
-void check_spacing(const std::vector<std::pair<std::string, Rect>> &shapes, Coord space, const std::string &rule,
-                   const std::string &cell) {
+bool joined(const Rect &a, const Rect &b, Coord least) {
+    return std::min(a.x1, b.x1) - std::max(a.x0, b.x0) >= least && std::min(a.y1, b.y1) - std::max(a.y0, b.y0) >= least;
+}
+
+// Boxes of two nets keep the spacing, corner to corner as the decks measure
+// it. Boxes of one net are left to the decks, which see them merged.
+void check_layer(const std::vector<NetBox> &shapes, Coord space, const std::string &rule,
+                 const std::string &cell) {
     for (std::size_t a = 0; a < shapes.size(); ++a)
         for (std::size_t b = a + 1; b < shapes.size(); ++b) {
-            if (shapes[a].first == shapes[b].first)
+            const NetBox &one = shapes[a], &other = shapes[b];
+            if (one.net == other.net)
                 continue;
-            if (distance2(shapes[a].second, shapes[b].second) < space * space)
-                throw LayoutError(cell + ": " + rule + " not met between nets " + shapes[a].first + " and " +
-                                  shapes[b].first + " (model and realisation disagree)");
+            auto [dx, dy] = gaps(one.box, other.box);
+            bool legal = dx > 0 && dy > 0 ? dx * dx + dy * dy >= space * space : std::max(dx, dy) >= space;
+            if (!legal)
+                throw LayoutError(cell + ": " + rule + " not met between nets " + one.net + " and " + other.net +
+                                  " at " + um_text(one.box.x0) + " " + um_text(one.box.y0) + " and " +
+                                  um_text(other.box.x0) + " " + um_text(other.box.y0) +
+                                  " (model and realisation disagree)");
         }
+}
+
+// Every net is one piece through li1 and met1 overlaps, with li1 and met1
+// meeting at joints, whose boxes share a centre.
+void check_connected(const std::vector<NetBox> &li1, const std::vector<NetBox> &met1, Coord li1_least,
+                     Coord met1_least, const std::string &cell) {
+    std::vector<NetBox> all = li1;
+    all.insert(all.end(), met1.begin(), met1.end());
+    std::vector<int> parent(all.size());
+    for (std::size_t i = 0; i < all.size(); ++i)
+        parent[i] = static_cast<int>(i);
+    std::function<int(int)> root = [&](int i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+    for (std::size_t i = 0; i < all.size(); ++i)
+        for (std::size_t j = i + 1; j < all.size(); ++j) {
+            if (all[i].net != all[j].net)
+                continue;
+            bool li1_i = i < li1.size(), li1_j = j < li1.size();
+            const Rect &a = all[i].box, &b = all[j].box;
+            bool meet = li1_i != li1_j ? overlaps(a, b) && a.x0 + a.x1 == b.x0 + b.x1 && a.y0 + a.y1 == b.y0 + b.y1
+                                       : joined(a, b, li1_i ? li1_least : met1_least);
+            if (meet)
+                parent[root(static_cast<int>(i))] = root(static_cast<int>(j));
+        }
+    std::map<std::string, int> piece;
+    for (std::size_t i = 0; i < all.size(); ++i) {
+        auto [it, fresh] = piece.insert({all[i].net, root(static_cast<int>(i))});
+        if (!fresh && it->second != root(static_cast<int>(i)))
+            throw LayoutError(cell + ": net " + all[i].net + " is drawn in more than one piece "
+                                     "(model and realisation disagree)");
+    }
 }
 
 } // namespace
@@ -97,123 +143,101 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
     out.pins = source.pins;
     draw_frame(tech, out, false);
     Cell &c = out.cell;
-
-    std::vector<std::pair<std::string, Rect>> li_shapes, poly_shapes;
-    std::map<std::string, std::vector<Rect>> strap;   // signal net to its contacts' li1
+    std::vector<NetBox> li1, met1, poly;
 
     const Coord cut = r.drawn("licon.1");
-    const Coord gate_licon_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2;
-    const Coord pad_y0 = gate_licon_y0 - r.drawn("licon.8a");
-    const Coord pad_y1 = gate_licon_y0 + cut + r.drawn("licon.8a");
+    const Coord pad_span = 2 * cut + r.drawn("licon.2");
+    const Coord licon_y0 = t.gate_licon_bottom + (t.gate_licon_top - t.gate_licon_bottom - cut) / 2;
+    const Coord band = std::max(r.drawn("licon.8a"), r.drawn("li.5"));
+    const Coord band_y0 = licon_y0 - band, band_y1 = licon_y0 + cut + band;
+    const Coord mcon = r.drawn("ct.1");
+    const Coord mcon_pitch = mcon + r.drawn("ct.2");
+    const Coord mcon_span = 2 * mcon + r.drawn("ct.2");
 
-    // ---- rows -----------------------------------------------------------------
+    std::map<std::string, int> track_of;
+    for (const auto &trunk : plan.trunks)
+        track_of[trunk.net] = trunk.track;
+
+    // two mcons on the net's track, side by side or one above the other
+    auto joint = [&](const std::string &net, Coord center, bool upright) {
+        auto track = track_of.find(net);
+        if (track == track_of.end())
+            throw LayoutError(source.name + ": joint of net " + net + " with no met1 trunk");
+        Coord y = t.track_y(track->second);
+        Rect cuts{center - mcon_span / 2, y - mcon / 2, center + mcon_span / 2, y + mcon / 2};
+        if (upright)
+            cuts = {center - mcon / 2, y - mcon_span / 2, center + mcon / 2, y + mcon_span / 2};
+        Rect li = grow(cuts, r.drawn("ct.4"), r.drawn("ct.4"));
+        Rect met = upright ? grow(cuts, r.drawn("met1.4"), r.drawn("met1.5"))
+                           : grow(cuts, r.drawn("met1.5"), r.drawn("met1.4"));
+        c.add("li1", li);
+        c.add("met1", met);
+        li1.push_back({net, li});
+        met1.push_back({net, met});
+        for (int i = 0; i < 2; ++i) {
+            Coord step = i * mcon_pitch;
+            c.add("mcon", upright ? Rect{cuts.x0, cuts.y0 + step, cuts.x1, cuts.y0 + step + mcon}
+                                  : Rect{cuts.x0 + step, cuts.y0, cuts.x0 + step + mcon, cuts.y1});
+        }
+    };
+
+    // ---- diffusion and gates --------------------------------------------------
+    for (const auto &strip : plan.strips) {
+        Coord y0 = strip.p_row ? t.pdiff_bottom : t.ndiff_top - strip.w;
+        c.add("diff", {strip.x0, y0, strip.x1, y0 + strip.w});
+    }
     for (int row = 0; row < 2; ++row) {
         const RowPlan &row_plan = row ? plan.p : plan.n;
-        const int count = static_cast<int>(row_plan.finger.size());
-        if (!count)
-            continue;
-
-        auto finger = [&](int k) -> const Finger & { return plan.fingers[row_plan.finger[k]]; };
-        auto net_left = [&](int k) { return row_plan.flip[k] ? finger(k).drain : finger(k).source; };
-        auto net_right = [&](int k) { return row_plan.flip[k] ? finger(k).source : finger(k).drain; };
-        auto diff_y0 = [&](int k) { return row ? t.pdiff_bottom : t.ndiff_top - finger(k).w; };
-
-        // one contacted slot and its extent
-        auto place_slot = [&](int k, SlotEnd end, const std::string &net) {
-            ContactSlot slot = contact_slot(r, finger(k).w, end);
-            Coord x0 = end == SlotEnd::Left ? row_plan.gate_x[k] - slot.width : row_plan.gate_x[k] + finger(k).l;
-            Coord y0 = diff_y0(k);
-            for (const auto &cut_box : slot.cuts)
-                c.add("licon", {x0 + cut_box.x0, y0 + cut_box.y0, x0 + cut_box.x1, y0 + cut_box.y1});
-            Rect li{x0 + slot.li1.x0, y0 + slot.li1.y0, x0 + slot.li1.x1, y0 + slot.li1.y1};
-            if (net == kGround)
-                li.y0 = 0;
-            else if (net == kPower)
-                li.y1 = t.height;
-            if (net == kGround || net == kPower) {
-                c.add("li1", li);
-                out.pin_shapes[net].push_back({"li1", li});
-                li_shapes.push_back({net, li});
-            } else {
-                strap[net].push_back(li);
-            }
-            return std::pair<Coord, Coord>{x0, x0 + slot.width};
-        };
-
-        // strips, contacts and gates
-        Coord strip_x0 = place_slot(0, SlotEnd::Left, net_left(0)).first;
-        for (int k = 0; k < count; ++k) {
-            const Finger &f = finger(k);
-            Coord gate_left = row_plan.gate_x[k];
-            Coord y0 = diff_y0(k), y1 = y0 + f.w;
-            Rect gate = row ? Rect{gate_left, pad_y0, gate_left + f.l, y1 + r.drawn("poly.8")}
-                            : Rect{gate_left, y0 - r.drawn("poly.8"), gate_left + f.l, pad_y1};
+        for (std::size_t k = 0; k < row_plan.finger.size(); ++k) {
+            const Finger &f = plan.fingers[row_plan.finger[k]];
+            Coord x = row_plan.gate_x[k];
+            Rect gate = row ? Rect{x, band_y0, x + f.l, t.pdiff_bottom + f.w + r.drawn("poly.8")}
+                            : Rect{x, t.ndiff_top - f.w - r.drawn("poly.8"), x + f.l, band_y1};
             c.add("poly", gate);
-            poly_shapes.push_back({f.gate, gate});
 
-            int gap = k + 1 < count ? row_plan.gap[k] : 2;
-            if (gap == 0)
-                continue;
-            Coord strip_x1 = place_slot(k, gap == 1 ? SlotEnd::Shared : SlotEnd::Right, net_right(k)).second;
-            if (gap == 1)
-                continue;
-            c.add("diff", {strip_x0, y0, strip_x1, y1});
-            if (k + 1 < count)
-                strip_x0 = place_slot(k + 1, SlotEnd::Left, net_left(k + 1)).first;
+            // the part in the gap row lies under the gate's bar
+            Rect outside = gate;
+            (row ? outside.y0 : outside.y1) = row ? band_y1 : band_y0;
+            poly.push_back({f.gate, outside});
         }
     }
 
-    // signal straps
-    for (auto &[net, pieces] : strap) {
-        if (pieces.size() > 1) {
-            Rect bar = pieces.front();
-            for (const auto &piece : pieces) {
-                bar.x0 = std::max(bar.x0, piece.x0);
-                bar.x1 = std::min(bar.x1, piece.x1);
-                bar.y0 = std::min(bar.y0, piece.y0);
-                bar.y1 = std::max(bar.y1, piece.y1);
-            }
-            bool aligned = true;
-            for (const auto &piece : pieces)
-                aligned = aligned && piece.x0 == bar.x0 && piece.x1 == bar.x1;
-            if (aligned)
-                pieces = {bar};
-            else
-                pieces.push_back(bar);
-        }
-        bool pin = std::count(source.pins.begin(), source.pins.end(), net) > 0;
-        for (const auto &li : pieces) {
-            c.add("li1", li);
-            li_shapes.push_back({net, li});
-            (pin ? out.pin_shapes[net] : out.obstructions).push_back({"li1", li});
-        }
-    }
-
-    // ---- gate contacts --------------------------------------------------------
-    const Coord pad_span = 2 * cut + r.drawn("licon.2");
-    const Coord footprint = r.drawn("ct.1") / 2 + r.drawn("ct.4");
-    std::vector<Rect> npc;
-    for (const auto &pad : plan.pads) {
-        c.add("poly", {pad.poly_x0, pad_y0, pad.poly_x1, pad_y1});
-        poly_shapes.push_back({pad.net, {pad.poly_x0, pad_y0, pad.poly_x1, pad_y1}});
-        for (int i = 0; i < 2; ++i) {
-            Coord x = pad.licon_x + i * (cut + r.drawn("licon.2"));
-            c.add("licon", {x, gate_licon_y0, x + cut, gate_licon_y0 + cut});
-        }
-        Coord li_top = gate_licon_y0 + cut + r.drawn("li.5");
-        for (const auto &pin : plan.pins)
-            if (pin.net == pad.net)
-                li_top = std::max(li_top, t.track_y(pin.track) + footprint);
-        Rect li{pad.licon_x - r.drawn("licon.4"), gate_licon_y0 - r.drawn("li.5"),
-                pad.licon_x + pad_span + r.drawn("licon.4"), li_top};
+    // ---- source and drain contacts --------------------------------------------
+    for (const auto &contact : plan.contacts) {
+        const RowPlan &row_plan = contact.p_row ? plan.p : plan.n;
+        const Finger &f = plan.fingers[row_plan.finger[contact.position]];
+        ContactShape shape = contact_shape(r, f.w);
+        Coord y0 = contact.p_row ? t.pdiff_bottom : t.ndiff_top - f.w;
+        for (const auto &cut_box : shape.cuts)
+            c.add("licon", {contact.cut_x + cut_box.x0, y0 + cut_box.y0, contact.cut_x + cut_box.x1,
+                            y0 + cut_box.y1});
+        Rect li{contact.cut_x + shape.li1.x0, contact.strap_y0, contact.cut_x + shape.li1.x1, contact.strap_y1};
         c.add("li1", li);
-        li_shapes.push_back({pad.net, li});
-        if (std::count(source.pins.begin(), source.pins.end(), pad.net))
-            out.pin_shapes[pad.net].push_back({"li1", li});
-        else
-            out.obstructions.push_back({"li1", li});
-        npc.push_back(grow(Rect{pad.licon_x, gate_licon_y0, pad.licon_x + pad_span, gate_licon_y0 + cut},
+        li1.push_back({contact.net, li});
+        if (contact.joint)
+            joint(contact.net, contact.cut_x + (shape.li1.x0 + shape.li1.x1) / 2, contact.upright);
+    }
+
+    // ---- gate bars and pads ---------------------------------------------------
+    std::vector<Rect> npc;
+    for (const auto &gate : plan.gates) {
+        Rect bar{gate.bar_x0, band_y0, gate.bar_x1, band_y1};
+        c.add("poly", bar);
+        poly.push_back({gate.net, bar});
+        if (!gate.pad)
+            continue;
+        for (int i = 0; i < 2; ++i) {
+            Coord x = gate.licon_x + i * (cut + r.drawn("licon.2"));
+            c.add("licon", {x, licon_y0, x + cut, licon_y0 + cut});
+        }
+        Rect li{gate.licon_x - r.drawn("licon.4"), gate.strap_y0, gate.licon_x + pad_span + r.drawn("licon.4"),
+                gate.strap_y1};
+        c.add("li1", li);
+        li1.push_back({gate.net, li});
+        npc.push_back(grow(Rect{gate.licon_x, licon_y0, gate.licon_x + pad_span, licon_y0 + cut},
                            r.drawn("licon.15"), r.drawn("licon.15")));
+        if (gate.joint)
+            joint(gate.net, gate.licon_x + pad_span / 2, gate.upright);
     }
 
     // npc merged across gaps under npc.2
@@ -225,11 +249,30 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
         c.add("npc", merged);
     }
 
-    // ---- pins -----------------------------------------------------------------
+    // ---- met1 trunks ----------------------------------------------------------
+    Coord half_wire = r.drawn("met1.1") / 2;
+    for (const auto &trunk : plan.trunks) {
+        Coord y = t.track_y(trunk.track);
+        Rect met{trunk.x0, y - half_wire, trunk.x1, y + half_wire};
+        c.add("met1", met);
+        met1.push_back({trunk.net, met});
+    }
+
+    // ---- views by net ---------------------------------------------------------
+    std::set<std::string> pin_nets(source.pins.begin(), source.pins.end());
+    for (const auto &[shapes, layer] : {std::pair<const std::vector<NetBox> *, std::string>{&li1, "li1"},
+                                        {&met1, "met1"}})
+        for (const auto &shape : *shapes) {
+            if (shape.net == kGround || shape.net == kPower) {
+                out.pin_shapes[shape.net].push_back({layer, shape.box});
+            } else if (pin_nets.count(shape.net)) {
+                out.pin_shapes[shape.net].push_back({layer, shape.box});
+                c.add(layer + ".pin", shape.box);
+            } else {
+                out.obstructions.push_back({layer, shape.box});
+            }
+        }
     for (const auto &pin : plan.pins) {
-        for (const auto &shape : out.pin_shapes[pin.net])
-            if (shape.layer == "li1")
-                c.add("li1.pin", shape.box);
         c.label("li1.label", pin.net, t.column_x(pin.column), t.track_y(pin.track));
         bool input = false;
         for (const auto &f : plan.fingers)
@@ -238,8 +281,15 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
         out.use[pin.net] = "SIGNAL";
     }
 
-    check_spacing(li_shapes, r.drawn("li.3"), "li.3", source.name);
-    check_spacing(poly_shapes, r.drawn("poly.2"), "poly.2", source.name);
+    // ---- self-check -----------------------------------------------------------
+    check_layer(li1, r.drawn("li.3"), "li.3", source.name);
+    check_layer(met1, r.drawn("met1.2"), "met1.2", source.name);
+    check_layer(poly, r.drawn("poly.2"), "poly.2", source.name);
+    std::vector<NetBox> signal_li1;
+    for (const auto &shape : li1)
+        if (shape.net != kGround && shape.net != kPower)
+            signal_li1.push_back(shape);
+    check_connected(signal_li1, met1, r.drawn("li.1"), r.drawn("met1.1"), source.name);
     return out;
 }
 

@@ -201,7 +201,7 @@ CellSource read_cell_source(const std::string &path) {
 
     // keys
     const std::set<std::string> common = {"name", "kind", "schematic", "pins"};
-    const std::set<std::string> search = {"seed", "rlimit", "start_sites", "max_sites"};
+    const std::set<std::string> search = {"seed", "rlimit", "wire_rlimit", "start_sites", "max_sites"};
     for (const auto &[key, node] : t) {
         std::string name(key.str());
         if (common.count(name) || (c.kind == CellKind::Logic && search.count(name)))
@@ -209,8 +209,8 @@ CellSource read_cell_source(const std::string &path) {
         if (search.count(name))
             fail(path, name, "unknown key for a tap cell, which is drawn without the solver "
                              "(legal keys: name, kind, schematic, pins)");
-        fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, start_sites, "
-                         "max_sites)");
+        fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, wire_rlimit, "
+                         "start_sites, max_sites)");
     }
 
     c.schematic = t["schematic"].value_or(std::string());
@@ -242,6 +242,13 @@ CellSource read_cell_source(const std::string &path) {
         if (!rlimit || *rlimit <= 0)
             fail(path, "rlimit", "missing or not a positive count of z3 rlimit units");
         c.rlimit = static_cast<std::uint64_t>(*rlimit);
+        c.wire_rlimit = c.rlimit;
+        if (auto node = t["wire_rlimit"]) {
+            auto wire = node.value<std::int64_t>();
+            if (!node.is_integer() || !wire || *wire < 0)
+                fail(path, "wire_rlimit", "not a count of z3 rlimit units (legal range: 0 or more)");
+            c.wire_rlimit = static_cast<std::uint64_t>(*wire);
+        }
         auto seed = t["seed"].value<std::int64_t>();
         if (!seed || *seed < 0)
             fail(path, "seed", "missing or negative");

@@ -47,6 +47,7 @@ struct CellSource {
     std::string schematic;            // path of the CDL
     std::vector<std::string> pins;    // LEF and .subckt order
     std::uint64_t rlimit = 0;
+    std::uint64_t wire_rlimit = 0;    // wire-length search after the width
     unsigned seed = 0;
     int start_sites = 0;              // 0: search from the bound
     int max_sites = 0;

@@ -191,6 +191,8 @@ Template Template::load(const std::string &path) {
     c.li1_first = length(t, path, "tracks.li1_first");
     c.signal_first = count(t, path, "tracks.signal_first", 1, 20);
     c.signal_last = count(t, path, "tracks.signal_last", c.signal_first, 20);
+    c.access_met1_width = length(t, path, "tracks.access_met1_width");
+    c.access_met1_height = length(t, path, "tracks.access_met1_height");
 
     c.rail_met1_width = length(t, path, "rails.met1_width");
     c.rail_li1_width = length(t, path, "rails.li1_width");

@@ -54,6 +54,7 @@ struct Template {
 
     Coord met1_pitch = 0, met1_first = 0, li1_pitch = 0, li1_first = 0;
     int signal_first = 0, signal_last = 0;
+    Coord access_met1_width = 0, access_met1_height = 0;   // router's li1-met1 via
 
     Coord rail_met1_width = 0, rail_li1_width = 0, rail_mcon_left = 0;
 

@@ -155,13 +155,71 @@ TEST(CellRun, WidestFingersAndMixedContactsDraw) {
     }
 }
 
-TEST(CellRun, NetOnGateAndDrainRefusedByName) {
+TEST(CellRun, InnerNodeDrivingAGateIsDrawn) {
     ScratchDir scratch("chain");
     fs::path out = scratch.path() / "out";
-    Outcome run = run_cell("tests/cases/buf_chain.cell", out);
+    Outcome run = run_cell("tests/cases/route/buf_chain.cell", out);
+    EXPECT_EQ(run.status, 0) << run.log;
+    EXPECT_TRUE(fs::exists(out / "buf_chain.gds"));
+}
+
+// ---- full model -------------------------------------------------------------
+
+// nand2_1 has the n row VGND, B, n0, A, Y with n0 uncontacted:
+// 0.21 + 0.305 + 0.5 + 0.23 + 0.5 + 0.305 + 0.21 = 2.26 um, 5 sites of 0.48 um.
+// Its p row VPWR, A, Y, B, VPWR needs 0.20 + 0.305 + 0.5 + 0.32 + 0.5 +
+// 0.305 + 0.20 = 2.33 um, also 5 sites, so the least width is 5 sites.
+TEST(FullModel, Nand2LeastWidthFromTheRules) {
+    ScratchDir scratch("nand2");
+    fs::path out = scratch.path() / "out";
+    Outcome run = run_cell("cells/nand2_1.cell", out);
+    ASSERT_EQ(run.status, 0) << run.log;
+    std::string report = contents(out / "nand2_1.report");
+    EXPECT_EQ(report_value(report, "bound_sites"), "5") << report;
+    EXPECT_EQ(report_value(report, "found_sites"), "5") << report;
+    EXPECT_EQ(report_value(report, "least_proved"), "yes") << report;
+    EXPECT_EQ(report_value(report, "width_um"), "2.4") << report;
+    EXPECT_FALSE(report_value(report, "li1_um").empty()) << report;
+    EXPECT_FALSE(report_value(report, "wire_proved").empty()) << report;
+}
+
+// With track 5 the only signal track, inv_1's input pad cannot reach a pin
+// point between the p-row straps at 4 sites, while Y's strap crosses it.
+TEST(FullModel, UnsatCoreNamesThePin) {
+    ScratchDir scratch("core");
+    fs::path tech = scratch.path() / "tech";
+    fs::copy(kSource + "/tech", tech);
+    std::string text = contents(tech / "template.toml");
+    for (auto [key, value] : {std::pair<std::string, std::string>{"signal_first = 1", "signal_first = 5"},
+                              {"signal_last  = 9", "signal_last  = 5"}}) {
+        auto at = text.find(key);
+        ASSERT_NE(at, std::string::npos) << key;
+        text.replace(at, key.size(), value);
+    }
+    std::ofstream(tech / "template.toml") << text;
+    fs::path cell = scratch.path() / "inv_1.cell";
+    std::ofstream(cell) << contents(kSource + "/cells/inv_1.cell") << "max_sites = 4\n";
+
+    fs::path out = scratch.path() / "out";
+    Outcome run = run_cell(cell.string(), out, "--tech '" + tech.string() + "'");
     EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_NE(run.log.find("net n1 drives a gate"), std::string::npos) << run.log;
-    expect_failure_report(out, "buf_chain", run.log);
+    auto at = run.log.find("unsat core at 4 sites: ");
+    ASSERT_NE(at, std::string::npos) << run.log;
+    std::string core = run.log.substr(at);
+    EXPECT_NE(core.find("pin A"), std::string::npos) << core;
+    EXPECT_EQ(core.find("pin Y"), std::string::npos) << core;
+    EXPECT_NE(run.log.find(cell.string()), std::string::npos) << run.log;
+    expect_failure_report(out, "inv_1", run.log);
+}
+
+TEST(FullModel, TwoRunsGiveIdenticalViews) {
+    ScratchDir scratch("twice");
+    for (const char *folder : {"first", "second"})
+        ASSERT_EQ(run_cell("cells/nand2_1.cell", scratch.path() / folder).status, 0);
+    for (const char *ext : {".gds", ".lef", ".cdl", ".report"})
+        EXPECT_EQ(contents(scratch.path() / "first" / ("nand2_1" + std::string(ext))),
+                  contents(scratch.path() / "second" / ("nand2_1" + std::string(ext))))
+            << ext;
 }
 
 // ---- search limits ----------------------------------------------------------

@@ -65,7 +65,10 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"tap_no_vpb", "pins: VPB is missing"},
         Refusal{"inv_no_vnb", "pins: VNB is missing"},
         Refusal{"unknown_key", "max_site: unknown key"},
-        Refusal{"tap_rlimit", "rlimit: unknown key for a tap cell"}),
+        Refusal{"tap_rlimit", "rlimit: unknown key for a tap cell"},
+        Refusal{"empty_logic", "holds no device"},
+        Refusal{"port_unused", "port B is on no device"},
+        Refusal{"port_body", "port BULK is only a body terminal"}),
     [](const ::testing::TestParamInfo<Refusal> &info) { return info.param.cell; });
 
 TEST(RefusedSource, EscapedNameWritesNothingBesideTheOutputFolder) {

@@ -1,0 +1,105 @@
+# Written by avid cell; do not edit.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO aoi21_1
+  CLASS CORE ;
+  FOREIGN aoi21_1 ;
+  ORIGIN 0 0 ;
+  SIZE 3.84 BY 4.07 ;
+  SYMMETRY X Y ;
+  SITE avid_hv ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.575 1.315 2.145 1.86 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.475 1.25 1.045 1.865 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.97 1.255 3.54 1.865 ;
+    END
+  END B1
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0 -0.105 3.84 0.105 ;
+        RECT 0.23 0 0.6 1.06 ;
+        RECT 3.3 0 3.67 1.06 ;
+      LAYER met1 ;
+        RECT 0 -0.24 3.84 0.24 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.155 3.985 0.325 4.155 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0 3.965 3.84 4.175 ;
+        RECT 0.98 2.055 1.35 4.07 ;
+      LAYER met1 ;
+        RECT 0 3.83 3.84 4.31 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.48 0.295 2.85 1.065 ;
+        RECT 2.41 0.295 2.78 3.775 ;
+        RECT 2.49 0.63 2.7 1.22 ;
+      LAYER met1 ;
+        RECT 2.46 0.57 2.73 1.28 ;
+        RECT 0.345 0.855 3.555 0.995 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.16 2.055 0.53 3.775 ;
+      RECT 0.24 2.11 0.45 2.7 ;
+      RECT 1.8 2.05 2.17 3.775 ;
+      RECT 1.88 2.11 2.09 2.7 ;
+      RECT 3.31 2.055 3.68 3.775 ;
+      RECT 3.39 2.11 3.6 2.7 ;
+    LAYER met1 ;
+      RECT 0.21 2.05 0.48 2.76 ;
+      RECT 1.85 2.05 2.12 2.76 ;
+      RECT 3.36 2.05 3.63 2.76 ;
+      RECT 0.275 2.335 3.565 2.475 ;
+  END
+END aoi21_1
+
+END LIBRARY

@@ -4,14 +4,18 @@ avid-pcell is a 3.3 V standard-cell library for the SkyWater SKY130 process, bui
 
 ## 1. Cells
 
-The library now holds two cells. The remaining first-release cells are listed in signoff/pending.
+The library now holds four cells. The remaining first-release cells are listed in signoff/pending. Sizes are at l = 0.5 um for every device, and the widths were drawn by `make cells` (reports in build/cells).
 
-| Cell | Function | Width | Notes |
-|---|---|---|---|
-| inv_1 | Y = !A | 4 sites (1.92 um) | nfet w = 0.75 um, pfet w = 1.5 um, l = 0.5 um |
-| tap | wells tied | 4 sites (1.92 um) | n-tap to VPWR, p-tap to VGND |
+| Cell | Function | Width | nfet w (um) | pfet w (um) |
+|---|---|---|---|---|
+| inv_1 | Y = !A | 4 sites (1.92 um) | 0.75 | 1.5 |
+| nand2_1 | Y = !(A & B) | 5 sites (2.40 um) | 0.75 each, in series | 1.5 each, in parallel |
+| aoi21_1 | Y = !((A1 & A2) \| B1) | 8 sites (3.84 um) | 0.75 each | 1.5 each |
+| tap | wells tied | 4 sites (1.92 um) | | |
 
-inv_1 is one site wider than the 1.44 um (3 sites) of the kit's thick-oxide inverter, because its 1.11 um diffusion and the 0.21 um keep-outs at both side edges need 1.53 um. The miss is listed in signoff/pending.
+The nfets of nand2_1 and of the A1, A2 stack of aoi21_1 keep the w of inv_1, so each series stack sinks about half of inv_1's current, and each pfet matches inv_1's. Every pfet of a cell sits in one diffusion row and every nfet in the other, so a row holds at most the band the template gives it (n 0.885 um, p 1.855 um a finger).
+
+The kit's thick-oxide cells of the same height are 3, 5 and 7 sites wide for the inverter, the nand2 and the a21oi. nand2_1 meets its 5 sites. inv_1 is one site wider, because its 1.11 um diffusion and the 0.21 um keep-outs at both side edges need 1.53 um against 1.44 um. aoi21_1 is one site wider, and the model proves 7 sites unsatisfiable (its report shows width 7 unsat). Both misses are listed in signoff/pending with their causes.
 
 Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
 
@@ -45,20 +49,42 @@ The keys of a .cell file are listed below. Any other key is refused, and so are 
 | schematic | path of the hand-written CDL, which holds `.subckt NAME` |
 | pins | LEF pin order, equal to the .subckt port order; each name once, and VGND, VNB, VPB and VPWR always present |
 | seed | z3 random seed (logic cells) |
-| rlimit | z3 resource limit of the whole search (logic cells) |
+| rlimit | z3 resource limit of the width search (logic cells) |
+| wire_rlimit | z3 resource limit of the wire-length search at the width found (logic cells; default rlimit) |
 | start_sites, max_sites | first and last width searched, 1 to 256 sites (logic cells; default bound and 64) |
 
 The schematic must give every device a name of its own, w and l in um, and a whole number of fingers (nf, 1 or more).
 
 A failed run follows one rule. If the .cell file cannot be read or is refused, or if the output folder holds the .cell file, the schematic or a tech file, nothing in the output folder is touched. Any later failure removes the cell's GDS, LEF, CDL and report of an earlier run and writes only NAME.report, whose failure line repeats the error message. The exit status is then non-zero.
 
-## 3. Sign-off
+## 3. Cell model
+
+`avid cell` poses each logic cell as one z3 model, through z3++.h and libz3, and draws what the model answers. The model holds the following variables and constraints.
+
+- The order and flip of every finger in each row, and the kind of each slot between two fingers: shared without a contact (only for a net with exactly two terminals that is neither a port nor a gate), shared with a two-cut contact, or a diffusion break.
+- The position of every gate and contact along its row. A contact may slide within its slot, and a diffusion end grows with it.
+- A poly bar in the gap row over every gate, which may hold a gate pad of two licons side by side. Bars of one net may merge, and every gate reaches a pad through its bar.
+- An li1 strap over every contact and pad, stretched up or down as far as the net needs. Two straps of one net join where they overlap by li.1.
+- One met1 trunk a net on one of tracks 1 to 9, joined to a strap by two mcons, side by side or one above the other.
+- A pin for every signal port at a crossing of an li1 column and a met1 track that the net's li1 covers, with room for the router's li1-met1 via clear of the cell's other met1.
+
+Every pair of li1 boxes either overlaps by li.1 on one net or keeps li.3 apart. Poly bars keep poly.2, met1 wires and joint pads keep met1.2, and straps, pads and wires keep half a spacing from the side edges, so that abutted cells meet the rules. Each strap of a signal net reaches the net's trunk, or one chosen strap of the net, through a chain of overlaps. Gate contacts sit only in the gap row, because below the n row a pad would limit that device to w = 0.435 um and above the p row its licon falls in psdm (licon.9).
+
+The search starts at the lower bound from the diffusion strips, with the mirror image and the order of the fingers of one device fixed, and takes the first satisfiable width. At that width the sum of li1 strap, met1 trunk and poly bar lengths is shortened by bisection until z3 proves that no shorter sum exists or wire_rlimit is spent, and the report says which. When no width up to max_sites is satisfiable, the error and the report give z3's unsat core at the widest width as names of constraint groups, such as "pin A", "gate line of B1", "li1 spacing", "connection of Y" and "row width". A cell that no layout can draw (a logic cell with no device, a port on no device or only on a body, a gate on a supply) is refused before any search.
+
+The realisation checks its own shapes before any view is written: li1, poly and met1 of two nets keep their spacing, and every signal net is one piece. A failure there means that the model and the realisation disagree.
+
+`make model-bench` draws every cell and layout case into build/bench and prints the bound, width, rlimit counts and wall time of each. `make fa1-scaling` runs the model once on the draft full adder in tests/cases/fa1_draft. Neither runs in CI or gates anything.
+
+## 4. Sign-off
 
 `signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
 
-A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance. inv_mixed (5 sites) has side-by-side cuts in the n row and cuts across the p diffusion, and its odd width makes the abutment check place the taps of two rows at an offset. The fault moves the bands to the cell edge, which `avid` must refuse.
+A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance. inv_mixed (5 sites) has side-by-side cuts in the n row and cuts across the p diffusion, and its odd width makes the abutment check place the taps of two rows at an offset. buf_chain has an inner node that drives a gate, nand3_stack a three-high series stack, and nor3_join a net whose two contacts in the n row can only meet on met1. The fault moves the bands to the cell edge, which `avid` must refuse.
 
-## 4. Layout of the repository
+The fault of signoff/avid_hv.toml swaps the A1 and B1 labels of aoi21_1 in a copy of the built GDS (tests/faults/aoi21_pin_swap.py), and lvs must fail.
+
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
