@@ -214,6 +214,7 @@ class Builder {
     z3::solver solver_;
     z3::expr width_, cell_x_;
     std::map<std::string, z3::expr> groups_;
+    std::map<std::string, int> size_;
     std::vector<std::string> group_order_;
 
     Nets nets_;
@@ -238,6 +239,8 @@ void Builder::require(const std::string &group, const z3::expr &e) {
         group_order_.push_back(group);
     }
     solver_.add(z3::implies(it->second, e));
+    std::string kind = group.rfind("pin ", 0) == 0 ? "pin" : group.substr(0, group.find(" of "));
+    ++size_[kind];
 }
 
 std::string Builder::failure(const std::string &text) { return source_.path + ": " + text; }
@@ -729,6 +732,7 @@ void Builder::build() {
 
 CellPlan Builder::solve(SearchReport &report, int bound) {
     report.bound = bound;
+    report.model_size = size_;
     report.requested = source_.start_sites;
     report.start = std::max(bound, source_.start_sites);
     report.rlimit_limit = source_.rlimit;
@@ -1048,6 +1052,8 @@ std::string report_text(const SearchReport &report) {
         out << "wire_proved   " << (report.wire_proved ? "yes (least)" : "no (found within the limit)") << "\n";
         out << "wire_rlimit   " << report.wire_rlimit_used << " of " << report.wire_rlimit_limit << "\n";
     }
+    for (const auto &[kind, count] : report.model_size)
+        out << "assertions    " << count << " " << kind << "\n";
     if (!report.core.empty()) {
         out << "unsat_core   ";
         for (const auto &name : report.core)

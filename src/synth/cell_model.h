@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -99,6 +100,7 @@ struct SearchReport {
     std::uint64_t rlimit_used = 0;
     std::uint64_t rlimit_limit = 0;
     std::vector<std::string> core;  // constraint groups of the last unsat width
+    std::map<std::string, int> model_size;   // assertions by kind of group
 
     // wire length at the found width, in um
     bool wire_searched = false;
