@@ -356,3 +356,15 @@ the last column says so.
        named and an innocent one is not.
      - Unit test FullModel.UnsatCoreNamesThePin.
 
+   * - C15
+     - A met1 trunk could be marked as used for a net with no joint (a plain
+       series node such as n0 of aoi21_1 has no contact at all), and the
+       wire-length search then shrank it to a 5 nm stub. signoff's drc
+       reported m1.1 and m1.6 (KLayout) and met1.1 and met1.6 (Magic) in
+       aoi21_1 once the model was built afresh for each width.
+     - major
+     - A trunk is used exactly when one of its net's straps has a joint. The
+       realisation also refuses any li1, met1 or poly box narrower than the
+       layer's width before a view is written.
+     - signoff run signoff/avid_hv.toml, drc and abutment of aoi21_1; the
+       self-check in every ``avid cell`` run.

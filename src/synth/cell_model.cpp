@@ -110,6 +110,13 @@ struct Nets {
 
 // ---- model pieces -----------------------------------------------------------
 
+// Static bounds of an x extent, from the row order where it is fixed.
+struct Window {
+    Coord lo = 0, hi = 0;
+    Window grown(Coord by) const { return {lo - by, hi + by}; }
+    bool apart(const Window &o, Coord space) const { return hi + space <= o.lo || o.hi + space <= lo; }
+};
+
 // An li1 rectangle whose net may depend on the placement.
 struct Box {
     z3::expr active, net, x0, y0, x1, y1;
@@ -122,8 +129,9 @@ struct Anchor {
     int row = 0;                 // contacts: 0 n, 1 p
     int index = 0;               // contacts: position; pads: finger
     bool right = false;          // contacts: right of the gate
-    int static_net = -1;         // pads
-    std::vector<Coord> widths;   // contacts: finger widths the slot may take
+    int static_net = -1;         // the net, where the placement fixes it
+    std::set<int> nets;          // nets it may carry
+    Window span;                 // bounds of the strap's x extent
     z3::expr active, net, x, center;
     Box box;                     // the strap
     z3::expr joint, joint_track;
@@ -148,36 +156,110 @@ struct Row {
     std::vector<std::vector<z3::expr>> at;   // [position][member]
     std::vector<z3::expr> gate_x, gap, net_left, net_right, w, l;
     std::vector<Coord> widths;               // distinct finger widths
+
+    // a row whose order the .cell file gives
+    bool fixed = false;
+    std::vector<int> order;                  // finger at each position
+    std::vector<int> left, right, gaps;      // nets beside each gate, gap kinds
+    std::vector<Window> gate;                // bounds of each gate's left edge
 };
+
+// ---- row order from the .cell file ------------------------------------------
+
+// A row written as nets and device names, "b_n MN3 nand_x MN4 a_n", with
+// two nets in a row marking a break. Every finger of the row appears once.
+void read_order(Row &row, const std::vector<std::string> &tokens, const std::vector<Finger> &fingers,
+                const Schematic &schematic, Nets &nets, const std::string &where) {
+    auto refuse = [&](const std::string &text) { throw ModelError(where + ": " + text); };
+    std::map<std::string, int> device;
+    for (std::size_t d = 0; d < schematic.devices.size(); ++d)
+        device[schematic.devices[d].name] = static_cast<int>(d);
+    std::map<int, std::vector<int>> unused;   // device to its fingers in the row, in written order
+    for (int f : row.members)
+        unused[fingers[f].device].push_back(f);
+
+    if (tokens.empty() || device.count(tokens.front()) || device.count(tokens.back()))
+        refuse("must begin and end with a net");
+    std::vector<std::string> pending_nets;
+    for (std::size_t i = 0; i < tokens.size(); ++i) {
+        const std::string &token = tokens[i];
+        auto it = device.find(token);
+        if (it == device.end()) {
+            pending_nets.push_back(token);
+            if (pending_nets.size() > 2)
+                refuse("three nets in a row at token " + std::to_string(i + 1) + " (legal: one net between two "
+                       "devices, or two for a break)");
+            continue;
+        }
+        auto &left = unused[it->second];
+        if (left.empty())
+            refuse("device " + token + " is not in this row or appears more often than its fingers");
+        int f = left.front();
+        left.erase(left.begin());
+        if (i + 1 >= tokens.size() || device.count(tokens[i + 1]))
+            refuse("device " + token + " has no net after it");
+        const Finger &finger = fingers[f];
+        const std::string &before = pending_nets.back(), &after = tokens[i + 1];
+        bool plain = before == finger.source && after == finger.drain;
+        bool flipped = before == finger.drain && after == finger.source;
+        if (!plain && !flipped)
+            refuse("device " + token + " sits between " + before + " and " + after + ", not its source " +
+                   finger.source + " and drain " + finger.drain);
+        if (!row.order.empty()) {
+            bool shared = pending_nets.size() == 1;
+            row.gaps.push_back(!shared ? 2 : nets.plain_ok.count(nets.of(before)) ? 0 : 1);
+        }
+        row.order.push_back(f);
+        row.left.push_back(nets.of(before));
+        row.right.push_back(nets.of(after));
+        pending_nets.clear();
+    }
+    for (const auto &[d, left] : unused)
+        if (!left.empty())
+            refuse("device " + schematic.devices[d].name + " has " + std::to_string(left.size()) +
+                   " finger(s) not placed in the row");
+    row.fixed = true;
+}
 
 // ---- the builder ------------------------------------------------------------
 
 class Builder {
   public:
-    Builder(const Tech &tech, const CellSource &source, const Schematic &schematic, std::vector<Finger> fingers)
-        : tech_(tech), t_(tech.row_template), r_(tech.rules), d_(tech), source_(source), schematic_(schematic),
-          fingers_(std::move(fingers)), solver_(ctx_), width_(ctx_.int_const("width")),
-          cell_x_(width_ * num(t_.site_width)), wire_(ctx_.int_val(0)), li1_(ctx_.int_val(0)),
-          met1_(ctx_.int_val(0)), poly_(ctx_.int_val(0)) {
+    Builder(const Tech &tech, const CellSource &source, const Schematic &schematic,
+            const std::vector<Finger> &fingers, int sites)
+        : t_(tech.row_template), r_(tech.rules), d_(tech), source_(source), schematic_(schematic),
+          fingers_(fingers), sites_(sites), solver_(ctx_), cell_x_(ctx_.int_val(0)), wire_(ctx_.int_val(0)),
+          li1_(ctx_.int_val(0)), met1_(ctx_.int_val(0)), poly_(ctx_.int_val(0)) {
         z3::params params(ctx_);
         params.set("random_seed", source.seed);
         solver_.set(params);
+        width_ = sites * t_.site_width;
+        cell_x_ = num(width_);
     }
 
     void build();
-    CellPlan solve(SearchReport &report, int bound);
+    std::uint64_t rlimit_count();
+    z3::check_result check(const std::vector<z3::expr> &extra, std::uint64_t budget);
+    std::vector<std::string> core();
+    CellPlan plan(const z3::model &model, SearchReport &report);
+    z3::model model() { return solver_.get_model(); }
+    z3::expr wire() const { return wire_; }
+    z3::expr flag(const std::string &name) { return ctx_.bool_const(name.c_str()); }
+    void add(const z3::expr &e) { solver_.add(e); }
+    std::string reason_unknown() { return solver_.reason_unknown(); }
+    const std::map<std::string, int> &size() const { return size_; }
+    z3::context &context() { return ctx_; }
 
   private:
     z3::expr num(Coord v) { return ctx_.int_val(static_cast<int64_t>(v)); }
     z3::expr var(const std::string &name) { return ctx_.int_const(name.c_str()); }
-    z3::expr flag(const std::string &name) { return ctx_.bool_const(name.c_str()); }
 
     // constraints go into named groups, so that an unsat core names them
     void require(const std::string &group, const z3::expr &e);
-    std::string failure(const std::string &text);
 
     void collect_nets();
     void place_row(int row);
+    void bound_row(int row);
     void add_contacts(int row);
     void add_gates();
     void add_anchor_joints();
@@ -185,15 +267,12 @@ class Builder {
     void add_met1();
     void add_connections();
     void add_pins();
-    void add_symmetry();
 
     z3::expr separated(const Box &a, const Box &b, Coord space);
-
-    // Straps of two contacts in one row are kept apart by a gate or a break
-    // wider than li.3, so they never meet.
-    static bool same_row(const Anchor &a, const Anchor &b) { return !a.pad && !b.pad && a.row == b.row; }
     z3::expr overlapping(const Box &a, const Box &b, Coord least);
     z3::expr member(const Anchor &a, int net);
+    z3::expr same_net(const Anchor &a, const Anchor &b);
+    bool may_share(const Anchor &a, const Anchor &b);
     z3::expr by_width(int row, int k, const std::function<Coord(Coord)> &of);
     z3::expr track_y(const z3::expr &track) { return num(t_.met1_first) + track * num(t_.met1_pitch); }
     Box wire(const Trunk &trunk) {
@@ -202,17 +281,22 @@ class Builder {
                    y + num(d_.wire_half)};
     }
 
-    const Tech &tech_;
+    // Straps of two contacts in one row are kept apart by a gate or a break
+    // wider than li.3, so they never meet.
+    static bool same_row(const Anchor &a, const Anchor &b) { return !a.pad && !b.pad && a.row == b.row; }
+
     const Template &t_;
     const Rules &r_;
     Drawn d_;
     const CellSource &source_;
     const Schematic &schematic_;
-    std::vector<Finger> fingers_;
+    const std::vector<Finger> &fingers_;
+    int sites_;
+    Coord width_ = 0;
 
     z3::context ctx_;
     z3::solver solver_;
-    z3::expr width_, cell_x_;
+    z3::expr cell_x_;
     std::map<std::string, z3::expr> groups_;
     std::map<std::string, int> size_;
     std::vector<std::string> group_order_;
@@ -220,11 +304,14 @@ class Builder {
     Nets nets_;
     Row rows_[2];
     std::vector<z3::expr> finger_x_;         // gate left edge of each finger
+    std::vector<Window> finger_window_;
+    std::vector<z3::expr> flips_;
     std::vector<Anchor> anchors_;
     std::vector<z3::expr> strip_x0_[2], strip_x1_[2];   // diffusion edges at each position
     struct Gate {
         z3::expr pad, licon_x, bar_x0, bar_x1;
         int anchor;
+        Window bar;
     };
     std::vector<Gate> gates_;
     std::map<int, Trunk> trunks_;
@@ -243,8 +330,6 @@ void Builder::require(const std::string &group, const z3::expr &e) {
     ++size_[kind];
 }
 
-std::string Builder::failure(const std::string &text) { return source_.path + ": " + text; }
-
 z3::expr Builder::separated(const Box &a, const Box &b, Coord space) {
     z3::expr s = num(space);
     return a.x1 + s <= b.x0 || b.x1 + s <= a.x0 || a.y1 + s <= b.y0 || b.y1 + s <= a.y0;
@@ -256,16 +341,31 @@ z3::expr Builder::overlapping(const Box &a, const Box &b, Coord least) {
 }
 
 z3::expr Builder::member(const Anchor &a, int net) {
-    if (a.pad)
-        return a.static_net == net ? a.active : ctx_.bool_val(false);
-    if (!nets_.on_row[a.row].count(net))
+    if (!a.nets.count(net))
         return ctx_.bool_val(false);
+    if (a.static_net >= 0)
+        return a.active;
     return a.active && a.net == net;
+}
+
+z3::expr Builder::same_net(const Anchor &a, const Anchor &b) {
+    if (a.static_net >= 0 && b.static_net >= 0)
+        return ctx_.bool_val(a.static_net == b.static_net);
+    return a.net == b.net;
+}
+
+bool Builder::may_share(const Anchor &a, const Anchor &b) {
+    for (int net : a.nets)
+        if (b.nets.count(net))
+            return true;
+    return false;
 }
 
 // A quantity of the finger width at a position, as an expression.
 z3::expr Builder::by_width(int row, int k, const std::function<Coord(Coord)> &of) {
     const Row &rv = rows_[row];
+    if (rv.fixed)
+        return num(of(fingers_[rv.order[k]].w));
     z3::expr value = num(of(rv.widths.back()));
     for (int i = static_cast<int>(rv.widths.size()) - 2; i >= 0; --i)
         value = z3::ite(rv.w[k] == num(rv.widths[i]), num(of(rv.widths[i])), value);
@@ -314,6 +414,26 @@ void Builder::place_row(int row) {
     if (!count)
         return;
 
+    // a given order fixes every finger, flip and gap
+    const auto &tokens = row ? source_.p_row : source_.n_row;
+    if (!tokens.empty()) {
+        read_order(rv, tokens, fingers_, schematic_, nets_, source_.path + ": " + tag + "_row");
+        for (int k = 0; k < count; ++k) {
+            rv.gate_x.push_back(var("gate_x " + tag + std::to_string(k)));
+            rv.net_left.push_back(ctx_.int_val(rv.left[k]));
+            rv.net_right.push_back(ctx_.int_val(rv.right[k]));
+            rv.w.push_back(num(fingers_[rv.order[k]].w));
+            rv.l.push_back(num(fingers_[rv.order[k]].l));
+            finger_x_[rv.order[k]] = rv.gate_x[k];
+        }
+        for (int k = 0; k + 1 < count; ++k) {
+            rv.gap.push_back(ctx_.int_val(rv.gaps[k]));
+            if (rv.gaps[k] == 0)
+                require(group, rv.gate_x[k + 1] >= rv.gate_x[k] + rv.l[k] + num(d_.plain_space));
+        }
+        return;
+    }
+
     // placement permutation
     rv.at.assign(count, {});
     for (int k = 0; k < count; ++k)
@@ -342,7 +462,7 @@ void Builder::place_row(int row) {
         rv.l.push_back(var("l " + at));
         for (int m = 0; m < count; ++m) {
             const Finger &f = fingers_[rv.members[m]];
-            z3::expr flip = flag("flip f" + std::to_string(rv.members[m]));
+            const z3::expr &flip = flips_[rv.members[m]];
             int drain = nets_.of(f.drain), source = nets_.of(f.source);
             require(group, z3::implies(rv.at[k][m],
                                        rv.w[k] == num(f.w) && rv.l[k] == num(f.l) &&
@@ -392,6 +512,40 @@ void Builder::place_row(int row) {
     }
 }
 
+// Bounds of each gate of a fixed row: every slot at its least width from
+// either side edge.
+void Builder::bound_row(int row) {
+    Row &rv = rows_[row];
+    const int count = static_cast<int>(rv.members.size());
+    const Coord side = row ? t_.pdiff_side : t_.ndiff_side;
+    if (!rv.fixed) {
+        for (int k = 0; k < count; ++k)
+            rv.gate.push_back({side, width_ - side});
+        return;
+    }
+    auto slot = [&](int k, SlotEnd end) { return contact_slot(r_, fingers_[rv.order[k]].w, end).width; };
+    auto between = [&](int k) {
+        switch (rv.gaps[k]) {
+        case 0: return d_.plain_space;
+        case 1: return slot(k, SlotEnd::Shared);
+        default: return slot(k, SlotEnd::Right) + d_.break_space + slot(k + 1, SlotEnd::Left);
+        }
+    };
+    std::vector<Coord> from_left(count), to_right(count);
+    from_left[0] = side + slot(0, SlotEnd::Left);
+    for (int k = 1; k < count; ++k)
+        from_left[k] = from_left[k - 1] + fingers_[rv.order[k - 1]].l + between(k - 1);
+    to_right[count - 1] = fingers_[rv.order[count - 1]].l + slot(count - 1, SlotEnd::Right) + side;
+    for (int k = count - 2; k >= 0; --k)
+        to_right[k] = fingers_[rv.order[k]].l + between(k) + to_right[k + 1];
+    for (int k = 0; k < count; ++k) {
+        rv.gate.push_back({from_left[k], width_ - to_right[k]});
+        require("placement of the " + std::string(row ? "p" : "n") + " row",
+                rv.gate_x[k] >= num(from_left[k]) && rv.gate_x[k] <= num(width_ - to_right[k]));
+        finger_window_[rv.order[k]] = rv.gate[k];
+    }
+}
+
 void Builder::add_contacts(int row) {
     Row &rv = rows_[row];
     const int count = static_cast<int>(rv.members.size());
@@ -405,9 +559,16 @@ void Builder::add_contacts(int row) {
 
     for (int k = 0; k < count; ++k)
         for (bool right : {false, true}) {
+            // contacts that a fixed row leaves out are not drawn at all
+            if (rv.fixed) {
+                bool present = right ? (k + 1 == count || rv.gaps[k] != 0) : (k == 0 || rv.gaps[k - 1] == 2);
+                if (!present)
+                    continue;
+            }
             std::string at = tag + std::to_string(k) + (right ? "r" : "l");
             z3::expr active = right ? (k + 1 == count ? ctx_.bool_val(true) : rv.gap[k] != 0)
                                     : (k == 0 ? ctx_.bool_val(true) : rv.gap[k - 1] == 2);
+            active = active.simplify();
             z3::expr x = var("cut_x " + at);
             auto shape = [&](Coord w) { return contact_shape(r_, w); };
             z3::expr span = by_width(row, k, [&](Coord w) { return shape(w).span_x; });
@@ -417,7 +578,7 @@ void Builder::add_contacts(int row) {
             // cut array beside its gate, diffusion edge beyond it
             if (right) {
                 require(group, z3::implies(active, x >= gate_end + num(d_.to_gate)));
-                z3::expr shared = k + 1 < count ? rv.gap[k] == 1 : ctx_.bool_val(false);
+                z3::expr shared = k + 1 < count ? (rv.gap[k] == 1).simplify() : ctx_.bool_val(false);
                 if (k + 1 < count)
                     require(group, z3::implies(shared, x + span + num(d_.to_gate) <= rv.gate_x[k + 1]));
                 require(group, z3::implies(active && !shared,
@@ -429,11 +590,17 @@ void Builder::add_contacts(int row) {
                                                        strip_x0_[row][k] + num(d_.poly_extension) <= rv.gate_x[k]));
             }
 
-            Anchor a{false, row, k, right, -1, rv.widths, active,
-                     right ? rv.net_right[k] : rv.net_left[k], x, ctx_.int_val(0),
-                     Box{active, ctx_.int_val(0), x, x, x, x}, flag("joint " + at), var("joint_track " + at),
-                     Box{active, ctx_.int_val(0), x, x, x, x}, Box{active, ctx_.int_val(0), x, x, x, x},
-                     flag("upright " + at), var("level " + at), flag("root " + at)};
+            Anchor a{false, row, k, right, -1, {}, {}, active, right ? rv.net_right[k] : rv.net_left[k], x,
+                     ctx_.int_val(0), Box{active, ctx_.int_val(0), x, x, x, x}, flag("joint " + at),
+                     var("joint_track " + at), Box{active, ctx_.int_val(0), x, x, x, x},
+                     Box{active, ctx_.int_val(0), x, x, x, x}, flag("upright " + at), var("level " + at),
+                     flag("root " + at)};
+            if (rv.fixed) {
+                a.static_net = right ? rv.right[k] : rv.left[k];
+                a.nets = {a.static_net};
+            } else {
+                a.nets = nets_.on_row[row];
+            }
             a.box.net = a.net;
             a.box.x0 = x + by_width(row, k, [&](Coord w) { return shape(w).li1.x0; });
             a.box.x1 = x + by_width(row, k, [&](Coord w) { return shape(w).li1.x1; });
@@ -444,23 +611,41 @@ void Builder::add_contacts(int row) {
             z3::expr own_y0 = by_width(row, k, [&](Coord w) { return diff_y0(w) + shape(w).li1.y0; });
             z3::expr own_y1 = by_width(row, k, [&](Coord w) { return diff_y0(w) + shape(w).li1.y1; });
 
+            // strap bounds along the row
+            if (rv.fixed) {
+                ContactShape own = shape(fingers_[rv.order[k]].w);
+                const Window &gate = rv.gate[k];
+                Coord l = fingers_[rv.order[k]].l;
+                Coord lo = right ? gate.lo + l + d_.to_gate : side + own.enclose_x;
+                Coord hi = right ? (k + 1 < count && rv.gaps[k] == 1 ? rv.gate[k + 1].hi - d_.to_gate - own.span_x
+                                                                      : width_ - side - own.enclose_x - own.span_x)
+                                 : gate.hi - d_.to_gate - own.span_x;
+                if (!right && k > 0)
+                    lo = rv.gate[k - 1].lo;
+                a.span = {lo + own.li1.x0, hi + own.li1.x1};
+            } else {
+                a.span = {0, width_};
+            }
+
             // straps: rail nets to their rail, signals anywhere between
             std::string contacts = "contacts in the " + tag + " row";
             int rail = row ? kPowerId : kGroundId;
             int other_rail = row ? kGroundId : kPowerId;
-            require(contacts, z3::implies(active, a.net != other_rail));
+            z3::expr on_rail = a.static_net >= 0 ? ctx_.bool_val(a.static_net == rail) : a.net == rail;
+            if (a.static_net < 0)
+                require(contacts, z3::implies(active, a.net != other_rail));
             if (row)
-                require(contacts, z3::implies(active && a.net == rail,
+                require(contacts, z3::implies(active && on_rail,
                                               a.box.y0 == own_y0 && a.box.y1 == num(t_.height)));
             else
-                require(contacts, z3::implies(active && a.net == rail, a.box.y0 == 0 && a.box.y1 == own_y1));
-            require(contacts, z3::implies(active && a.net != rail,
+                require(contacts, z3::implies(active && on_rail, a.box.y0 == 0 && a.box.y1 == own_y1));
+            require(contacts, z3::implies(active && !on_rail,
                                           a.box.y0 <= own_y0 && a.box.y1 >= own_y1 &&
                                               a.box.y0 >= num(d_.strap_floor) && a.box.y1 <= num(d_.strap_ceiling)));
             require("cell edges", z3::implies(active, a.box.x0 >= num(d_.li_keep) &&
                                                           a.box.x1 + num(d_.li_keep) <= cell_x_));
 
-            li1_ = li1_ + z3::ite(active && a.net != rail, a.box.y1 - a.box.y0, ctx_.int_val(0));
+            li1_ = li1_ + z3::ite(active && !on_rail, a.box.y1 - a.box.y0, ctx_.int_val(0));
             anchors_.push_back(a);
         }
 
@@ -468,22 +653,29 @@ void Builder::add_contacts(int row) {
     require(group, strip_x0_[row][0] >= num(side));
     require(group, strip_x1_[row][count - 1] + num(side) <= cell_x_);
     for (int k = 0; k + 1 < count; ++k)
-        require(group, z3::implies(rv.gap[k] == 2, strip_x1_[row][k] + num(d_.break_space) <= strip_x0_[row][k + 1]));
+        if (!rv.fixed || rv.gaps[k] == 2)
+            require(group, z3::implies(rv.gap[k] == 2,
+                                       strip_x1_[row][k] + num(d_.break_space) <= strip_x0_[row][k + 1]));
 }
 
 // ---- gates ------------------------------------------------------------------
 
 void Builder::add_gates() {
+    const Coord reach = d_.pad_span + 2 * d_.pad_poly_x;
     for (std::size_t f = 0; f < fingers_.size(); ++f) {
         const Finger &finger = fingers_[f];
         int net = nets_.of(finger.gate);
         std::string at = "f" + std::to_string(f);
         std::string group = "gate line of " + finger.gate;
-        Gate g{flag("pad " + at), var("licon_x " + at), var("bar_x0 " + at), var("bar_x1 " + at), -1};
+        const Window &gate = finger_window_[f];
+        Gate g{flag("pad " + at), var("licon_x " + at), var("bar_x0 " + at), var("bar_x1 " + at), -1,
+               {std::max<Coord>(d_.poly_keep, gate.lo - reach), std::min(width_ - d_.poly_keep, gate.hi + finger.l + reach)}};
         z3::expr gate_x = finger_x_[f];
 
-        // poly bar in the gap row over the gate and the pad
+        // poly bar in the gap row over the gate and the pad, at most a pad's
+        // width beyond the gate
         require(group, g.bar_x0 <= gate_x && g.bar_x1 >= gate_x + num(finger.l));
+        require(group, g.bar_x0 >= gate_x - num(reach) && g.bar_x1 <= gate_x + num(finger.l + reach));
         require(group, z3::implies(g.pad, g.bar_x0 + num(d_.pad_poly_x) <= g.licon_x &&
                                               g.licon_x + num(d_.pad_span + d_.pad_poly_x) <= g.bar_x1));
         require("cell edges", g.bar_x0 >= num(d_.poly_keep) && g.bar_x1 + num(d_.poly_keep) <= cell_x_);
@@ -493,8 +685,8 @@ void Builder::add_gates() {
         poly_ = poly_ + (g.bar_x1 - g.bar_x0);
 
         // the pad's li1 is an anchor of the gate net
-        Anchor a{true, 0, static_cast<int>(f), false, net, {}, g.pad, ctx_.int_val(net), g.licon_x,
-                 g.licon_x + num(d_.pad_span / 2),
+        Anchor a{true, 0, static_cast<int>(f), false, net, {net}, g.bar.grown(d_.pad_li_x - d_.pad_poly_x),
+                 g.pad, ctx_.int_val(net), g.licon_x, g.licon_x + num(d_.pad_span / 2),
                  Box{g.pad, ctx_.int_val(net), g.licon_x - num(d_.pad_li_x), var("strap_y0 " + at),
                      g.licon_x + num(d_.pad_span + d_.pad_li_x), var("strap_y1 " + at)},
                  flag("joint " + at), var("joint_track " + at),
@@ -517,7 +709,7 @@ void Builder::add_gates() {
         const std::string &net = fingers_[f].gate;
         z3::expr reached = gates_[f].pad;
         for (std::size_t g = 0; g < gates_.size(); ++g) {
-            if (g == f)
+            if (g == f || gates_[f].bar.apart(gates_[g].bar, d_.poly_space))
                 continue;
             Box a{ctx_.bool_val(true), ctx_.int_val(0), gates_[f].bar_x0, num(d_.gate_band_y0), gates_[f].bar_x1,
                   num(d_.gate_band_y1)};
@@ -558,7 +750,12 @@ void Builder::add_anchor_joints() {
                                                        a.joint_box.x1 + num(d_.li_keep) <= cell_x_ &&
                                                        a.joint_met.x0 >= num(d_.met_keep) &&
                                                        a.joint_met.x1 + num(d_.met_keep) <= cell_x_));
-        if (!a.pad)
+        bool signal = false;
+        for (int net : a.nets)
+            signal = signal || nets_.signal(net);
+        if (!signal)
+            require(group, !a.joint);
+        else if (a.static_net < 0)
             require(group, z3::implies(a.joint, a.net != kGroundId && a.net != kPowerId));
     }
 }
@@ -568,18 +765,24 @@ void Builder::add_anchor_joints() {
 // Every pair of li1 boxes either overlaps by a legal width on one net or
 // keeps li.3 apart, so that no notch or neck narrower than the rules forms.
 void Builder::add_li1_spacing() {
-    std::vector<const Box *> boxes;
-    for (const auto &a : anchors_) {
-        boxes.push_back(&a.box);
-        boxes.push_back(&a.joint_box);
-    }
-    for (std::size_t i = 0; i < boxes.size(); ++i)
-        for (std::size_t j = i + 1; j < boxes.size(); ++j) {
-            if (i / 2 == j / 2 || (i % 2 == 0 && j % 2 == 0 && same_row(anchors_[i / 2], anchors_[j / 2])))
-                continue;
-            const Box &a = *boxes[i], &b = *boxes[j];
-            z3::expr legal = separated(a, b, d_.li_space) || (a.net == b.net && overlapping(a, b, d_.li_width));
-            require("li1 spacing", z3::implies(a.active && b.active, legal));
+    const Coord joint_reach = d_.joint_li_long;
+    for (std::size_t i = 0; i < anchors_.size(); ++i)
+        for (std::size_t j = i + 1; j < anchors_.size(); ++j) {
+            const Anchor &a = anchors_[i], &b = anchors_[j];
+            for (int pair = 0; pair < 4; ++pair) {
+                bool joint_a = pair & 1, joint_b = pair & 2;
+                if (!joint_a && !joint_b && same_row(a, b))
+                    continue;
+                Window wa = joint_a ? a.span.grown(joint_reach) : a.span;
+                Window wb = joint_b ? b.span.grown(joint_reach) : b.span;
+                if (wa.apart(wb, d_.li_space))
+                    continue;
+                const Box &one = joint_a ? a.joint_box : a.box, &other = joint_b ? b.joint_box : b.box;
+                z3::expr legal = separated(one, other, d_.li_space);
+                if (may_share(a, b))
+                    legal = legal || (same_net(a, b) && overlapping(one, other, d_.li_width));
+                require("li1 spacing", z3::implies(one.active && other.active, legal));
+            }
         }
 }
 
@@ -604,12 +807,19 @@ void Builder::add_met1() {
                                                    trunk.x0 >= num(d_.met_keep) &&
                                                    trunk.x1 + num(d_.met_keep) <= cell_x_ && trunk.x0 < trunk.x1));
         met1_ = met1_ + z3::ite(trunk.used, trunk.x1 - trunk.x0, ctx_.int_val(0));
+        z3::expr joined = ctx_.bool_val(false);
         for (const auto &a : anchors_) {
-            z3::expr mine = member(a, net) && a.joint;
-            require(group, z3::implies(mine, trunk.used && a.joint_track == trunk.track &&
-                                                 trunk.x0 + num(d_.wire_half) <= a.center &&
-                                                 a.center + num(d_.wire_half) <= trunk.x1));
+            z3::expr mine = member(a, net);
+            if (mine.is_false())
+                continue;
+            joined = joined || (mine && a.joint);
+            require(group, z3::implies(mine && a.joint, trunk.used && a.joint_track == trunk.track &&
+                                                            trunk.x0 + num(d_.wire_half) <= a.center &&
+                                                            a.center + num(d_.wire_half) <= trunk.x1));
         }
+
+        // a trunk with no joint would be a stray stub
+        require(group, trunk.used == joined);
         trunks_.emplace(net, trunk);
     }
 
@@ -621,11 +831,18 @@ void Builder::add_met1() {
             require(group, z3::implies(i->second.used && j->second.used, separated(wire(i->second), wire(j->second),
                                                                                   d_.met_space)));
     for (const auto &[net, trunk] : trunks_)
-        for (const auto &a : anchors_)
-            require(group, z3::implies(trunk.used && a.joint_met.active && a.net != net,
+        for (const auto &a : anchors_) {
+            if (a.static_net == net)
+                continue;
+            z3::expr other = a.static_net >= 0 ? ctx_.bool_val(true) : a.net != net;
+            require(group, z3::implies(trunk.used && a.joint_met.active && other,
                                        separated(wire(trunk), a.joint_met, d_.met_space)));
+        }
+    const Coord met_reach = d_.joint_met_long;
     for (std::size_t i = 0; i < anchors_.size(); ++i)
         for (std::size_t j = i + 1; j < anchors_.size(); ++j) {
+            if (anchors_[i].span.grown(met_reach).apart(anchors_[j].span.grown(met_reach), d_.met_space))
+                continue;
             const Box &a = anchors_[i].joint_met, &b = anchors_[j].joint_met;
             require(group, z3::implies(a.active && b.active, separated(a, b, d_.met_space)));
         }
@@ -638,34 +855,38 @@ void Builder::add_met1() {
 // every joint, or else one anchor of the net.
 void Builder::add_connections() {
     const int count = static_cast<int>(anchors_.size());
-    for (int i = 0; i < count; ++i) {
-        Anchor &a = anchors_[i];
-        require("connections", z3::implies(a.root, a.active));
-        require("connections", a.level >= 1 && a.level <= count);
-        require("connections", z3::implies(a.active, (a.level == 1) == (a.joint || a.root)));
-        z3::expr reached = ctx_.bool_val(false);
-        for (int j = 0; j < count; ++j) {
-            if (j == i || same_row(a, anchors_[j]))
-                continue;
-            const Anchor &b = anchors_[j];
-            reached = reached || (b.active && a.net == b.net && overlapping(a.box, b.box, d_.li_width) &&
-                                  b.level < a.level);
-        }
-        for (const auto &[net, trunk] : trunks_) {
-            std::string group = "connection of " + nets_.name[net];
+    for (const auto &[net, trunk] : trunks_) {
+        std::vector<int> members;
+        for (int i = 0; i < count; ++i)
+            if (anchors_[i].nets.count(net))
+                members.push_back(i);
+        std::string group = "connection of " + nets_.name[net];
+        const int levels = static_cast<int>(members.size());
+        z3::expr rooted = trunk.used;
+        for (int j : members)
+            rooted = rooted || (member(anchors_[j], net) && anchors_[j].root);
+        for (int i : members) {
+            const Anchor &a = anchors_[i];
             z3::expr mine = member(a, net);
-            if (mine.is_false())
-                continue;
+            z3::expr reached = ctx_.bool_val(false);
+            for (int j : members) {
+                const Anchor &b = anchors_[j];
+                if (j == i || same_row(a, b) || a.span.apart(b.span, 1 - d_.li_width))
+                    continue;
+                reached = reached || (member(b, net) && overlapping(a.box, b.box, d_.li_width) && b.level < a.level);
+            }
+            require(group, z3::implies(mine, a.level >= 1 && a.level <= levels));
+            require(group, z3::implies(mine, (a.level == 1) == (a.joint || a.root)));
             require(group, z3::implies(mine && a.level > 1, reached));
             require(group, z3::implies(mine && a.root, !trunk.used));
-            z3::expr rooted = trunk.used;
-            for (int j = 0; j < count; ++j)
-                rooted = rooted || (member(anchors_[j], net) && anchors_[j].root);
             require(group, z3::implies(mine, rooted));
-            for (int j = i + 1; j < count; ++j)
-                require(group, !(mine && a.root && member(anchors_[j], net) && anchors_[j].root));
+            for (int j : members)
+                if (j > i)
+                    require(group, !(mine && a.root && member(anchors_[j], net) && anchors_[j].root));
         }
     }
+    for (const auto &a : anchors_)
+        require("connections", z3::implies(a.root, a.active));
 }
 
 // ---- pins -------------------------------------------------------------------
@@ -679,7 +900,7 @@ void Builder::add_pins() {
         Pin pin{net, var("column " + name), var("pin_track " + name)};
         z3::expr x = num(t_.li1_first) + pin.column * num(t_.li1_pitch);
         z3::expr y = track_y(pin.track);
-        require(group, pin.column >= 0 && pin.column < width_ && pin.track >= t_.signal_first &&
+        require(group, pin.column >= 0 && pin.column < sites_ && pin.track >= t_.signal_first &&
                            pin.track <= t_.signal_last);
         Box spot{ctx_.bool_val(true), ctx_.int_val(net), x - num(d_.footprint), y - num(d_.footprint),
                  x + num(d_.footprint), y + num(d_.footprint)};
@@ -712,12 +933,18 @@ void Builder::add_pins() {
 
 void Builder::build() {
     collect_nets();
-    for (std::size_t f = 0; f < fingers_.size(); ++f)
+    for (std::size_t f = 0; f < fingers_.size(); ++f) {
         finger_x_.push_back(var("finger_x f" + std::to_string(f)));
+        flips_.push_back(flag("flip f" + std::to_string(f)));
+        Coord side = fingers_[f].type == FetType::P ? t_.pdiff_side : t_.ndiff_side;
+        finger_window_.push_back({side, width_ - side});
+    }
     for (int row = 0; row < 2; ++row) {
         place_row(row);
-        if (!rows_[row].members.empty())
+        if (!rows_[row].members.empty()) {
+            bound_row(row);
             add_contacts(row);
+        }
     }
     add_gates();
     add_anchor_joints();
@@ -728,137 +955,42 @@ void Builder::build() {
     wire_ = li1_ + met1_ + poly_;
 }
 
-// ---- width search and wire length -------------------------------------------
+// ---- checks -----------------------------------------------------------------
 
-CellPlan Builder::solve(SearchReport &report, int bound) {
-    report.bound = bound;
-    report.model_size = size_;
-    report.requested = source_.start_sites;
-    report.start = std::max(bound, source_.start_sites);
-    report.rlimit_limit = source_.rlimit;
-    report.wire_rlimit_limit = source_.wire_rlimit;
-    for (int w = bound; w < report.start; ++w)
-        report.widths.push_back({w, WidthResult::NotTried});
-    if (source_.max_sites < report.start)
-        throw ModelError(failure("max_sites " + std::to_string(source_.max_sites) +
-                                 " is below the first width searched, " + std::to_string(report.start) + " sites"));
+std::uint64_t Builder::rlimit_count() {
+    z3::stats stats = solver_.statistics();
+    for (unsigned i = 0; i < stats.size(); ++i)
+        if (stats.key(i) == "rlimit count")
+            return static_cast<std::uint64_t>(stats.is_uint(i) ? stats.uint_value(i) : stats.double_value(i));
+    throw ModelError("z3 reports no rlimit count");
+}
 
-    // z3 counts rlimit while the model is built, so that count is taken off.
-    auto rlimit_count = [&]() {
-        z3::stats stats = solver_.statistics();
-        for (unsigned i = 0; i < stats.size(); ++i)
-            if (stats.key(i) == "rlimit count")
-                return static_cast<std::uint64_t>(stats.is_uint(i) ? stats.uint_value(i) : stats.double_value(i));
-        throw ModelError("z3 reports no rlimit count");
-    };
-    const std::uint64_t baseline = rlimit_count();
-
-    std::vector<z3::expr> group_flags;
+z3::check_result Builder::check(const std::vector<z3::expr> &extra, std::uint64_t budget) {
+    z3::params limit(ctx_);
+    limit.set("rlimit", static_cast<unsigned>(std::min<std::uint64_t>(budget, 4000000000u)));
+    solver_.set(limit);
+    z3::expr_vector assumptions(ctx_);
     for (const auto &name : group_order_)
-        group_flags.push_back(groups_.at(name));
-    auto check = [&](const std::vector<z3::expr> &extra, std::uint64_t budget) {
-        z3::params limit(ctx_);
-        limit.set("rlimit", static_cast<unsigned>(std::min<std::uint64_t>(budget, 4000000000u)));
-        solver_.set(limit);
-        z3::expr_vector assumptions(ctx_);
-        for (const auto &g : group_flags)
-            assumptions.push_back(g);
-        for (const auto &e : extra)
-            assumptions.push_back(e);
-        return solver_.check(assumptions);
-    };
-    auto core_names = [&](const z3::expr &width_flag) {
-        std::vector<std::string> names;
-        z3::expr_vector core = solver_.unsat_core();
-        for (unsigned i = 0; i < core.size(); ++i) {
-            if (z3::eq(core[i], width_flag)) {
-                names.push_back("row width");
-                continue;
-            }
-            for (const auto &[name, flag] : groups_)
-                if (z3::eq(core[i], flag))
-                    names.push_back(name);
-        }
-        std::sort(names.begin(), names.end());
-        return names;
-    };
+        assumptions.push_back(groups_.at(name));
+    for (const auto &e : extra)
+        assumptions.push_back(e);
+    return solver_.check(assumptions);
+}
 
-    std::uint64_t used = 0;
-    int found = 0;
-    z3::expr found_flag = ctx_.bool_val(true);
-    for (int w = report.start; w <= source_.max_sites; ++w) {
-        if (used >= source_.rlimit) {
-            report.failure = "rlimit of " + std::to_string(source_.rlimit) + " exhausted before width " +
-                             std::to_string(w);
-            throw ModelError(failure(report.failure));
-        }
-        z3::expr width_flag = flag("width " + std::to_string(w));
-        solver_.add(z3::implies(width_flag, width_ == w));
-        z3::check_result result = check({width_flag}, source_.rlimit - used);
-        used = rlimit_count() - baseline;
-        report.rlimit_used = used;
+std::vector<std::string> Builder::core() {
+    std::vector<std::string> names;
+    z3::expr_vector found = solver_.unsat_core();
+    for (unsigned i = 0; i < found.size(); ++i)
+        for (const auto &[name, flag] : groups_)
+            if (z3::eq(found[i], flag))
+                names.push_back(name);
+    std::sort(names.begin(), names.end());
+    return names;
+}
 
-        // z3 looks at its limit only now and then, so a check can overrun it.
-        if (used > source_.rlimit || result == z3::unknown) {
-            report.widths.push_back({w, WidthResult::Unknown});
-            if (used >= source_.rlimit)
-                report.failure = "rlimit of " + std::to_string(source_.rlimit) + " exhausted at width " +
-                                 std::to_string(w) + " (" + std::to_string(used) + " used)";
-            else
-                report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" +
-                                 solver_.reason_unknown() + ")";
-            throw ModelError(failure(report.failure));
-        }
-        if (result == z3::unsat) {
-            report.widths.push_back({w, WidthResult::Unsat});
-            report.core = core_names(width_flag);
-            continue;
-        }
-        report.widths.push_back({w, WidthResult::Sat});
-        found = w;
-        found_flag = width_flag;
-        break;
-    }
-    if (!found) {
-        std::string core;
-        for (const auto &name : report.core)
-            core += (core.empty() ? "" : ", ") + name;
-        report.failure = "no width from " + std::to_string(report.start) + " to " +
-                         std::to_string(source_.max_sites) + " sites is satisfiable; unsat core at " +
-                         std::to_string(source_.max_sites) + " sites: " + core;
-        throw ModelError(failure(report.failure));
-    }
-    report.found = found;
-    report.core.clear();
+// ---- the plan from a model --------------------------------------------------
 
-    // Shorten the wiring at that width. Running out of the wire budget keeps
-    // the shortest layout found, which the report says is not proved least.
-    z3::model best = solver_.get_model();
-    std::uint64_t wire_base = rlimit_count();
-    report.wire_searched = true;
-    std::int64_t longest = best.eval(wire_, true).get_numeral_int64(), shortest = 0;
-    while (shortest < longest) {
-        std::uint64_t spent = rlimit_count() - wire_base;
-        if (spent >= source_.wire_rlimit)
-            break;
-        std::int64_t middle = shortest + (longest - shortest) / 2;
-        z3::expr within = flag("wire within " + std::to_string(middle));
-        solver_.add(z3::implies(within, wire_ <= ctx_.int_val(middle)));
-        z3::check_result result = check({found_flag, within}, source_.wire_rlimit - spent);
-        ++report.wire_steps;
-        if (rlimit_count() - wire_base > source_.wire_rlimit || result == z3::unknown)
-            break;
-        if (result == z3::sat) {
-            best = solver_.get_model();
-            longest = best.eval(wire_, true).get_numeral_int64();
-        } else {
-            shortest = middle + 1;
-        }
-    }
-    report.wire_proved = shortest >= longest;
-    report.wire_rlimit_used = rlimit_count() - wire_base;
-
-    // ---- the plan from the best model -----------------------------------------
+CellPlan Builder::plan(const z3::model &best, SearchReport &report) {
     auto value = [&](const z3::expr &e) { return static_cast<Coord>(best.eval(e, true).get_numeral_int64()); };
     auto truth = [&](const z3::expr &e) { return best.eval(e, true).is_true(); };
     report.li1_um = to_um(value(li1_));
@@ -866,27 +998,36 @@ CellPlan Builder::solve(SearchReport &report, int bound) {
     report.poly_um = to_um(value(poly_));
 
     CellPlan plan;
-    plan.sites = found;
+    plan.sites = sites_;
     plan.fingers = fingers_;
     for (int row = 0; row < 2; ++row) {
         RowPlan &out = row ? plan.p : plan.n;
         const Row &rv = rows_[row];
-        for (std::size_t k = 0; k < rv.at.size(); ++k)
-            for (std::size_t m = 0; m < rv.members.size(); ++m)
-                if (truth(rv.at[k][m])) {
-                    out.finger.push_back(rv.members[m]);
-                    out.flip.push_back(truth(flag("flip f" + std::to_string(rv.members[m]))));
-                }
-        for (const auto &g : rv.gap)
-            out.gap.push_back(static_cast<int>(value(g)));
+        const int count = static_cast<int>(rv.members.size());
+        if (rv.fixed) {
+            out.finger = rv.order;
+            for (int k = 0; k < count; ++k)
+                out.flip.push_back(rv.left[k] == nets_.of(fingers_[rv.order[k]].drain) &&
+                                   rv.left[k] != nets_.of(fingers_[rv.order[k]].source));
+            out.gap = rv.gaps;
+        } else {
+            for (int k = 0; k < count; ++k)
+                for (int m = 0; m < count; ++m)
+                    if (truth(rv.at[k][m])) {
+                        out.finger.push_back(rv.members[m]);
+                        out.flip.push_back(truth(flips_[rv.members[m]]));
+                    }
+            for (const auto &g : rv.gap)
+                out.gap.push_back(static_cast<int>(value(g)));
+        }
         for (const auto &g : rv.gate_x)
             out.gate_x.push_back(value(g));
-        for (std::size_t k = 0; k < rv.members.size(); ++k) {
+        for (int k = 0; k < count; ++k) {
             bool starts = k == 0 || out.gap[k - 1] == 2;
             if (!starts)
                 continue;
-            std::size_t end = k;
-            while (end + 1 < rv.members.size() && out.gap[end] != 2)
+            int end = k;
+            while (end + 1 < count && out.gap[end] != 2)
                 ++end;
             plan.strips.push_back({row == 1, value(strip_x0_[row][k]), value(strip_x1_[row][end]),
                                    plan.fingers[out.finger[k]].w});
@@ -895,8 +1036,9 @@ CellPlan Builder::solve(SearchReport &report, int bound) {
     for (const auto &a : anchors_) {
         if (a.pad || !truth(a.active))
             continue;
-        plan.contacts.push_back({a.row == 1, a.index, a.right, nets_.name[value(a.net)], value(a.x),
-                                 value(a.box.y0), value(a.box.y1), truth(a.joint), truth(a.upright)});
+        int net = a.static_net >= 0 ? a.static_net : static_cast<int>(value(a.net));
+        plan.contacts.push_back({a.row == 1, a.index, a.right, nets_.name[net], value(a.x), value(a.box.y0),
+                                 value(a.box.y1), truth(a.joint), truth(a.upright)});
     }
     for (std::size_t f = 0; f < gates_.size(); ++f) {
         const Gate &g = gates_[f];
@@ -914,6 +1056,104 @@ CellPlan Builder::solve(SearchReport &report, int bound) {
         plan.pins.push_back({nets_.name[pin.net], static_cast<int>(value(pin.column)),
                              static_cast<int>(value(pin.track))});
     return plan;
+}
+
+// ---- width search and wire length -------------------------------------------
+
+// One model a width, searched upward. Each width's count of rlimit is taken
+// from the end of that model's set-up, because z3 counts while it is built.
+CellPlan search(const Tech &tech, const CellSource &source, const Schematic &schematic,
+                const std::vector<Finger> &fingers, SearchReport &report, int bound) {
+    auto failure = [&](const std::string &text) { return ModelError(source.path + ": " + text); };
+    report.bound = bound;
+    report.requested = source.start_sites;
+    report.start = std::max(bound, source.start_sites);
+    report.rlimit_limit = source.rlimit;
+    report.wire_rlimit_limit = source.wire_rlimit;
+    report.order_given = !source.n_row.empty() || !source.p_row.empty();
+    for (int w = bound; w < report.start; ++w)
+        report.widths.push_back({w, WidthResult::NotTried});
+    if (source.max_sites < report.start)
+        throw failure("max_sites " + std::to_string(source.max_sites) + " is below the first width searched, " +
+                      std::to_string(report.start) + " sites");
+
+    std::uint64_t used = 0;
+    std::unique_ptr<Builder> found;
+    for (int w = report.start; w <= source.max_sites; ++w) {
+        if (used >= source.rlimit) {
+            report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted before width " +
+                             std::to_string(w);
+            throw failure(report.failure);
+        }
+        auto builder = std::make_unique<Builder>(tech, source, schematic, fingers, w);
+        builder->build();
+        if (report.model_size.empty())
+            report.model_size = builder->size();
+        std::uint64_t baseline = builder->rlimit_count();
+        z3::check_result result = builder->check({}, source.rlimit - used);
+        used += builder->rlimit_count() - baseline;
+        report.rlimit_used = used;
+
+        // z3 looks at its limit only now and then, so a check can overrun it.
+        if (used > source.rlimit || result == z3::unknown) {
+            report.widths.push_back({w, WidthResult::Unknown});
+            if (used >= source.rlimit)
+                report.failure = "rlimit of " + std::to_string(source.rlimit) + " exhausted at width " +
+                                 std::to_string(w) + " (" + std::to_string(used) + " used)";
+            else
+                report.failure = "z3 returned unknown at width " + std::to_string(w) + " (" +
+                                 builder->reason_unknown() + ")";
+            throw failure(report.failure);
+        }
+        if (result == z3::unsat) {
+            report.widths.push_back({w, WidthResult::Unsat});
+            report.core = builder->core();
+            continue;
+        }
+        report.widths.push_back({w, WidthResult::Sat});
+        report.found = w;
+        found = std::move(builder);
+        break;
+    }
+    if (!found) {
+        std::string core;
+        for (const auto &name : report.core)
+            core += (core.empty() ? "" : ", ") + name;
+        report.failure = "no width from " + std::to_string(report.start) + " to " +
+                         std::to_string(source.max_sites) + " sites is satisfiable; unsat core at " +
+                         std::to_string(source.max_sites) + " sites: " + core;
+        throw failure(report.failure);
+    }
+    report.core.clear();
+
+    // Shorten the wiring at that width. Running out of the wire budget keeps
+    // the shortest layout found, which the report says is not proved least.
+    z3::model best = found->model();
+    std::uint64_t wire_base = found->rlimit_count();
+    report.wire_searched = true;
+    z3::context &ctx = found->context();
+    std::int64_t longest = best.eval(found->wire(), true).get_numeral_int64(), shortest = 0;
+    while (shortest < longest) {
+        std::uint64_t spent = found->rlimit_count() - wire_base;
+        if (spent >= source.wire_rlimit)
+            break;
+        std::int64_t middle = shortest + (longest - shortest) / 2;
+        z3::expr within = found->flag("wire within " + std::to_string(middle));
+        found->add(z3::implies(within, found->wire() <= ctx.int_val(middle)));
+        z3::check_result result = found->check({within}, source.wire_rlimit - spent);
+        ++report.wire_steps;
+        if (found->rlimit_count() - wire_base > source.wire_rlimit || result == z3::unknown)
+            break;
+        if (result == z3::sat) {
+            best = found->model();
+            longest = best.eval(found->wire(), true).get_numeral_int64();
+        } else {
+            shortest = middle + 1;
+        }
+    }
+    report.wire_proved = shortest >= longest;
+    report.wire_rlimit_used = found->rlimit_count() - wire_base;
+    return found->plan(best, report);
 }
 
 } // namespace
@@ -1022,9 +1262,7 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             throw ModelError(source.path + ": device " + schematic.devices[f.device].name + " has " + wrong +
                              " on a source or drain, which its row cannot reach");
     }
-    Builder builder(tech, source, schematic, fingers);
-    builder.build();
-    return builder.solve(report, width_bound(tech, fingers));
+    return search(tech, source, schematic, fingers, report, width_bound(tech, fingers));
 }
 
 std::string report_text(const SearchReport &report) {
@@ -1041,7 +1279,8 @@ std::string report_text(const SearchReport &report) {
         if (w < report.found && result != WidthResult::Unsat)
             proved = false;
     out << "found_sites   " << report.found << "\n";
-    out << "least_proved  " << (report.found && proved ? "yes" : "no") << "\n";
+    out << "least_proved  " << (report.found && proved ? "yes" : "no")
+        << (report.order_given ? " (for the row order of the .cell file)" : "") << "\n";
     out << "rlimit_used   " << report.rlimit_used << "\n";
     out << "rlimit_limit  " << report.rlimit_limit << "\n";
     if (report.wire_searched) {

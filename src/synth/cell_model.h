@@ -101,6 +101,7 @@ struct SearchReport {
     std::uint64_t rlimit_limit = 0;
     std::vector<std::string> core;  // constraint groups of the last unsat width
     std::map<std::string, int> model_size;   // assertions by kind of group
+    bool order_given = false;    // n_row or p_row in the .cell file
 
     // wire length at the found width, in um
     bool wire_searched = false;

@@ -79,10 +79,16 @@ bool joined(const Rect &a, const Rect &b, Coord least) {
     return std::min(a.x1, b.x1) - std::max(a.x0, b.x0) >= least && std::min(a.y1, b.y1) - std::max(a.y0, b.y0) >= least;
 }
 
-// Boxes of two nets keep the spacing, corner to corner as the decks measure
-// it. Boxes of one net are left to the decks, which see them merged.
-void check_layer(const std::vector<NetBox> &shapes, Coord space, const std::string &rule,
+// Every box is at least the layer's width, and boxes of two nets keep the
+// spacing, corner to corner as the decks measure it. Boxes of one net are
+// left to the decks, which see them merged.
+void check_layer(const std::vector<NetBox> &shapes, Coord space, Coord least, const std::string &rule,
                  const std::string &cell) {
+    for (const auto &shape : shapes)
+        if (shape.box.width() < least || shape.box.height() < least)
+            throw LayoutError(cell + ": a shape of net " + shape.net + " at " + um_text(shape.box.x0) + " " +
+                              um_text(shape.box.y0) + " is narrower than " + um_text(least) +
+                              " um (model and realisation disagree)");
     for (std::size_t a = 0; a < shapes.size(); ++a)
         for (std::size_t b = a + 1; b < shapes.size(); ++b) {
             const NetBox &one = shapes[a], &other = shapes[b];
@@ -282,9 +288,9 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
     }
 
     // ---- self-check -----------------------------------------------------------
-    check_layer(li1, r.drawn("li.3"), "li.3", source.name);
-    check_layer(met1, r.drawn("met1.2"), "met1.2", source.name);
-    check_layer(poly, r.drawn("poly.2"), "poly.2", source.name);
+    check_layer(li1, r.drawn("li.3"), r.drawn("li.1"), "li.3", source.name);
+    check_layer(met1, r.drawn("met1.2"), r.drawn("met1.1"), "met1.2", source.name);
+    check_layer(poly, r.drawn("poly.2"), r.drawn("poly.1a"), "poly.2", source.name);
     std::vector<NetBox> signal_li1;
     for (const auto &shape : li1)
         if (shape.net != kGround && shape.net != kPower)

@@ -201,7 +201,8 @@ CellSource read_cell_source(const std::string &path) {
 
     // keys
     const std::set<std::string> common = {"name", "kind", "schematic", "pins"};
-    const std::set<std::string> search = {"seed", "rlimit", "wire_rlimit", "start_sites", "max_sites"};
+    const std::set<std::string> search = {"seed",        "rlimit", "wire_rlimit", "start_sites",
+                                          "max_sites",   "n_row",  "p_row"};
     for (const auto &[key, node] : t) {
         std::string name(key.str());
         if (common.count(name) || (c.kind == CellKind::Logic && search.count(name)))
@@ -210,7 +211,7 @@ CellSource read_cell_source(const std::string &path) {
             fail(path, name, "unknown key for a tap cell, which is drawn without the solver "
                              "(legal keys: name, kind, schematic, pins)");
         fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, wire_rlimit, "
-                         "start_sites, max_sites)");
+                         "start_sites, max_sites, n_row, p_row)");
     }
 
     c.schematic = t["schematic"].value_or(std::string());
@@ -262,6 +263,21 @@ CellSource read_cell_source(const std::string &path) {
                 fail(path, key, "not a whole number of sites (legal range: 1 to 256)");
             return static_cast<int>(*value);
         };
+        for (auto [key, row] : {std::pair<const char *, std::vector<std::string> *>{"n_row", &c.n_row},
+                                {"p_row", &c.p_row}}) {
+            auto node = t[key];
+            if (!node)
+                continue;
+            auto *tokens = node.as_array();
+            if (!tokens || tokens->empty())
+                fail(path, key, "not a list of nets and device names");
+            for (const auto &token : *tokens) {
+                auto text = token.value<std::string>();
+                if (!text || text->empty())
+                    fail(path, key, "not a list of nets and device names");
+                row->push_back(*text);
+            }
+        }
         c.start_sites = sites("start_sites", 0);
         c.max_sites = sites("max_sites", 64);
         if (c.start_sites > c.max_sites)

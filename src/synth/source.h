@@ -51,6 +51,7 @@ struct CellSource {
     unsigned seed = 0;
     int start_sites = 0;              // 0: search from the bound
     int max_sites = 0;
+    std::vector<std::string> n_row, p_row;   // given row orders, nets and devices
 };
 
 CellSource read_cell_source(const std::string &path);

@@ -15,7 +15,7 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.575 1.315 2.145 1.86 ;
+        RECT 1.575 1.19 2.145 1.685 ;
     END
   END A1
   PIN A2
@@ -23,7 +23,7 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.475 1.25 1.045 1.865 ;
+        RECT 0.255 1.25 0.825 1.77 ;
     END
   END A2
   PIN B1
@@ -31,7 +31,7 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.97 1.255 3.54 1.865 ;
+        RECT 3.015 1.25 3.585 1.86 ;
     END
   END B1
   PIN VGND
@@ -40,7 +40,7 @@ MACRO aoi21_1
     PORT
       LAYER li1 ;
         RECT 0 -0.105 3.84 0.105 ;
-        RECT 0.23 0 0.6 1.06 ;
+        RECT 0.17 0 0.54 1.06 ;
         RECT 3.3 0 3.67 1.06 ;
       LAYER met1 ;
         RECT 0 -0.24 3.84 0.24 ;
@@ -78,21 +78,22 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.48 0.295 2.85 1.065 ;
-        RECT 2.41 0.295 2.78 3.775 ;
-        RECT 2.49 0.63 2.7 1.22 ;
+        RECT 2.455 0.295 2.825 1.685 ;
+        RECT 2.455 0.295 2.825 3.62 ;
+        RECT 2.345 0.45 2.935 0.66 ;
       LAYER met1 ;
-        RECT 2.46 0.57 2.73 1.28 ;
-        RECT 0.345 0.855 3.555 0.995 ;
+        RECT 2.285 0.42 2.995 0.69 ;
+        RECT 0.285 0.485 2.71 0.625 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.16 2.055 0.53 3.775 ;
+      RECT 1.015 0.295 1.385 1.065 ;
+      RECT 0.16 1.96 0.53 3.775 ;
       RECT 0.24 2.11 0.45 2.7 ;
-      RECT 1.8 2.05 2.17 3.775 ;
+      RECT 1.8 1.875 2.17 3.345 ;
       RECT 1.88 2.11 2.09 2.7 ;
-      RECT 3.31 2.055 3.68 3.775 ;
+      RECT 3.31 2.05 3.68 3.775 ;
       RECT 3.39 2.11 3.6 2.7 ;
     LAYER met1 ;
       RECT 0.21 2.05 0.48 2.76 ;
