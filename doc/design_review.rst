@@ -129,12 +129,20 @@ the last column says so.
        searches widths upward from the bound and writes every width's result
        to build/cells/NAME.report. The solver runs with a fixed seed and the
        rlimit of the .cell file, and an unknown result or an exhausted limit
-       fails the cell with no view written. Fingers of one device keep their
-       written order. Breaking the mirror image, routing as track-interval
-       assignment, and fa_1's own rlimit and budget line are not built yet.
+       fails the cell. Fingers of one device keep their written order, a
+       one-finger n device stays in the left half (the mirror image), and
+       routing is posed as met1 trunk intervals on tracks and li1 straps. A
+       scaling run of the full model on a 38-transistor draft of fa_1, with
+       the order left to the solver, left 36 sites undecided after 1e9
+       rlimit (2,009 s), with 84,341 connection assertions against 381 for
+       aoi21_1 (Scaling run of the cell model on fa_1, section 2). A .cell file may therefore give the
+       order of each row (n_row, p_row), which fixes every contact's net and
+       bounds every shape along the row, and the model is built afresh for
+       each width.
      - Unit tests (ctest): inv_1's bound of 4 sites against a count from the
-       template, a two-strip bound case, and a run with too small an rlimit
-       that fails and writes no view. Not built yet: fa_1 and its report.
+       template, a two-strip bound case, nand2_1's least width of 5 sites
+       proved, and a run with too small an rlimit that fails. The scaling
+       run: ``make fa1-scaling``, outside CI. Not built yet: fa_1.
    * - R9
      - Characterisation needs 94 arc runs and about 24 more for capacitance
        and leakage, each spending 6 to 9 s loading models. That is about
