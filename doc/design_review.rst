@@ -376,3 +376,14 @@ the last column says so.
        layer's width before a view is written.
      - signoff run signoff/avid_hv.toml, drc and abutment of aoi21_1; the
        self-check in every ``avid cell`` run.
+   * - C16
+     - With every strap pair and joint pair checked, the li1 spacing of
+       fa_1 alone kept z3 from finding a layout at 80 sites. Counting a strap
+       as wide as its side-by-side joint along its length removed most pairs,
+       but let the joint of one strap poke to within li.3 of another strap of
+       the same net that it overlapped elsewhere. signoff's drc found li.3 in
+       buf_chain (KLayout and Magic) at the notch.
+     - major
+     - Where two straps of one net overlap, a side-by-side joint of either
+       must overlap the other strap by li.1 or keep li.3 from it.
+     - signoff run signoff/cases.toml, drc and abutment of buf_chain.

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <functional>
+#include <iostream>
 #include <map>
 #include <memory>
 #include <set>
@@ -238,6 +239,7 @@ class Builder {
     }
 
     void build();
+    int order_bound();
     std::uint64_t rlimit_count();
     z3::check_result check(const std::vector<z3::expr> &extra, std::uint64_t budget);
     std::vector<std::string> core();
@@ -306,6 +308,7 @@ class Builder {
     std::vector<z3::expr> finger_x_;         // gate left edge of each finger
     std::vector<Window> finger_window_;
     std::vector<z3::expr> flips_;
+    std::vector<int> partner_;               // n finger whose column a p finger shares
     std::vector<Anchor> anchors_;
     std::vector<z3::expr> strip_x0_[2], strip_x1_[2];   // diffusion edges at each position
     struct Gate {
@@ -663,21 +666,43 @@ void Builder::add_contacts(int row) {
 void Builder::add_gates() {
     const Coord reach = d_.pad_span + 2 * d_.pad_poly_x;
     for (std::size_t f = 0; f < fingers_.size(); ++f) {
+        std::string at = "f" + std::to_string(f);
+        const Window &gate = finger_window_[f];
+        gates_.push_back(Gate{flag("pad " + at), var("licon_x " + at), var("bar_x0 " + at), var("bar_x1 " + at), -1,
+                              {std::max<Coord>(d_.poly_keep, gate.lo - reach),
+                               std::min(width_ - d_.poly_keep, gate.hi + fingers_[f].l + reach)}});
+    }
+
+    // a p gate aligned with an n gate of its net shares that gate's bar
+    for (std::size_t f = 0; f < fingers_.size(); ++f) {
+        int partner = partner_[f];
+        if (partner < 0)
+            continue;
+        Gate &g = gates_[f];
+        g.pad = ctx_.bool_val(false);
+        g.licon_x = gates_[partner].licon_x;
+        g.bar_x0 = gates_[partner].bar_x0;
+        g.bar_x1 = gates_[partner].bar_x1;
+        g.bar = gates_[partner].bar;
+    }
+
+    for (std::size_t f = 0; f < fingers_.size(); ++f) {
+        if (partner_[f] >= 0)
+            continue;
         const Finger &finger = fingers_[f];
         int net = nets_.of(finger.gate);
         std::string at = "f" + std::to_string(f);
         std::string group = "gate line of " + finger.gate;
-        const Window &gate = finger_window_[f];
-        Gate g{flag("pad " + at), var("licon_x " + at), var("bar_x0 " + at), var("bar_x1 " + at), -1,
-               {std::max<Coord>(d_.poly_keep, gate.lo - reach), std::min(width_ - d_.poly_keep, gate.hi + finger.l + reach)}};
+        Gate &g = gates_[f];
         z3::expr gate_x = finger_x_[f];
+        z3::expr gate_end = gate_x + num(finger.l);
 
-        // poly bar in the gap row over the gate and the pad, at most a pad's
-        // width beyond the gate
-        require(group, g.bar_x0 <= gate_x && g.bar_x1 >= gate_x + num(finger.l));
-        require(group, g.bar_x0 >= gate_x - num(reach) && g.bar_x1 <= gate_x + num(finger.l + reach));
-        require(group, z3::implies(g.pad, g.bar_x0 + num(d_.pad_poly_x) <= g.licon_x &&
-                                              g.licon_x + num(d_.pad_span + d_.pad_poly_x) <= g.bar_x1));
+        // poly bar in the gap row: the gate, or the gate and its pad
+        z3::expr pad_x0 = g.licon_x - num(d_.pad_poly_x), pad_x1 = g.licon_x + num(d_.pad_span + d_.pad_poly_x);
+        require(group, g.bar_x0 == z3::ite(g.pad, z3::min(gate_x, pad_x0), gate_x) &&
+                           g.bar_x1 == z3::ite(g.pad, z3::max(gate_end, pad_x1), gate_end));
+        require(group, z3::implies(g.pad, pad_x1 >= gate_x - num(d_.poly_width) &&
+                                              pad_x0 <= gate_end + num(d_.poly_width)));
         require("cell edges", g.bar_x0 >= num(d_.poly_keep) && g.bar_x1 + num(d_.poly_keep) <= cell_x_);
         require("cell edges", z3::implies(g.pad, g.licon_x - num(d_.npc_enclose) >= num(d_.npc_keep) &&
                                                      g.licon_x + num(d_.pad_span + d_.npc_enclose + d_.npc_keep) <=
@@ -701,7 +726,6 @@ void Builder::add_gates() {
         li1_ = li1_ + z3::ite(g.pad, a.box.y1 - a.box.y0, ctx_.int_val(0));
         g.anchor = static_cast<int>(anchors_.size());
         anchors_.push_back(a);
-        gates_.push_back(g);
     }
 
     // bars of one net may merge; every gate reaches a pad
@@ -709,7 +733,8 @@ void Builder::add_gates() {
         const std::string &net = fingers_[f].gate;
         z3::expr reached = gates_[f].pad;
         for (std::size_t g = 0; g < gates_.size(); ++g) {
-            if (g == f || gates_[f].bar.apart(gates_[g].bar, d_.poly_space))
+            if (g == f || gates_[f].bar.apart(gates_[g].bar, d_.poly_space) || partner_[f] == static_cast<int>(g) ||
+                partner_[g] == static_cast<int>(f) || (partner_[f] >= 0 && partner_[f] == partner_[g]))
                 continue;
             Box a{ctx_.bool_val(true), ctx_.int_val(0), gates_[f].bar_x0, num(d_.gate_band_y0), gates_[f].bar_x1,
                   num(d_.gate_band_y1)};
@@ -727,7 +752,8 @@ void Builder::add_gates() {
                 require("poly spacing", separated(a, b, d_.poly_space));
             }
         }
-        require("gate line of " + net, reached);
+        if (partner_[f] < 0)
+            require("gate line of " + net, reached);
     }
 }
 
@@ -735,6 +761,8 @@ void Builder::add_gates() {
 
 void Builder::add_anchor_joints() {
     for (auto &a : anchors_) {
+        if (source_.joints != "either")
+            a.upright = ctx_.bool_val(source_.joints == "upright");
         z3::expr y = track_y(a.joint_track);
         auto half = [&](Coord upright, Coord flat) { return z3::ite(a.upright, num(upright), num(flat)); };
         z3::expr li_x = half(d_.joint_li_short, d_.joint_li_long), li_y = half(d_.joint_li_long, d_.joint_li_short);
@@ -762,27 +790,46 @@ void Builder::add_anchor_joints() {
 
 // ---- li1 spacing ------------------------------------------------------------
 
-// Every pair of li1 boxes either overlaps by a legal width on one net or
-// keeps li.3 apart, so that no notch or neck narrower than the rules forms.
+// Every pair of straps either overlaps by a legal width on one net or keeps
+// li.3 apart, so that no notch or neck narrower than the rules forms. A
+// strap with a joint of two mcons side by side counts as wide as that joint
+// along its whole length, which keeps the joint clear without a pair rule
+// of its own and costs a little room beside it.
 void Builder::add_li1_spacing() {
-    const Coord joint_reach = d_.joint_li_long;
+    auto widened = [&](const Anchor &a) {
+        z3::expr extra = z3::ite(a.joint && !a.upright,
+                                 z3::max(num(0), num(d_.joint_li_long) - (a.box.x1 - a.box.x0) / 2), num(0));
+        return Box{a.box.active, a.box.net, a.box.x0 - extra, a.box.y0, a.box.x1 + extra, a.box.y1};
+    };
+    const Coord reach = d_.joint_li_long;
     for (std::size_t i = 0; i < anchors_.size(); ++i)
         for (std::size_t j = i + 1; j < anchors_.size(); ++j) {
             const Anchor &a = anchors_[i], &b = anchors_[j];
-            for (int pair = 0; pair < 4; ++pair) {
-                bool joint_a = pair & 1, joint_b = pair & 2;
-                if (!joint_a && !joint_b && same_row(a, b))
+            if (same_row(a, b) && a.row == b.row && !a.pad) {
+                // joints in one row may still crowd each other across a gate
+                if (a.span.grown(reach).apart(b.span.grown(reach), d_.li_space))
                     continue;
-                Window wa = joint_a ? a.span.grown(joint_reach) : a.span;
-                Window wb = joint_b ? b.span.grown(joint_reach) : b.span;
-                if (wa.apart(wb, d_.li_space))
-                    continue;
-                const Box &one = joint_a ? a.joint_box : a.box, &other = joint_b ? b.joint_box : b.box;
-                z3::expr legal = separated(one, other, d_.li_space);
-                if (may_share(a, b))
-                    legal = legal || (same_net(a, b) && overlapping(one, other, d_.li_width));
-                require("li1 spacing", z3::implies(one.active && other.active, legal));
+                Box one = widened(a), other = widened(b);
+                require("li1 spacing", z3::implies((a.joint && !a.upright) || (b.joint && !b.upright),
+                                                   separated(one, other, d_.li_space)));
+                continue;
             }
+            if (a.span.grown(reach).apart(b.span.grown(reach), d_.li_space))
+                continue;
+            Box one = widened(a), other = widened(b);
+            z3::expr legal = separated(one, other, d_.li_space);
+            if (may_share(a, b)) {
+                legal = legal || (same_net(a, b) && overlapping(a.box, b.box, d_.li_width));
+
+                // where two straps of one net join, a joint of either must
+                // join the other strap too or keep clear of it
+                for (const auto &[joint, strap] : {std::pair<const Anchor *, const Anchor *>{&a, &b}, {&b, &a}})
+                    require("li1 spacing",
+                            z3::implies(a.active && b.active && joint->joint && !joint->upright,
+                                        separated(joint->joint_box, strap->box, d_.li_space) ||
+                                            overlapping(joint->joint_box, strap->box, d_.li_width)));
+            }
+            require("li1 spacing", z3::implies(a.active && b.active, legal));
         }
 }
 
@@ -946,6 +993,18 @@ void Builder::build() {
             add_contacts(row);
         }
     }
+
+    // Given rows align their gates of one net and length, position by
+    // position, into one column with one bar.
+    partner_.assign(fingers_.size(), -1);
+    if (rows_[0].fixed && rows_[1].fixed)
+        for (std::size_t k = 0; k < std::min(rows_[0].order.size(), rows_[1].order.size()); ++k) {
+            int n = rows_[0].order[k], p = rows_[1].order[k];
+            if (fingers_[n].gate != fingers_[p].gate || fingers_[n].l != fingers_[p].l)
+                continue;
+            partner_[p] = n;
+            require("gate line of " + fingers_[n].gate, rows_[0].gate_x[k] == rows_[1].gate_x[k]);
+        }
     add_gates();
     add_anchor_joints();
     add_met1();
@@ -953,6 +1012,28 @@ void Builder::build() {
     add_connections();
     add_pins();
     wire_ = li1_ + met1_ + poly_;
+}
+
+// The least width of the given rows, each slot at its least width: a
+// tighter bound than the diffusion strips give.
+int Builder::order_bound() {
+    collect_nets();
+    for (std::size_t f = 0; f < fingers_.size(); ++f) {
+        finger_x_.push_back(var("finger_x f" + std::to_string(f)));
+        flips_.push_back(flag("flip f" + std::to_string(f)));
+        finger_window_.push_back({0, width_});
+    }
+    int sites = 1;
+    for (int row = 0; row < 2; ++row) {
+        place_row(row);
+        if (!rows_[row].fixed)
+            continue;
+        bound_row(row);
+        Coord slack = rows_[row].gate.front().hi - rows_[row].gate.front().lo;
+        Coord length = width_ - slack;
+        sites = std::max(sites, static_cast<int>((length + t_.site_width - 1) / t_.site_width));
+    }
+    return sites;
 }
 
 // ---- checks -----------------------------------------------------------------
@@ -1042,11 +1123,16 @@ CellPlan Builder::plan(const z3::model &best, SearchReport &report) {
     }
     for (std::size_t f = 0; f < gates_.size(); ++f) {
         const Gate &g = gates_[f];
+        bool pad = g.anchor >= 0 && truth(g.pad);
+        if (!pad) {
+            plan.gates.push_back({static_cast<int>(f), fingers_[f].gate, value(g.bar_x0), value(g.bar_x1), false,
+                                  0, 0, 0, false, false});
+            continue;
+        }
         const Anchor &a = anchors_[g.anchor];
-        bool pad = truth(g.pad);
-        plan.gates.push_back({static_cast<int>(f), fingers_[f].gate, value(g.bar_x0), value(g.bar_x1), pad,
-                              value(g.licon_x), pad ? value(a.box.y0) : 0, pad ? value(a.box.y1) : 0,
-                              pad && truth(a.joint), truth(a.upright)});
+        plan.gates.push_back({static_cast<int>(f), fingers_[f].gate, value(g.bar_x0), value(g.bar_x1), true,
+                              value(g.licon_x), value(a.box.y0), value(a.box.y1), truth(a.joint),
+                              truth(a.upright)});
     }
     for (const auto &[net, trunk] : trunks_)
         if (truth(trunk.used))
@@ -1108,6 +1194,7 @@ CellPlan search(const Tech &tech, const CellSource &source, const Schematic &sch
         if (result == z3::unsat) {
             report.widths.push_back({w, WidthResult::Unsat});
             report.core = builder->core();
+            std::cerr << source.name << ": " << w << " sites unsat, " << used << " rlimit so far\n";
             continue;
         }
         report.widths.push_back({w, WidthResult::Sat});
@@ -1262,7 +1349,12 @@ CellPlan solve_cell(const Tech &tech, const CellSource &source, const Schematic 
             throw ModelError(source.path + ": device " + schematic.devices[f.device].name + " has " + wrong +
                              " on a source or drain, which its row cannot reach");
     }
-    return search(tech, source, schematic, fingers, report, width_bound(tech, fingers));
+    int bound = width_bound(tech, fingers);
+    if (!source.n_row.empty() || !source.p_row.empty()) {
+        Builder probe(tech, source, schematic, fingers, source.max_sites);
+        bound = std::max(bound, probe.order_bound());
+    }
+    return search(tech, source, schematic, fingers, report, bound);
 }
 
 std::string report_text(const SearchReport &report) {

@@ -201,8 +201,8 @@ CellSource read_cell_source(const std::string &path) {
 
     // keys
     const std::set<std::string> common = {"name", "kind", "schematic", "pins"};
-    const std::set<std::string> search = {"seed",        "rlimit", "wire_rlimit", "start_sites",
-                                          "max_sites",   "n_row",  "p_row"};
+    const std::set<std::string> search = {"seed",      "rlimit", "wire_rlimit", "start_sites",
+                                          "max_sites", "n_row",  "p_row",       "joints"};
     for (const auto &[key, node] : t) {
         std::string name(key.str());
         if (common.count(name) || (c.kind == CellKind::Logic && search.count(name)))
@@ -211,7 +211,7 @@ CellSource read_cell_source(const std::string &path) {
             fail(path, name, "unknown key for a tap cell, which is drawn without the solver "
                              "(legal keys: name, kind, schematic, pins)");
         fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, wire_rlimit, "
-                         "start_sites, max_sites, n_row, p_row)");
+                         "start_sites, max_sites, n_row, p_row, joints)");
     }
 
     c.schematic = t["schematic"].value_or(std::string());
@@ -278,6 +278,9 @@ CellSource read_cell_source(const std::string &path) {
                 row->push_back(*text);
             }
         }
+        c.joints = t["joints"].value_or(std::string("either"));
+        if (c.joints != "either" && c.joints != "side_by_side" && c.joints != "upright")
+            fail(path, "joints", "'" + c.joints + "' (legal values: either, side_by_side, upright)");
         c.start_sites = sites("start_sites", 0);
         c.max_sites = sites("max_sites", 64);
         if (c.start_sites > c.max_sites)

@@ -52,6 +52,7 @@ struct CellSource {
     int start_sites = 0;              // 0: search from the bound
     int max_sites = 0;
     std::vector<std::string> n_row, p_row;   // given row orders, nets and devices
+    std::string joints = "either";           // either, side_by_side, upright
 };
 
 CellSource read_cell_source(const std::string &path);

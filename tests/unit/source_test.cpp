@@ -68,7 +68,12 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"tap_rlimit", "rlimit: unknown key for a tap cell"},
         Refusal{"empty_logic", "holds no device"},
         Refusal{"port_unused", "port B is on no device"},
-        Refusal{"port_body", "port BULK is only a body terminal"}),
+        Refusal{"port_body", "port BULK is only a body terminal"},
+        Refusal{"order_wrong_row", "n_row: device MP1 is not in this row"},
+        Refusal{"order_wrong_nets", "n_row: device MN1 sits between n0 and VPWR"},
+        Refusal{"order_three_nets", "n_row: three nets in a row at token 5"},
+        Refusal{"order_short", "n_row: device MN1 has 1 finger(s) not placed"},
+        Refusal{"joints_bad", "joints: 'diagonal'"}),
     [](const ::testing::TestParamInfo<Refusal> &info) { return info.param.cell; });
 
 TEST(RefusedSource, EscapedNameWritesNothingBesideTheOutputFolder) {
