@@ -355,15 +355,17 @@ the last column says so.
      - Reports of every cell (wire_steps, wire_proved, wire_rlimit); inv_1
        and nand2_1 prove their length least, aoi21_1 does not.
    * - C14
-     - The unsat core that z3 returns is not minimal. For aoi21_1 at 7 sites
-       it named 21 of the model's groups, so it shows where to look rather
-       than the one cause.
+     - The unsat core that z3 returns by default is not minimal. For aoi21_1
+       at 7 sites it named 21 of the model's groups, so it showed where to
+       look rather than the cause.
      - minor
-     - None in the model. The core is printed as z3 gives it, and the test
-       FullModel.UnsatCoreNamesThePin only asks that the group at fault is
-       named and an innocent one is not.
-     - Unit test FullModel.UnsatCoreNamesThePin.
-
+     - The core is taken from a model with the groups as assumptions and
+       core.minimize set, once, at the widest width, after every width has
+       failed. For aoi21_1 at 7 sites it names 12 groups: the three gate
+       lines, poly and li1 spacing, the connection and met1 of Y, both rows'
+       placement, their contacts, the shared diffusion and the joints.
+     - Unit test FullModel.UnsatCoreNamesThePin (the pin at fault is named,
+       an innocent pin is not).
    * - C15
      - A met1 trunk could be marked as used for a net with no joint (a plain
        series node such as n0 of aoi21_1 has no contact at all), and the
@@ -387,3 +389,15 @@ the last column says so.
      - Where two straps of one net overlap, a side-by-side joint of either
        must overlap the other strap by li.1 or keep li.3 from it.
      - signoff run signoff/cases.toml, drc and abutment of buf_chain.
+   * - C17
+     - While a net's trunks were being split in two, the list of nets that
+       the connection constraints range over was left empty, so the model
+       accepted layouts with nets in pieces. The realisation's own check
+       refused them ("net Y is drawn in more than one piece" for
+       inv_widest, "net p0" for aoi21_1) before any view was written.
+     - major
+     - The list is filled where the trunks are declared. The realisation's
+       check stays, and its message now lists the pieces.
+     - ``avid cell`` on every cell and case in CI, which runs the check;
+       unit tests CellRun.WidestFingersAndMixedContactsDraw and the cut
+       counts, which failed while the list was empty.

@@ -9,6 +9,7 @@
 #include <map>
 #include <memory>
 #include <set>
+#include <tuple>
 #include <sstream>
 
 #include <z3++.h>
@@ -140,11 +141,14 @@ struct Anchor {
     Box joint_met;               // met1 of the joint
     z3::expr upright;            // cuts one above the other, else side by side
     z3::expr level, root;
+    z3::expr second;             // the joint is on the net's second trunk
 };
 
+// A net's met1 wire on one track. A net may have two, joined through li1.
 struct Trunk {
     int net;
-    z3::expr used, track, x0, x1;
+    int part;
+    z3::expr used, track, x0, x1, level;
 };
 
 struct Pin {
@@ -163,6 +167,15 @@ struct Row {
     std::vector<int> order;                  // finger at each position
     std::vector<int> left, right, gaps;      // nets beside each gate, gap kinds
     std::vector<Window> gate;                // bounds of each gate's left edge
+    std::vector<Coord> from_left, to_right;  // least distances of each gate from the side edges
+};
+
+// Bounds of a strap along x, relative to the gates of aligned columns:
+// x0 >= G[low] + low_offset and x1 <= G[high] + high_offset, where G[-1]
+// is the left edge and G[columns] the right edge.
+struct Reach {
+    int low = -1, high = 0;
+    Coord low_offset = 0, high_offset = 0;
 };
 
 // ---- row order from the .cell file ------------------------------------------
@@ -241,7 +254,7 @@ class Builder {
     void build();
     int order_bound();
     std::uint64_t rlimit_count();
-    z3::check_result check(const std::vector<z3::expr> &extra, std::uint64_t budget);
+    z3::check_result check(const std::vector<z3::expr> &extra, std::uint64_t budget, bool for_core = false);
     std::vector<std::string> core();
     CellPlan plan(const z3::model &model, SearchReport &report);
     z3::model model() { return solver_.get_model(); }
@@ -264,6 +277,7 @@ class Builder {
     void bound_row(int row);
     void add_contacts(int row);
     void add_gates();
+    void declare_trunks();
     void add_anchor_joints();
     void add_li1_spacing();
     void add_met1();
@@ -301,6 +315,7 @@ class Builder {
     z3::expr cell_x_;
     std::map<std::string, z3::expr> groups_;
     std::map<std::string, int> size_;
+    bool groups_asserted_ = false;
     std::vector<std::string> group_order_;
 
     Nets nets_;
@@ -309,6 +324,13 @@ class Builder {
     std::vector<Window> finger_window_;
     std::vector<z3::expr> flips_;
     std::vector<int> partner_;               // n finger whose column a p finger shares
+    bool aligned_ = false;                   // every position is one column in both rows
+    std::vector<Reach> reach_;               // by anchor, where aligned_
+
+    void relate_anchors();
+    Coord least_distance(int from, int to) const;
+    bool surely_apart(int a, Coord grow_a, int b, Coord grow_b, Coord space) const;
+    bool bars_apart(int f, int g) const;
     std::vector<Anchor> anchors_;
     std::vector<z3::expr> strip_x0_[2], strip_x1_[2];   // diffusion edges at each position
     struct Gate {
@@ -317,7 +339,8 @@ class Builder {
         Window bar;
     };
     std::vector<Gate> gates_;
-    std::map<int, Trunk> trunks_;
+    std::vector<Trunk> trunks_;
+    std::set<int> routed_;                   // signal nets that li1 and met1 join
     std::vector<Pin> pins_;
     z3::expr wire_, li1_, met1_, poly_;
 };
@@ -541,6 +564,8 @@ void Builder::bound_row(int row) {
     to_right[count - 1] = fingers_[rv.order[count - 1]].l + slot(count - 1, SlotEnd::Right) + side;
     for (int k = count - 2; k >= 0; --k)
         to_right[k] = fingers_[rv.order[k]].l + between(k) + to_right[k + 1];
+    rv.from_left = from_left;
+    rv.to_right = to_right;
     for (int k = 0; k < count; ++k) {
         rv.gate.push_back({from_left[k], width_ - to_right[k]});
         require("placement of the " + std::string(row ? "p" : "n") + " row",
@@ -597,7 +622,7 @@ void Builder::add_contacts(int row) {
                      ctx_.int_val(0), Box{active, ctx_.int_val(0), x, x, x, x}, flag("joint " + at),
                      var("joint_track " + at), Box{active, ctx_.int_val(0), x, x, x, x},
                      Box{active, ctx_.int_val(0), x, x, x, x}, flag("upright " + at), var("level " + at),
-                     flag("root " + at)};
+                     flag("root " + at), flag("second " + at)};
             if (rv.fixed) {
                 a.static_net = right ? rv.right[k] : rv.left[k];
                 a.nets = {a.static_net};
@@ -717,7 +742,7 @@ void Builder::add_gates() {
                  flag("joint " + at), var("joint_track " + at),
                  Box{g.pad, ctx_.int_val(net), g.licon_x, g.licon_x, g.licon_x, g.licon_x},
                  Box{g.pad, ctx_.int_val(net), g.licon_x, g.licon_x, g.licon_x, g.licon_x}, flag("upright " + at),
-                 var("level " + at), flag("root " + at)};
+                 var("level " + at), flag("root " + at), flag("second " + at)};
         require(group, z3::implies(g.pad, a.box.y0 <= num(d_.gate_band_y0) && a.box.y1 >= num(d_.gate_band_y1) &&
                                               a.box.y0 >= num(d_.strap_floor) &&
                                               a.box.y1 <= num(d_.strap_ceiling)));
@@ -733,7 +758,7 @@ void Builder::add_gates() {
         const std::string &net = fingers_[f].gate;
         z3::expr reached = gates_[f].pad;
         for (std::size_t g = 0; g < gates_.size(); ++g) {
-            if (g == f || gates_[f].bar.apart(gates_[g].bar, d_.poly_space) || partner_[f] == static_cast<int>(g) ||
+            if (g == f || bars_apart(static_cast<int>(f), static_cast<int>(g)) || partner_[f] == static_cast<int>(g) ||
                 partner_[g] == static_cast<int>(f) || (partner_[f] >= 0 && partner_[f] == partner_[g]))
                 continue;
             Box a{ctx_.bool_val(true), ctx_.int_val(0), gates_[f].bar_x0, num(d_.gate_band_y0), gates_[f].bar_x1,
@@ -755,6 +780,115 @@ void Builder::add_gates() {
         if (partner_[f] < 0)
             require("gate line of " + net, reached);
     }
+}
+
+// ---- bounds between aligned columns ------------------------------------------
+
+// Where every position of both rows is one column, each strap lies between
+// known gates, so that pairs of shapes with a gate or more between them need
+// no spacing rule, however wide the cell is.
+void Builder::relate_anchors() {
+    if (!aligned_)
+        return;
+    const Coord pad_reach = d_.poly_width + d_.pad_poly_x + d_.pad_span + d_.pad_li_x;
+    std::map<int, int> column;
+    for (int row = 0; row < 2; ++row)
+        for (std::size_t k = 0; k < rows_[row].order.size(); ++k)
+            column[rows_[row].order[k]] = static_cast<int>(k);
+    const int count = static_cast<int>(rows_[0].order.size());
+    for (const auto &a : anchors_) {
+        Reach reach;
+        if (a.pad) {
+            int c = column.at(a.index);
+            reach = {c, c, -pad_reach, fingers_[a.index].l + pad_reach};
+        } else {
+            const Row &rv = rows_[a.row];
+            const int k = a.index;
+            const Coord side = a.row ? t_.pdiff_side : t_.ndiff_side;
+            auto slot = [&](int at, SlotEnd end) { return contact_slot(r_, fingers_[rv.order[at]].w, end).width; };
+            ContactShape own = contact_shape(r_, fingers_[rv.order[k]].w);
+            Coord l = fingers_[rv.order[k]].l;
+            if (a.right) {
+                reach.low = k;
+                reach.low_offset = l + d_.to_gate + own.li1.x0;
+                if (k + 1 == count) {
+                    reach.high = count;
+                    reach.high_offset = -side - own.enclose_x - own.span_x + own.li1.x1;
+                } else if (rv.gaps[k] == 1) {
+                    reach.high = k + 1;
+                    reach.high_offset = -d_.to_gate - own.span_x + own.li1.x1;
+                } else {
+                    reach.high = k + 1;
+                    reach.high_offset = -slot(k + 1, SlotEnd::Left) - d_.break_space - own.enclose_x - own.span_x +
+                                        own.li1.x1;
+                }
+            } else {
+                reach.high = k;
+                reach.high_offset = -d_.to_gate - own.span_x + own.li1.x1;
+                if (k == 0) {
+                    reach.low = -1;
+                    reach.low_offset = side + own.enclose_x + own.li1.x0;
+                } else {
+                    reach.low = k - 1;
+                    reach.low_offset = fingers_[rv.order[k - 1]].l + slot(k - 1, SlotEnd::Right) + d_.break_space +
+                                       own.enclose_x + own.li1.x0;
+                }
+            }
+        }
+        reach_.push_back(reach);
+    }
+}
+
+// The least distance from G[from] to G[to], from < to, over both rows.
+Coord Builder::least_distance(int from, int to) const {
+    const int count = static_cast<int>(rows_[0].order.size());
+    if (from < 0 && to >= count)
+        return width_;
+    Coord least = 0;
+    for (const auto &rv : rows_) {
+        Coord d = from < 0 ? rv.from_left[to] : to >= count ? rv.to_right[from] : rv.from_left[to] - rv.from_left[from];
+        least = std::max(least, d);
+    }
+    return least;
+}
+
+// True when anchors a and b, grown along x, keep space in every placement.
+bool Builder::surely_apart(int a, Coord grow_a, int b, Coord grow_b, Coord space) const {
+    if (!aligned_)
+        return anchors_[a].span.grown(grow_a).apart(anchors_[b].span.grown(grow_b), space);
+    for (const auto &[left, right, grow_left, grow_right] :
+         {std::tuple<int, int, Coord, Coord>{a, b, grow_a, grow_b}, {b, a, grow_b, grow_a}}) {
+        const Reach &l = reach_[left], &r = reach_[right];
+        if (l.high > r.low)
+            continue;
+        Coord gap = least_distance(l.high, r.low) + r.low_offset - grow_right - l.high_offset - grow_left;
+        if (l.high == r.low)
+            gap = r.low_offset - grow_right - l.high_offset - grow_left;
+        if (gap >= space)
+            return true;
+    }
+    return false;
+}
+
+// True when the poly bars of fingers f and g keep poly.2 in every placement.
+bool Builder::bars_apart(int f, int g) const {
+    if (!aligned_)
+        return gates_[f].bar.apart(gates_[g].bar, d_.poly_space);
+    std::map<int, int> column;
+    int cf = -1, cg = -1;
+    for (int row = 0; row < 2; ++row)
+        for (std::size_t k = 0; k < rows_[row].order.size(); ++k) {
+            if (rows_[row].order[k] == f)
+                cf = static_cast<int>(k);
+            if (rows_[row].order[k] == g)
+                cg = static_cast<int>(k);
+        }
+    const Coord reach = d_.poly_width + d_.pad_span + 2 * d_.pad_poly_x;
+    int left = std::min(cf, cg), right = std::max(cf, cg);
+    if (left == right)
+        return false;
+    Coord l = fingers_[cf <= cg ? f : g].l;
+    return least_distance(left, right) - l - 2 * reach >= d_.poly_space;
 }
 
 // ---- joints to met1 ---------------------------------------------------------
@@ -807,14 +941,14 @@ void Builder::add_li1_spacing() {
             const Anchor &a = anchors_[i], &b = anchors_[j];
             if (same_row(a, b) && a.row == b.row && !a.pad) {
                 // joints in one row may still crowd each other across a gate
-                if (a.span.grown(reach).apart(b.span.grown(reach), d_.li_space))
+                if (surely_apart(i, reach, j, reach, d_.li_space))
                     continue;
                 Box one = widened(a), other = widened(b);
                 require("li1 spacing", z3::implies((a.joint && !a.upright) || (b.joint && !b.upright),
                                                    separated(one, other, d_.li_space)));
                 continue;
             }
-            if (a.span.grown(reach).apart(b.span.grown(reach), d_.li_space))
+            if (surely_apart(i, reach, j, reach, d_.li_space))
                 continue;
             Box one = widened(a), other = widened(b);
             z3::expr legal = separated(one, other, d_.li_space);
@@ -835,7 +969,7 @@ void Builder::add_li1_spacing() {
 
 // ---- met1 trunks ------------------------------------------------------------
 
-void Builder::add_met1() {
+void Builder::declare_trunks() {
     std::set<int> routed;
     for (int row = 0; row < 2; ++row)
         for (int net : nets_.on_row[row])
@@ -843,94 +977,176 @@ void Builder::add_met1() {
                 routed.insert(net);
     for (int net : nets_.gate_nets)
         routed.insert(net);
+    routed_ = routed;
 
-    // one trunk a net, reaching the middle of each of its joints
+    // A net that meets both rows, or a row and the gap row, may take a
+    // second trunk, so that one crossing of the gap row joins the two.
+    for (const auto &[name, tracks] : source_.tracks) {
+        auto it = nets_.id.find(name);
+        if (it == nets_.id.end() || !routed.count(it->second))
+            throw ModelError(source_.path + ": tracks." + name + ": no routed net of that name");
+        for (int track : tracks)
+            if (track < t_.signal_first || track > t_.signal_last)
+                throw ModelError(source_.path + ": tracks." + name + ": track " + std::to_string(track) +
+                                 " (legal range: " + std::to_string(t_.signal_first) + " to " +
+                                 std::to_string(t_.signal_last) + ")");
+    }
     for (int net : routed) {
+        int places = nets_.on_row[0].count(net) + nets_.on_row[1].count(net) + nets_.gate_nets.count(net);
+        int parts = places >= 2 ? 2 : 1;
         std::string name = nets_.name[net];
-        Trunk trunk{net, flag("trunk " + name), var("track " + name), var("trunk_x0 " + name),
-                    var("trunk_x1 " + name)};
-        std::string group = "met1 of " + name;
-        require(group, z3::implies(trunk.used, trunk.track >= t_.signal_first && trunk.track <= t_.signal_last &&
+        auto given = source_.tracks.find(name);
+        if (given != source_.tracks.end())
+            parts = static_cast<int>(given->second.size());
+        for (int part = 0; part < parts; ++part) {
+            std::string tag = name + (part ? " 2" : "");
+            z3::expr track = given != source_.tracks.end() ? ctx_.int_val(given->second[part]) : var("track " + tag);
+            trunks_.push_back(Trunk{net, part, flag("trunk " + tag), track, var("trunk_x0 " + tag),
+                                    var("trunk_x1 " + tag), part ? var("trunk_level " + tag) : ctx_.int_val(0)});
+        }
+        if (parts == 0)
+            for (auto &a : anchors_)
+                if (a.static_net == net)
+                    require("met1 of " + name, !a.joint);
+    }
+
+    // an anchor whose net is known sits on its net's track
+    for (auto &a : anchors_) {
+        if (a.static_net < 0)
+            continue;
+        const Trunk *first = nullptr, *second = nullptr;
+        for (const auto &trunk : trunks_)
+            if (trunk.net == a.static_net)
+                (trunk.part ? second : first) = &trunk;
+        if (first)
+            a.joint_track = second ? z3::ite(a.second, second->track, first->track) : first->track;
+    }
+}
+
+void Builder::add_met1() {
+    for (std::size_t t = 0; t < trunks_.size(); ++t) {
+        const Trunk &trunk = trunks_[t];
+        const int net = trunk.net, part = trunk.part;
+        const int parts = t + 1 < trunks_.size() && trunks_[t + 1].net == net ? 2 : (part ? 2 : 1);
+        std::string group = "met1 of " + nets_.name[net];
+        require(group, z3::implies(trunk.used, trunk.track >= t_.signal_first &&
+                                                   trunk.track <= t_.signal_last &&
                                                    trunk.x0 >= num(d_.met_keep) &&
                                                    trunk.x1 + num(d_.met_keep) <= cell_x_ && trunk.x0 < trunk.x1));
         met1_ = met1_ + z3::ite(trunk.used, trunk.x1 - trunk.x0, ctx_.int_val(0));
+
+        // over the pads of its joints; a trunk with no joint would be a
+        // stray stub
         z3::expr joined = ctx_.bool_val(false);
         for (const auto &a : anchors_) {
             z3::expr mine = member(a, net);
             if (mine.is_false())
                 continue;
-            joined = joined || (mine && a.joint);
-            require(group, z3::implies(mine && a.joint, trunk.used && a.joint_track == trunk.track &&
-                                                            trunk.x0 + num(d_.wire_half) <= a.center &&
-                                                            a.center + num(d_.wire_half) <= trunk.x1));
+            z3::expr on = mine && a.joint && (part ? a.second : !a.second);
+            joined = joined || on;
+            require(group, z3::implies(on, trunk.used && a.joint_track == trunk.track &&
+                                               trunk.x0 <= a.joint_met.x0 && a.joint_met.x1 <= trunk.x1));
         }
-
-        // a trunk with no joint would be a stray stub
         require(group, trunk.used == joined);
-        trunks_.emplace(net, trunk);
+
+        if (part == 1) {
+            const Trunk &first = trunks_[t - 1];
+            require(group, z3::implies(trunk.used, first.used && first.track < trunk.track));
+        } else if (parts == 1) {
+            for (const auto &a : anchors_)
+                if (a.nets.count(net))
+                    require(group, z3::implies(member(a, net) && a.joint, !a.second));
+        }
     }
 
-    // Wires and joint pads of two nets keep met1.2, and so do two joints
-    // of one net, whose pads would otherwise leave a notch or crowd the cuts.
+    // Wires and joint pads keep met1.2 from every other wire and pad, and so
+    // do two joints of one net, whose pads would otherwise leave a notch or
+    // crowd the cuts. A wire spans its joints' pads, so wires apart on a
+    // track keep those pads apart too. With joints side by side only, a pad
+    // reaches no wire on the next track, and only pads on tracks next to
+    // each other need a rule of their own.
     std::string group = "met1 spacing";
-    for (auto i = trunks_.begin(); i != trunks_.end(); ++i)
-        for (auto j = std::next(i); j != trunks_.end(); ++j)
-            require(group, z3::implies(i->second.used && j->second.used, separated(wire(i->second), wire(j->second),
-                                                                                  d_.met_space)));
-    for (const auto &[net, trunk] : trunks_)
-        for (const auto &a : anchors_) {
-            if (a.static_net == net)
-                continue;
-            z3::expr other = a.static_net >= 0 ? ctx_.bool_val(true) : a.net != net;
-            require(group, z3::implies(trunk.used && a.joint_met.active && other,
-                                       separated(wire(trunk), a.joint_met, d_.met_space)));
+    const bool flat = source_.joints == "side_by_side";
+    auto apart_x = [&](const z3::expr &a0, const z3::expr &a1, const z3::expr &b0, const z3::expr &b1) {
+        return a1 + num(d_.met_space) <= b0 || b1 + num(d_.met_space) <= a0;
+    };
+    for (std::size_t i = 0; i < trunks_.size(); ++i)
+        for (std::size_t j = i + 1; j < trunks_.size(); ++j) {
+            const Trunk &a = trunks_[i], &b = trunks_[j];
+            require(group, z3::implies(a.used && b.used && a.track == b.track, apart_x(a.x0, a.x1, b.x0, b.x1)));
         }
+    if (!flat)
+        for (const auto &trunk : trunks_)
+            for (const auto &a : anchors_) {
+                z3::expr elsewhere = ctx_.bool_val(true);
+                if (a.nets.count(trunk.net))
+                    elsewhere = !(member(a, trunk.net) && (trunk.part ? a.second : !a.second));
+                require(group, z3::implies(trunk.used && a.joint_met.active && elsewhere && a.upright,
+                                           separated(wire(trunk), a.joint_met, d_.met_space)));
+            }
     const Coord met_reach = d_.joint_met_long;
     for (std::size_t i = 0; i < anchors_.size(); ++i)
         for (std::size_t j = i + 1; j < anchors_.size(); ++j) {
-            if (anchors_[i].span.grown(met_reach).apart(anchors_[j].span.grown(met_reach), d_.met_space))
+            if (surely_apart(i, met_reach, j, met_reach, d_.met_space))
                 continue;
             const Box &a = anchors_[i].joint_met, &b = anchors_[j].joint_met;
-            require(group, z3::implies(a.active && b.active, separated(a, b, d_.met_space)));
+            z3::expr near = anchors_[i].joint_track - anchors_[j].joint_track <= 1 &&
+                            anchors_[j].joint_track - anchors_[i].joint_track <= 1;
+            if (flat)
+                require(group, z3::implies(a.active && b.active && near, apart_x(a.x0, a.x1, b.x0, b.x1)));
+            else
+                require(group, z3::implies(a.active && b.active, separated(a, b, d_.met_space)));
         }
 }
 
 // ---- connections ------------------------------------------------------------
 
-// Each anchor of a signal net reaches a root through li1 overlaps, by
-// strictly falling levels. The root is the net's met1 trunk, reached at
-// every joint, or else one anchor of the net.
+// Every anchor of a signal net reaches the root by strictly falling levels,
+// through li1 overlaps and joints. The root is the net's first trunk (level
+// 0), or else one anchor of the net. A second trunk is reached through one
+// of its joints.
 void Builder::add_connections() {
     const int count = static_cast<int>(anchors_.size());
-    for (const auto &[net, trunk] : trunks_) {
+    for (int net : routed_) {
+        const Trunk *first = nullptr, *second = nullptr;
+        for (const auto &trunk : trunks_)
+            if (trunk.net == net)
+                (trunk.part ? second : first) = &trunk;
+        z3::expr first_used = first ? first->used : ctx_.bool_val(false);
         std::vector<int> members;
         for (int i = 0; i < count; ++i)
             if (anchors_[i].nets.count(net))
                 members.push_back(i);
         std::string group = "connection of " + nets_.name[net];
-        const int levels = static_cast<int>(members.size());
-        z3::expr rooted = trunk.used;
+        const int levels = static_cast<int>(members.size()) + 1;
+        z3::expr rooted = first_used;
         for (int j : members)
             rooted = rooted || (member(anchors_[j], net) && anchors_[j].root);
+        z3::expr second_reached = ctx_.bool_val(false);
         for (int i : members) {
             const Anchor &a = anchors_[i];
             z3::expr mine = member(a, net);
-            z3::expr reached = ctx_.bool_val(false);
+            z3::expr reached = a.root || (first ? a.joint && !a.second : ctx_.bool_val(false));
+            if (second) {
+                reached = reached || (a.joint && a.second && second->level < a.level);
+                second_reached = second_reached || (mine && a.joint && a.second && a.level < second->level);
+            }
             for (int j : members) {
                 const Anchor &b = anchors_[j];
-                if (j == i || same_row(a, b) || a.span.apart(b.span, 1 - d_.li_width))
+                if (j == i || same_row(a, b) || surely_apart(i, 0, j, 0, 1 - d_.li_width))
                     continue;
                 reached = reached || (member(b, net) && overlapping(a.box, b.box, d_.li_width) && b.level < a.level);
             }
-            require(group, z3::implies(mine, a.level >= 1 && a.level <= levels));
-            require(group, z3::implies(mine, (a.level == 1) == (a.joint || a.root)));
-            require(group, z3::implies(mine && a.level > 1, reached));
-            require(group, z3::implies(mine && a.root, !trunk.used));
+            require(group, z3::implies(mine, a.level >= 1 && a.level <= levels && reached));
+            require(group, z3::implies(mine && a.root, !first_used));
             require(group, z3::implies(mine, rooted));
             for (int j : members)
                 if (j > i)
                     require(group, !(mine && a.root && member(anchors_[j], net) && anchors_[j].root));
         }
+        if (second)
+            require(group, z3::implies(second->used, second->level >= 1 && second->level <= levels &&
+                                                         second_reached));
     }
     for (const auto &a : anchors_)
         require("connections", z3::implies(a.root, a.active));
@@ -965,9 +1181,11 @@ void Builder::add_pins() {
 
         Box via{ctx_.bool_val(true), ctx_.int_val(net), x - num(d_.access_x), y - num(d_.access_y),
                 x + num(d_.access_x), y + num(d_.access_y)};
-        for (const auto &[other, trunk] : trunks_)
-            if (other != net)
-                require(group, z3::implies(trunk.used, separated(wire(trunk), via, d_.met_space)));
+        for (const auto &trunk : trunks_)
+            if (trunk.net != net)
+                require(group, z3::implies(trunk.used && trunk.track == pin.track,
+                                           trunk.x1 + num(d_.met_space) <= via.x0 ||
+                                               via.x1 + num(d_.met_space) <= trunk.x0));
         for (const auto &a : anchors_)
             require(group, z3::implies(a.joint_met.active, separated(a.joint_met, via, d_.met_space)));
         for (const auto &p : pins_)
@@ -997,15 +1215,21 @@ void Builder::build() {
     // Given rows align their gates of one net and length, position by
     // position, into one column with one bar.
     partner_.assign(fingers_.size(), -1);
-    if (rows_[0].fixed && rows_[1].fixed)
+    if (rows_[0].fixed && rows_[1].fixed) {
+        aligned_ = rows_[0].order.size() == rows_[1].order.size();
         for (std::size_t k = 0; k < std::min(rows_[0].order.size(), rows_[1].order.size()); ++k) {
             int n = rows_[0].order[k], p = rows_[1].order[k];
-            if (fingers_[n].gate != fingers_[p].gate || fingers_[n].l != fingers_[p].l)
+            if (fingers_[n].gate != fingers_[p].gate || fingers_[n].l != fingers_[p].l) {
+                aligned_ = false;
                 continue;
+            }
             partner_[p] = n;
             require("gate line of " + fingers_[n].gate, rows_[0].gate_x[k] == rows_[1].gate_x[k]);
         }
+    }
     add_gates();
+    relate_anchors();
+    declare_trunks();
     add_anchor_joints();
     add_met1();
     add_li1_spacing();
@@ -1046,16 +1270,28 @@ std::uint64_t Builder::rlimit_count() {
     throw ModelError("z3 reports no rlimit count");
 }
 
-z3::check_result Builder::check(const std::vector<z3::expr> &extra, std::uint64_t budget) {
+// The first check asserts every group, so that z3 takes its full
+// preprocessing, which it skips when it is given assumptions. Only a check
+// for an unsat core passes the groups as assumptions.
+z3::check_result Builder::check(const std::vector<z3::expr> &extra, std::uint64_t budget, bool for_core) {
     z3::params limit(ctx_);
     limit.set("rlimit", static_cast<unsigned>(std::min<std::uint64_t>(budget, 4000000000u)));
     solver_.set(limit);
     z3::expr_vector assumptions(ctx_);
-    for (const auto &name : group_order_)
-        assumptions.push_back(groups_.at(name));
+    if (for_core) {
+        z3::params minimal(ctx_);
+        minimal.set("core.minimize", true);
+        solver_.set(minimal);
+        for (const auto &name : group_order_)
+            assumptions.push_back(groups_.at(name));
+    } else if (!groups_asserted_) {
+        for (const auto &name : group_order_)
+            solver_.add(groups_.at(name));
+        groups_asserted_ = true;
+    }
     for (const auto &e : extra)
         assumptions.push_back(e);
-    return solver_.check(assumptions);
+    return assumptions.empty() ? solver_.check() : solver_.check(assumptions);
 }
 
 std::vector<std::string> Builder::core() {
@@ -1119,25 +1355,29 @@ CellPlan Builder::plan(const z3::model &best, SearchReport &report) {
             continue;
         int net = a.static_net >= 0 ? a.static_net : static_cast<int>(value(a.net));
         plan.contacts.push_back({a.row == 1, a.index, a.right, nets_.name[net], value(a.x), value(a.box.y0),
-                                 value(a.box.y1), truth(a.joint), truth(a.upright)});
+                                 value(a.box.y1), truth(a.joint), truth(a.upright),
+                                 static_cast<int>(value(a.joint_track))});
     }
     for (std::size_t f = 0; f < gates_.size(); ++f) {
         const Gate &g = gates_[f];
         bool pad = g.anchor >= 0 && truth(g.pad);
         if (!pad) {
             plan.gates.push_back({static_cast<int>(f), fingers_[f].gate, value(g.bar_x0), value(g.bar_x1), false,
-                                  0, 0, 0, false, false});
+                                  0, 0, 0, false, false, 0});
             continue;
         }
         const Anchor &a = anchors_[g.anchor];
         plan.gates.push_back({static_cast<int>(f), fingers_[f].gate, value(g.bar_x0), value(g.bar_x1), true,
                               value(g.licon_x), value(a.box.y0), value(a.box.y1), truth(a.joint),
-                              truth(a.upright)});
+                              truth(a.upright), static_cast<int>(value(a.joint_track))});
     }
-    for (const auto &[net, trunk] : trunks_)
-        if (truth(trunk.used))
-            plan.trunks.push_back({nets_.name[net], static_cast<int>(value(trunk.track)), value(trunk.x0),
+    for (const auto &trunk : trunks_)
+        if (truth(trunk.used)) {
+            plan.trunks.push_back({nets_.name[trunk.net], static_cast<int>(value(trunk.track)), value(trunk.x0),
                                    value(trunk.x1)});
+            report.trunks.push_back(nets_.name[trunk.net] + " track " + std::to_string(value(trunk.track)) + " " +
+                                    um_text(value(trunk.x0)) + " to " + um_text(value(trunk.x1)));
+        }
     for (const auto &pin : pins_)
         plan.pins.push_back({nets_.name[pin.net], static_cast<int>(value(pin.column)),
                              static_cast<int>(value(pin.track))});
@@ -1157,6 +1397,7 @@ CellPlan search(const Tech &tech, const CellSource &source, const Schematic &sch
     report.rlimit_limit = source.rlimit;
     report.wire_rlimit_limit = source.wire_rlimit;
     report.order_given = !source.n_row.empty() || !source.p_row.empty();
+    report.tracks_given = !source.tracks.empty();
     for (int w = bound; w < report.start; ++w)
         report.widths.push_back({w, WidthResult::NotTried});
     if (source.max_sites < report.start)
@@ -1193,7 +1434,6 @@ CellPlan search(const Tech &tech, const CellSource &source, const Schematic &sch
         }
         if (result == z3::unsat) {
             report.widths.push_back({w, WidthResult::Unsat});
-            report.core = builder->core();
             std::cerr << source.name << ": " << w << " sites unsat, " << used << " rlimit so far\n";
             continue;
         }
@@ -1203,9 +1443,21 @@ CellPlan search(const Tech &tech, const CellSource &source, const Schematic &sch
         break;
     }
     if (!found) {
+        // the core of the widest width, from a model that takes the groups
+        // as assumptions
+        Builder widest(tech, source, schematic, fingers, source.max_sites);
+        widest.build();
+        std::uint64_t baseline = widest.rlimit_count();
+        z3::check_result result = widest.check({}, source.rlimit > used ? source.rlimit - used : 1, true);
+        used += widest.rlimit_count() - baseline;
+        report.rlimit_used = used;
+        if (result == z3::unsat)
+            report.core = widest.core();
         std::string core;
         for (const auto &name : report.core)
             core += (core.empty() ? "" : ", ") + name;
+        if (result != z3::unsat)
+            core = "not found within the rlimit";
         report.failure = "no width from " + std::to_string(report.start) + " to " +
                          std::to_string(source.max_sites) + " sites is satisfiable; unsat core at " +
                          std::to_string(source.max_sites) + " sites: " + core;
@@ -1372,7 +1624,10 @@ std::string report_text(const SearchReport &report) {
             proved = false;
     out << "found_sites   " << report.found << "\n";
     out << "least_proved  " << (report.found && proved ? "yes" : "no")
-        << (report.order_given ? " (for the row order of the .cell file)" : "") << "\n";
+        << (report.tracks_given   ? " (for the row order and tracks of the .cell file)"
+            : report.order_given ? " (for the row order of the .cell file)"
+                                 : "")
+        << "\n";
     out << "rlimit_used   " << report.rlimit_used << "\n";
     out << "rlimit_limit  " << report.rlimit_limit << "\n";
     if (report.wire_searched) {
@@ -1383,6 +1638,8 @@ std::string report_text(const SearchReport &report) {
         out << "wire_proved   " << (report.wire_proved ? "yes (least)" : "no (found within the limit)") << "\n";
         out << "wire_rlimit   " << report.wire_rlimit_used << " of " << report.wire_rlimit_limit << "\n";
     }
+    for (const auto &trunk : report.trunks)
+        out << "trunk         " << trunk << "\n";
     for (const auto &[kind, count] : report.model_size)
         out << "assertions    " << count << " " << kind << "\n";
     if (!report.core.empty()) {

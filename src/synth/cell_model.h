@@ -43,6 +43,7 @@ struct ContactPlan {
     Coord strap_y0 = 0, strap_y1 = 0;
     bool joint = false;
     bool upright = false;        // joint cuts one above the other
+    int track = 0;               // the joint's met1 track
 };
 
 // Diffusion strip between two end contacts.
@@ -63,6 +64,7 @@ struct GatePlan {
     Coord strap_y0 = 0, strap_y1 = 0;
     bool joint = false;
     bool upright = false;
+    int track = 0;
 };
 
 struct TrunkPlan {
@@ -102,6 +104,7 @@ struct SearchReport {
     std::vector<std::string> core;  // constraint groups of the last unsat width
     std::map<std::string, int> model_size;   // assertions by kind of group
     bool order_given = false;    // n_row or p_row in the .cell file
+    bool tracks_given = false;   // tracks in the .cell file
 
     // wire length at the found width, in um
     bool wire_searched = false;
@@ -110,6 +113,8 @@ struct SearchReport {
     int wire_steps = 0;
     std::uint64_t wire_rlimit_used = 0;
     std::uint64_t wire_rlimit_limit = 0;
+
+    std::vector<std::string> trunks;   // net, track and extent of each met1 trunk drawn
 
     std::string failure;         // empty on success
 };

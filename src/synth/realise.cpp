@@ -128,9 +128,16 @@ void check_connected(const std::vector<NetBox> &li1, const std::vector<NetBox> &
     std::map<std::string, int> piece;
     for (std::size_t i = 0; i < all.size(); ++i) {
         auto [it, fresh] = piece.insert({all[i].net, root(static_cast<int>(i))});
-        if (!fresh && it->second != root(static_cast<int>(i)))
+        if (!fresh && it->second != root(static_cast<int>(i))) {
+            std::string shapes;
+            for (std::size_t j = 0; j < all.size(); ++j)
+                if (all[j].net == all[i].net)
+                    shapes += std::string(j < li1.size() ? " li1 " : " met1 ") + um_text(all[j].box.x0) + "," +
+                              um_text(all[j].box.y0) + "," + um_text(all[j].box.x1) + "," + um_text(all[j].box.y1) +
+                              " piece " + std::to_string(root(static_cast<int>(j))) + ";";
             throw LayoutError(cell + ": net " + all[i].net + " is drawn in more than one piece "
-                                     "(model and realisation disagree)");
+                                     "(model and realisation disagree):" + shapes);
+        }
     }
 }
 
@@ -160,16 +167,9 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
     const Coord mcon_pitch = mcon + r.drawn("ct.2");
     const Coord mcon_span = 2 * mcon + r.drawn("ct.2");
 
-    std::map<std::string, int> track_of;
-    for (const auto &trunk : plan.trunks)
-        track_of[trunk.net] = trunk.track;
-
-    // two mcons on the net's track, side by side or one above the other
-    auto joint = [&](const std::string &net, Coord center, bool upright) {
-        auto track = track_of.find(net);
-        if (track == track_of.end())
-            throw LayoutError(source.name + ": joint of net " + net + " with no met1 trunk");
-        Coord y = t.track_y(track->second);
+    // two mcons on a track, side by side or one above the other
+    auto joint = [&](const std::string &net, Coord center, bool upright, int track) {
+        Coord y = t.track_y(track);
         Rect cuts{center - mcon_span / 2, y - mcon / 2, center + mcon_span / 2, y + mcon / 2};
         if (upright)
             cuts = {center - mcon / 2, y - mcon_span / 2, center + mcon / 2, y + mcon_span / 2};
@@ -221,7 +221,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
         c.add("li1", li);
         li1.push_back({contact.net, li});
         if (contact.joint)
-            joint(contact.net, contact.cut_x + (shape.li1.x0 + shape.li1.x1) / 2, contact.upright);
+            joint(contact.net, contact.cut_x + (shape.li1.x0 + shape.li1.x1) / 2, contact.upright, contact.track);
     }
 
     // ---- gate bars and pads ---------------------------------------------------
@@ -243,7 +243,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
         npc.push_back(grow(Rect{gate.licon_x, licon_y0, gate.licon_x + pad_span, licon_y0 + cut},
                            r.drawn("licon.15"), r.drawn("licon.15")));
         if (gate.joint)
-            joint(gate.net, gate.licon_x + pad_span / 2, gate.upright);
+            joint(gate.net, gate.licon_x + pad_span / 2, gate.upright, gate.track);
     }
 
     // npc merged across gaps under npc.2

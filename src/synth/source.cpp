@@ -201,8 +201,8 @@ CellSource read_cell_source(const std::string &path) {
 
     // keys
     const std::set<std::string> common = {"name", "kind", "schematic", "pins"};
-    const std::set<std::string> search = {"seed",      "rlimit", "wire_rlimit", "start_sites",
-                                          "max_sites", "n_row",  "p_row",       "joints"};
+    const std::set<std::string> search = {"seed",  "rlimit", "wire_rlimit", "start_sites", "max_sites",
+                                          "n_row", "p_row",  "joints",      "tracks"};
     for (const auto &[key, node] : t) {
         std::string name(key.str());
         if (common.count(name) || (c.kind == CellKind::Logic && search.count(name)))
@@ -211,7 +211,7 @@ CellSource read_cell_source(const std::string &path) {
             fail(path, name, "unknown key for a tap cell, which is drawn without the solver "
                              "(legal keys: name, kind, schematic, pins)");
         fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, wire_rlimit, "
-                         "start_sites, max_sites, n_row, p_row, joints)");
+                         "start_sites, max_sites, n_row, p_row, joints, tracks)");
     }
 
     c.schematic = t["schematic"].value_or(std::string());
@@ -276,6 +276,27 @@ CellSource read_cell_source(const std::string &path) {
                 if (!text || text->empty())
                     fail(path, key, "not a list of nets and device names");
                 row->push_back(*text);
+            }
+        }
+        if (auto node = t["tracks"]) {
+            auto *table = node.as_table();
+            if (!table)
+                fail(path, "tracks", "not a table of nets and track lists");
+            for (const auto &[net, value] : *table) {
+                std::string where = "tracks." + std::string(net.str());
+                auto *list = value.as_array();
+                if (!list || list->size() > 2)
+                    fail(path, where, "not a list of one or two tracks");
+                std::vector<int> tracks;
+                for (const auto &track : *list) {
+                    auto number = track.value<std::int64_t>();
+                    if (!track.is_integer() || !number || *number < 1 || *number > 20)
+                        fail(path, where, "not a whole track number (legal range: 1 to 20)");
+                    tracks.push_back(static_cast<int>(*number));
+                }
+                if (tracks.size() == 2 && tracks[0] >= tracks[1])
+                    fail(path, where, "the second track must lie above the first");
+                c.tracks[std::string(net.str())] = tracks;
             }
         }
         c.joints = t["joints"].value_or(std::string("either"));

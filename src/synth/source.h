@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -53,6 +54,7 @@ struct CellSource {
     int max_sites = 0;
     std::vector<std::string> n_row, p_row;   // given row orders, nets and devices
     std::string joints = "either";           // either, side_by_side, upright
+    std::map<std::string, std::vector<int>> tracks;   // given met1 tracks of a net's trunks
 };
 
 CellSource read_cell_source(const std::string &path);

@@ -73,7 +73,10 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"order_wrong_nets", "n_row: device MN1 sits between n0 and VPWR"},
         Refusal{"order_three_nets", "n_row: three nets in a row at token 5"},
         Refusal{"order_short", "n_row: device MN1 has 1 finger(s) not placed"},
-        Refusal{"joints_bad", "joints: 'diagonal'"}),
+        Refusal{"joints_bad", "joints: 'diagonal'"},
+        Refusal{"tracks_unknown_net", "tracks.Z: no routed net of that name"},
+        Refusal{"tracks_reversed", "tracks.Y: the second track must lie above the first"},
+        Refusal{"tracks_range", "tracks.Y: track 12 (legal range: 1 to 9)"}),
     [](const ::testing::TestParamInfo<Refusal> &info) { return info.param.cell; });
 
 TEST(RefusedSource, EscapedNameWritesNothingBesideTheOutputFolder) {

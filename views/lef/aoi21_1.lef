@@ -15,7 +15,7 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.495 1.255 1.065 1.86 ;
+        RECT 1.975 0.295 2.545 1.685 ;
     END
   END A1
   PIN A2
@@ -23,7 +23,7 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 1.25 1.985 1.86 ;
+        RECT 3.015 1.315 3.585 1.86 ;
     END
   END A2
   PIN B1
@@ -31,7 +31,7 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.395 1.19 2.965 1.685 ;
+        RECT 0.255 1.315 0.825 1.77 ;
     END
   END B1
   PIN VGND
@@ -40,7 +40,8 @@ MACRO aoi21_1
     PORT
       LAYER li1 ;
         RECT 0 -0.105 3.84 0.105 ;
-        RECT 1.835 0 2.205 1.06 ;
+        RECT 0.17 0 0.54 1.06 ;
+        RECT 3.3 0 3.67 1.06 ;
       LAYER met1 ;
         RECT 0 -0.24 3.84 0.24 ;
     END
@@ -67,7 +68,8 @@ MACRO aoi21_1
     PORT
       LAYER li1 ;
         RECT 0 3.965 3.84 4.175 ;
-        RECT 0.98 2.055 1.35 4.07 ;
+        RECT 1.67 2.055 2.04 4.07 ;
+        RECT 3.31 2.055 3.68 4.07 ;
       LAYER met1 ;
         RECT 0 3.83 3.84 4.31 ;
     END
@@ -77,27 +79,20 @@ MACRO aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.25 0.295 0.62 1.065 ;
-        RECT 0.14 0.82 0.73 1.03 ;
-        RECT 3.215 0.295 3.585 2.135 ;
-        RECT 3.295 0.63 3.505 1.22 ;
-        RECT 3.015 1.93 3.385 3.775 ;
-      LAYER met1 ;
-        RECT 0.08 0.79 0.79 1.06 ;
-        RECT 3.265 0.57 3.535 1.28 ;
-        RECT 0.365 0.855 3.47 0.995 ;
+        RECT 1.015 0.295 1.385 1.86 ;
+        RECT 1.06 1.69 1.43 3.775 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.16 2.05 0.53 3.775 ;
+      RECT 0.16 2.055 0.53 3.775 ;
       RECT 0.24 2.11 0.45 2.7 ;
-      RECT 1.82 2.05 2.19 3.775 ;
-      RECT 1.9 2.11 2.11 2.7 ;
+      RECT 2.49 2.05 2.86 3.775 ;
+      RECT 2.57 2.11 2.78 2.7 ;
     LAYER met1 ;
       RECT 0.21 2.05 0.48 2.76 ;
-      RECT 1.87 2.05 2.14 2.76 ;
-      RECT 0.275 2.335 3.27 2.475 ;
+      RECT 2.54 2.05 2.81 2.76 ;
+      RECT 0.08 2.335 3.63 2.475 ;
   END
 END aoi21_1
 

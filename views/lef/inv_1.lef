@@ -15,7 +15,7 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.39 1.315 0.96 1.77 ;
+        RECT 0.815 1.315 1.385 1.77 ;
     END
   END A
   PIN VGND
@@ -24,7 +24,7 @@ MACRO inv_1
     PORT
       LAYER li1 ;
         RECT 0 -0.105 1.92 0.105 ;
-        RECT 0.275 0 0.645 1.06 ;
+        RECT 1.38 0 1.75 1.06 ;
       LAYER met1 ;
         RECT 0 -0.24 1.92 0.24 ;
     END
@@ -51,7 +51,7 @@ MACRO inv_1
     PORT
       LAYER li1 ;
         RECT 0 3.965 1.92 4.175 ;
-        RECT 0.16 2.055 0.53 4.07 ;
+        RECT 1.38 2.055 1.75 4.07 ;
       LAYER met1 ;
         RECT 0 3.83 1.92 4.31 ;
     END
@@ -61,8 +61,8 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 0.49 1.465 1.06 ;
-        RECT 1.15 0.89 1.52 3.345 ;
+        RECT 0.255 0.49 0.625 2.13 ;
+        RECT 0.455 1.96 0.825 3.345 ;
     END
   END Y
 END inv_1

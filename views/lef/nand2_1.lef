@@ -77,7 +77,7 @@ MACRO nand2_1
       LAYER met1 ;
         RECT 0.14 0.79 0.85 1.06 ;
         RECT 1.065 0.57 1.335 1.28 ;
-        RECT 0.425 0.855 1.27 0.995 ;
+        RECT 0.14 0.855 1.335 0.995 ;
     END
   END Y
 END nand2_1

@@ -54,6 +54,7 @@ The keys of a .cell file are listed below. Any other key is refused, and so are 
 | start_sites, max_sites | first and last width searched, 1 to 256 sites (logic cells; default bound and 64) |
 | n_row, p_row | the order of a row as a stick line of nets and device names, such as ["VGND", "MN1", "n0", "MN0", "Y"]; two nets in a row mark a diffusion break (logic cells; default: the solver orders the row) |
 | joints | orientation of the two mcons of a joint: either (default), side_by_side or upright (logic cells) |
+| [tracks] | the met1 tracks of a net's one or two trunks, such as b_n = [2, 8] (logic cells; default: the solver chooses) |
 
 The schematic must give every device a name of its own, w and l in um, and a whole number of fingers (nf, 1 or more).
 
@@ -67,12 +68,12 @@ A failed run follows one rule. If the .cell file cannot be read or is refused, o
 - The position of every gate and contact along its row. A contact may slide within its slot, and a diffusion end grows with it.
 - A poly bar in the gap row over every gate, which may hold a gate pad of two licons side by side. Bars of one net may merge, and every gate reaches a pad through its bar.
 - An li1 strap over every contact and pad, stretched up or down as far as the net needs. Two straps of one net join where they overlap by li.1.
-- One met1 trunk a net on one of tracks 1 to 9, joined to a strap by two mcons, side by side or one above the other.
+- Up to two met1 trunks a net on tracks 1 to 9, each joined to straps by two mcons, side by side or one above the other. A second trunk lets a net that meets both rows cross the gap row once.
 - A pin for every signal port at a crossing of an li1 column and a met1 track that the net's li1 covers, with room for the router's li1-met1 via clear of the cell's other met1.
 
 Every pair of li1 boxes either overlaps by li.1 on one net or keeps li.3 apart. Poly bars keep poly.2, met1 wires and joint pads keep met1.2, and straps, pads and wires keep half a spacing from the side edges, so that abutted cells meet the rules. Each strap of a signal net reaches the net's trunk, or one chosen strap of the net, through a chain of overlaps. Gate contacts sit only in the gap row, because below the n row a pad would limit that device to w = 0.435 um and above the p row its licon falls in psdm (licon.9).
 
-The search starts at the lower bound from the diffusion strips, with the mirror image and the order of the fingers of one device fixed, and takes the first satisfiable width. A new model is built for each width. Where the .cell file gives the order of both rows, each row's fingers, flips and slots follow from its stick line, the gates of one net and length at the same position in both rows share one column and one poly bar, the bound is the least length of the given rows, and least_proved holds for that order only. At that width the sum of li1 strap, met1 trunk and poly bar lengths is shortened by bisection until z3 proves that no shorter sum exists or wire_rlimit is spent, and the report says which. When no width up to max_sites is satisfiable, the error and the report give z3's unsat core at the widest width as names of constraint groups, such as "pin A", "gate line of B1", "li1 spacing", "connection of Y" and "row width". A cell that no layout can draw (a logic cell with no device, a port on no device or only on a body, a gate on a supply) is refused before any search.
+The search starts at the lower bound from the diffusion strips, with the mirror image and the order of the fingers of one device fixed, and takes the first satisfiable width. A new model is built for each width. Where the .cell file gives the order of both rows, each row's fingers, flips and slots follow from its stick line, the gates of one net and length at the same position in both rows share one column and one poly bar, the bound is the least length of the given rows, and least_proved holds for that order only. Given tracks likewise fix each trunk's track, and least_proved then holds for the order and tracks. Where every position of both rows forms one column, each strap lies between known gates, and pairs of shapes with a gate between them get no spacing constraint. At that width the sum of li1 strap, met1 trunk and poly bar lengths is shortened by bisection until z3 proves that no shorter sum exists or wire_rlimit is spent, and the report says which. When no width up to max_sites is satisfiable, the error and the report give z3's unsat core at the widest width as names of constraint groups, such as "pin A", "gate line of B1", "li1 spacing", "connection of Y" and "row width". A cell that no layout can draw (a logic cell with no device, a port on no device or only on a body, a gate on a supply) is refused before any search.
 
 The realisation checks its own shapes before any view is written: li1, poly and met1 of two nets keep their spacing, and every signal net is one piece. A failure there means that the model and the realisation disagree.
 
