@@ -138,11 +138,16 @@ the last column says so.
        aoi21_1 (Scaling run of the cell model on fa_1, section 2). A .cell file may therefore give the
        order of each row (n_row, p_row), which fixes every contact's net and
        bounds every shape along the row, and the model is built afresh for
-       each width.
+       each width. fa_1 gives both rows and a plan of met1 tracks. With the
+       tracks free, 58 sites took 946 s of one core to find. With the tracks
+       of that run fixed, 57 sites is found in about 35 s and 56 and 55 are
+       unsatisfiable, so cells/fa_1.cell starts at 57 sites and the least
+       width is not proved.
      - Unit tests (ctest): inv_1's bound of 4 sites against a count from the
        template, a two-strip bound case, nand2_1's least width of 5 sites
        proved, and a run with too small an rlimit that fails. The scaling
-       run: ``make fa1-scaling``, outside CI. Not built yet: fa_1.
+       run: ``make fa1-scaling``, outside CI. ``avid cell cells/fa_1.cell``
+       in CI, with its time in the log.
    * - R9
      - Characterisation needs 94 arc runs and about 24 more for capacitance
        and leakage, each spending 6 to 9 s loading models. That is about
@@ -167,7 +172,11 @@ the last column says so.
        whose data inputs are driven by inverters. The study measures the mux
        from select to output as a separate figure and reports growth per bit
        in mux and fan-out-of-four delays against a 25 % criterion.
-     - Not built yet: fa_1 and the ripple bench rows at tt and ss.
+     - fa_1 (cells/fa_1.cdl) has no inverter after its muxes. A design run
+       on the schematic, with each output loaded by the CIN of a second
+       fa_1, gave a CIN to COUT delay of 164 ps rising and 157 ps falling at
+       tt and 221 and 213 ps at ss (benches/design/run_fa1_schematic.sh).
+       Not built yet: the ripple bench rows at tt and ss.
    * - R11
      - A unit test that compares the .mag view with the GDS on every layer
        cannot pass, because Magic regenerates implants, hvi, hvntm and npc.

@@ -97,5 +97,45 @@ order also bounds every gate and contact along the row, and pairs of shapes
 whose bounds lie farther apart than their spacing get no constraint. The
 model is built afresh for each width, with the width a constant. The search
 from the bound still proves every narrower width unsatisfiable, for the given
-order, and the report says so. The result of that model on fa_1 is recorded
-with fa_1 itself.
+order, and the report says so.
+
+4. fa_1 with the changed model
+==============================
+
+Further changes followed from runs on fa_1 itself: a net may take two met1
+trunks joined by one crossing of the gap row, gates at the same position in
+both given rows share one column and one poly bar, shapes with a gate between
+them get no pair rule, and joints may be limited to two mcons side by side.
+The gate pads in the gap row, one a column, set most of the width.
+
+The runs below were made on one core of the development machine while other
+runs shared it, with the rows of cells/fa_1.cell. Times are wall times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 35
+
+   * - Tracks
+     - Width
+     - Result
+     - Time
+   * - free
+     - 58 sites
+     - sat
+     - 946 s
+   * - from the 58-site run
+     - 57 sites
+     - sat
+     - about 35 s
+   * - from the 58-site run
+     - 56 sites
+     - unsat
+     - under 100 s
+   * - from the 58-site run
+     - 55 sites
+     - unsat
+     - under 100 s
+
+A 70-site layout found earlier passed lvs and failed signoff's drc on
+Magic's latch-up rules (LU.2, LU.3), because its middle lay more than 15 um
+from the taps beside it. fa_1 must therefore stay under about 61 sites.

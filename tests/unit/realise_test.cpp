@@ -113,7 +113,7 @@ TEST_P(CutCount, TwoOrMoreOnEveryConnection) {
 
 INSTANTIATE_TEST_SUITE_P(Cells, CutCount,
                          ::testing::Values("cells/inv_1.cell", "cells/nand2_1.cell", "cells/aoi21_1.cell",
-                                           "cells/tap.cell", "tests/cases/route/buf_chain.cell"),
+                                           "cells/fa_1.cell", "cells/tap.cell", "tests/cases/route/buf_chain.cell"),
                          [](const ::testing::TestParamInfo<std::string> &info) {
                              std::string name = info.param.substr(info.param.rfind('/') + 1);
                              return name.substr(0, name.find('.'));

@@ -4,18 +4,39 @@ avid-pcell is a 3.3 V standard-cell library for the SkyWater SKY130 process, bui
 
 ## 1. Cells
 
-The library now holds four cells. The remaining first-release cells are listed in signoff/pending. Sizes are at l = 0.5 um for every device, and the widths were drawn by `make cells` (reports in build/cells).
+The library now holds five cells. The remaining first-release cells are listed in signoff/pending. Sizes are at l = 0.5 um for every device, and the widths were drawn by `make cells` (reports in build/cells).
 
 | Cell | Function | Width | nfet w (um) | pfet w (um) |
 |---|---|---|---|---|
 | inv_1 | Y = !A | 4 sites (1.92 um) | 0.75 | 1.5 |
 | nand2_1 | Y = !(A & B) | 5 sites (2.40 um) | 0.75 each, in series | 1.5 each, in parallel |
 | aoi21_1 | Y = !((A1 & A2) \| B1) | 8 sites (3.84 um) | 0.75 each | 1.5 each |
+| fa_1 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | 57 sites (27.36 um) | 0.75 each (19) | 1.5 each (19) |
 | tap | wells tied | 4 sites (1.92 um) | | |
 
 The nfets of nand2_1 and of the A1, A2 stack of aoi21_1 keep the w of inv_1, so each series stack sinks about half of inv_1's current, and each pfet matches inv_1's. Every pfet of a cell sits in one diffusion row and every nfet in the other, so a row holds at most the band the template gives it (n 0.885 um, p 1.855 um a finger).
 
 The kit's thick-oxide cells of the same height are 3, 5 and 7 sites wide for the inverter, the nand2 and the a21oi. nand2_1 meets its 5 sites. inv_1 is one site wider, because its 1.11 um diffusion and the 0.21 um keep-outs at both side edges need 1.53 um against 1.44 um. aoi21_1 is one site wider, and the model proves 7 sites unsatisfiable (its report shows width 7 unsat). Both misses are listed in signoff/pending with their causes.
+
+### 1.1 fa_1
+
+fa_1 is the parallel full adder of "A Full Adder Cell Based on MOSFET Technology to Apply in Arithmetic Circuits" (section 3). Transmission gates form !(A.B), !(A+B), A^B and !(A^B) from A, B and their inverses, an inverter restores each of the four, and two transmission-gate muxes on CIN drive COUT (A.B when CIN = 0, A+B when CIN = 1) and SUM (A^B or its inverse). No output inverter follows the muxes, so the carry path of one bit is one transmission gate, and CIN drives only gates: its own inverter and the four mux gates. The devices are listed below with the reason for each size.
+
+| Devices | Role | nfet w (um) | pfet w (um) | Reason |
+|---|---|---|---|---|
+| MN0/MP0, MN1/MP1 | inverters of A and B | 0.75 | 1.5 | inv_1's sizes; each drives the gates and sources of four transmission gates |
+| MN2/MP2 | inverter of CIN | 0.75 | 1.5 | inv_1's sizes; drives the c_n gates of both muxes |
+| MN3 to MN10, MP3 to MP10 | transmission gates of !(A.B), !(A+B), A^B, !(A^B) | 0.75 | 1.5 | nfet and pfet in parallel pass both levels fully; at 0.75 um the cuts stand across the diffusion, so a shared contact costs 0.32 um of the row |
+| MN11 to MN14, MP11 to MP14 | restoring inverters | 0.75 | 1.5 | each drives one mux input and, through it, the next cell's CIN |
+| MN15 to MN18, MP15 to MP18 | muxes on CIN | 0.75 | 1.5 | COUT drives the CIN of the next fa_1 (its inverter and four mux gates) and one more gate; the schematic gives a CIN to COUT delay of 164 ps rising and 157 ps falling at tt, 221 and 213 ps at ss |
+
+The schematic was simulated before layout at tt (3.3 V, 25 C) and ss (3.0 V, 100 C), through all eight input vectors with each output loaded by the CIN of a second fa_1, by benches/design/run_fa1_schematic.sh. Every output settled within 0.01 mV of its rail at both corners, and the delays in the table above come from that run ("fa_1 schematic design run" in doc/).
+
+fa_1 is drawn by the same model as every other cell, from stick lines of both rows and a plan of met1 tracks in cells/fa_1.cell. The gates of one column share one poly bar and so one net, which puts each transmission gate's nfet and pfet in two columns. The cell is 57 sites (27.36 um). Its search starts at 57 sites (start_sites), so the least width is not proved. The track plan was taken from a run with the tracks free, which found 58 sites after 946 s of one core. With that plan fixed, 57 sites is found in about 35 s, and 56 and 55 sites are unsatisfiable. A cell over about 61 sites would put its middle more than 15 um from the taps on either side, which Magic's latch-up rules (LU.2, LU.3) refuse in signoff's drc, as a 70-site trial did.
+
+For comparison, sky130_fd_sc_hd__fa_1 is 8.28 um wide at 1.8 V in thin oxide, which is context only. A full adder of this library's own cells in the mirror form (COUT_n = aoi21(CIN, A+B, A.B) and SUM_n = aoi21(COUT_n, A+B+CIN, A.B.CIN), with the terms from nand2_1 and inv_1 and an inverter on each output) needs 8 inv_1, 4 nand2_1 and 2 aoi21_1, 68 sites (32.64 um) before any routing between them. Both figures come from the widths of `make cells`.
+
+### 1.2 Supplies and taps
 
 Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
 
@@ -85,7 +106,7 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance. inv_mixed (5 sites) has side-by-side cuts in the n row and cuts across the p diffusion, and its odd width makes the abutment check place the taps of two rows at an offset. buf_chain has an inner node that drives a gate, nand3_stack a three-high series stack, and nor3_join a net whose two contacts in the n row can only meet on met1. The fault moves the bands to the cell edge, which `avid` must refuse.
 
-The fault of signoff/avid_hv.toml swaps the A1 and B1 labels of aoi21_1 in a copy of the built GDS (tests/faults/aoi21_pin_swap.py), and lvs must fail.
+The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must fail. One swaps the A1 and B1 labels of aoi21_1 (tests/faults/aoi21_pin_swap.py). The other removes the licons that tie one CIN column of fa_1's muxes to li1, so that the mux's select gates float (tests/faults/fa1_select_cut.py).
 
 ## 5. Layout of the repository
 
