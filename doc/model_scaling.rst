@@ -130,11 +130,11 @@ runs shared it, with the rows of cells/fa_1.cell. Times are wall times.
    * - from the 58-site run
      - 56 sites
      - unsat
-     - under 100 s
+     - reported within 100 s
    * - from the 58-site run
      - 55 sites
      - unsat
-     - under 100 s
+     - reported within 100 s
 
 A 70-site layout found earlier passed lvs and failed signoff's drc on
 Magic's latch-up rules (LU.2, LU.3), because its middle lay more than 15 um
