@@ -410,3 +410,12 @@ the last column says so.
      - ``avid cell`` on every cell and case in CI, which runs the check;
        unit tests CellRun.WidestFingersAndMixedContactsDraw and the cut
        counts, which failed while the list was empty.
+   * - C18
+     - A 70-site fa_1 (33.6 um) passed lvs, but signoff's drc, which places
+       it between two taps, reported Magic's LU.2 and LU.3: its middle lay
+       more than 15 um from either tap.
+     - major
+     - fa_1 is held under about 61 sites (29.3 um). It is drawn at 57 sites
+       from given rows and tracks. A wider cell would need a tap of its own
+       inside, which the model does not draw.
+     - signoff run signoff/avid_hv.toml, drc of fa_1 between taps.
