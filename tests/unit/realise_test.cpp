@@ -25,10 +25,8 @@ bool inside(const Rect &cut, const Rect &box) {
     return box.x0 <= cut.x0 && box.y0 <= cut.y0 && cut.x1 <= box.x1 && cut.y1 <= box.y1;
 }
 
-// The smallest (or largest) box of the layers that holds the cut whole, or
-// -1. A licon's strap is the largest li1 box over it, because a joint box
-// on a track can cross the strap over a cut.
-int holder(const Cell &cell, const Rect &cut, const std::vector<std::string> &layers, bool largest = false) {
+// A box of the layers that holds the cut whole, or -1.
+int holder(const Cell &cell, const Rect &cut, const std::vector<std::string> &layers) {
     int best = -1;
     Coord area = 0;
     for (std::size_t i = 0; i < cell.shapes.size(); ++i) {
@@ -36,12 +34,20 @@ int holder(const Cell &cell, const Rect &cut, const std::vector<std::string> &la
         if (std::find(layers.begin(), layers.end(), s.layer) == layers.end() || !inside(cut, s.box))
             continue;
         Coord a = s.box.width() * s.box.height();
-        if (best < 0 || (largest ? a > area : a < area)) {
+        if (best < 0 || a < area) {
             best = static_cast<int>(i);
             area = a;
         }
     }
     return best;
+}
+
+Coord rail_top(const Cell &cell) {
+    Coord top = 0;
+    for (const auto &s : cell.shapes)
+        if (s.layer == "boundary")
+            top = s.box.y1;
+    return top;
 }
 
 // Piece of merged shapes that a shape belongs to, by overlap on one layer.
@@ -59,37 +65,69 @@ std::vector<int> pieces(const Cell &cell) {
     return piece;
 }
 
-// Cuts grouped by the merged conductor below and the box above them (a
-// contact's own strap or joint); every group holds at least two.
-void expect_two_cuts_everywhere(const Cell &cell) {
+// Cuts grouped by the merged conductors below and above them, and within a
+// group by arrays: cuts no farther apart than their spacing rule. Every
+// array holds at least two cuts.
+void expect_two_cuts_everywhere(const Cell &cell, Coord licon_space, Coord mcon_space) {
     struct Kind {
         std::string cut;
         std::vector<std::string> below, above;
+        Coord space;
     };
-    int groups = 0;
+    int arrays = 0;
     std::vector<int> piece = pieces(cell);
-    for (const Kind &kind : {Kind{"licon", {"diff", "tap", "poly"}, {"li1"}}, Kind{"mcon", {"li1"}, {"met1"}}}) {
-        std::map<std::pair<int, int>, int> count;
+    for (const Kind &kind : {Kind{"licon", {"diff", "tap", "poly"}, {"li1"}, licon_space},
+                             Kind{"mcon", {"li1"}, {"met1"}, mcon_space}}) {
+        std::vector<Rect> cuts;
+        std::vector<std::pair<int, int>> group;
         for (const auto &s : cell.shapes) {
             if (s.layer != kind.cut)
                 continue;
-            int below = holder(cell, s.box, kind.below);
-            int above = holder(cell, s.box, kind.above, kind.cut == "licon");
+            int below = holder(cell, s.box, kind.below), above = holder(cell, s.box, kind.above);
             EXPECT_GE(below, 0) << cell.name << ": " << kind.cut << " at " << um_text(s.box.x0) << " "
                                 << um_text(s.box.y0) << " has nothing below";
             EXPECT_GE(above, 0) << cell.name << ": " << kind.cut << " at " << um_text(s.box.x0) << " "
                                 << um_text(s.box.y0) << " has nothing above";
-            ++count[{below < 0 ? -1 : piece[below], above}];
+            cuts.push_back(s.box);
+            group.push_back({below < 0 ? -1 : piece[below], above < 0 ? -1 : piece[above]});
         }
-        for (const auto &[key, cuts] : count) {
-            ++groups;
-            const Rect &box = cell.shapes[key.second].box;
-            EXPECT_GE(cuts, 2) << cell.name << ": " << cuts << " " << kind.cut << " under "
-                               << cell.shapes[key.second].layer << " at " << um_text(box.x0) << " "
-                               << um_text(box.y0);
+
+        // arrays by spacing within a group
+        std::vector<int> array(cuts.size());
+        for (std::size_t i = 0; i < cuts.size(); ++i)
+            array[i] = static_cast<int>(i);
+        std::function<int(int)> root = [&](int i) { return array[i] == i ? i : array[i] = root(array[i]); };
+        for (std::size_t i = 0; i < cuts.size(); ++i)
+            for (std::size_t j = i + 1; j < cuts.size(); ++j) {
+                const Rect &a = cuts[i], &b = cuts[j];
+                Coord gap = std::max({b.x0 - a.x1, a.x0 - b.x1, b.y0 - a.y1, a.y0 - b.y1});
+                if (group[i] == group[j] && gap <= kind.space)
+                    array[root(static_cast<int>(i))] = root(static_cast<int>(j));
+            }
+        // A rail holds one mcon a site on the site grid, so its connection
+        // is the whole rail.
+        std::map<int, int> size;
+        std::map<std::pair<int, int>, int> in_group;
+        for (std::size_t i = 0; i < cuts.size(); ++i) {
+            ++size[root(static_cast<int>(i))];
+            ++in_group[group[i]];
+        }
+        for (const auto &[first, count] : size) {
+            const auto &key = group[first];
+            const Coord top = rail_top(cell);
+            bool rail = key.second >= 0 && top > 0 &&
+                        (cell.shapes[key.second].box.y0 <= 0 || cell.shapes[key.second].box.y1 >= top);
+            if (rail) {
+                EXPECT_GE(in_group[key], 2) << cell.name << ": rail with one " << kind.cut;
+                ++arrays;
+                continue;
+            }
+            ++arrays;
+            EXPECT_GE(count, 2) << cell.name << ": " << count << " " << kind.cut << " alone at "
+                                << um_text(cuts[first].x0) << " " << um_text(cuts[first].y0);
         }
     }
-    EXPECT_GT(groups, 0) << cell.name;
+    EXPECT_GT(arrays, 0) << cell.name;
 }
 
 DrawnCell draw(const std::string &cell_file) {
@@ -108,7 +146,8 @@ class CutCount : public ::testing::TestWithParam<std::string> {};
 
 TEST_P(CutCount, TwoOrMoreOnEveryConnection) {
     DrawnCell drawn = draw(GetParam());
-    expect_two_cuts_everywhere(drawn.cell);
+    Rules rules = Rules::load(kSource + "/tech/rules.toml");
+    expect_two_cuts_everywhere(drawn.cell, rules.drawn("licon.2"), rules.drawn("ct.2"));
 }
 
 INSTANTIATE_TEST_SUITE_P(Cells, CutCount,
@@ -126,7 +165,11 @@ TEST(CutCount, OneCutIsCaught) {
     cell.add("diff", {0, 0, 200, 100});
     cell.add("li1", {10, 10, 190, 90});
     cell.add("licon", {20, 20, 54, 54});
-    EXPECT_NONFATAL_FAILURE(expect_two_cuts_everywhere(cell), "1 licon");
-    cell.add("licon", {100, 20, 134, 54});
-    expect_two_cuts_everywhere(cell);
+    EXPECT_NONFATAL_FAILURE(expect_two_cuts_everywhere(cell, 38, 42), "1 licon alone");
+    cell.add("licon", {92, 20, 126, 54});
+    expect_two_cuts_everywhere(cell, 38, 42);
+
+    // a second cut farther than the spacing is an array of its own
+    cell.add("licon", {170, 20, 190, 54});
+    EXPECT_NONFATAL_FAILURE(expect_two_cuts_everywhere(cell, 38, 42), "1 licon alone");
 }
