@@ -8,8 +8,13 @@ AVID    := build/cmake/avid
 JOBS    ?= $(shell nproc)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 TECH    := $(wildcard tech/*.toml)
+PYTHON  := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+CORNERS := tt_025C_3v30 ss_100C_3v00
+TT_LIB  := build/lib/avid_hv__tt_025C_3v30.lib
 
-.PHONY: all deps tool cells cases views test unit signoff signoff-cases model-bench fa1-scaling clean
+.PHONY: all deps tool cells cases extract lib verilog views test unit checks signoff signoff-cases model-bench \
+        fa1-scaling clean
 
 all: cells
 
@@ -49,11 +54,35 @@ $(foreach c,$(CASES),$(eval $(call case_rule,$(c))))
 build/cases/tap.gds: cells/tap.cell cells/tap.cdl $(TECH) $(AVID)
 	$(AVID) cell cells/tap.cell --out build/cases
 
+# ---- characterisation and Verilog ----------------------------------------------
+
+extract: build/extracted/.done
+
+build/extracted/.done: $(foreach c,$(CELLS),build/cells/$(c).gds) signoff/avid_hv.toml
+	signoff extract signoff/avid_hv.toml
+	@touch $@
+
+lib: build/lib/.done
+
+build/lib/.done: build/extracted/.done $(AVID) $(wildcard cells/*.cell) signoff/avid_hv.limits.toml
+	@start=$$(date +%s); $(AVID) lib tt ss; \
+	  status=$$?; echo "==== time avid lib tt ss: $$(( $$(date +%s) - start )) s"; exit $$status
+	@touch $@
+
+verilog: build/verilog/.done
+
+build/verilog/.done: build/lib/.done scripts/liberty_to_verilog.py
+	rm -rf build/verilog
+	$(PYTHON) scripts/liberty_to_verilog.py --cells cells --out build/verilog $(TT_LIB)
+	@touch $@
+
 # committed copies that signoff's rebuilt check holds equal
-views: cells
-	mkdir -p views/lef views/cdl
+views: cells lib verilog
+	mkdir -p views/lef views/cdl views/lib views/verilog
 	cp $(foreach c,$(CELLS),build/cells/$(c).lef) views/lef/
 	cp $(foreach c,$(CELLS),build/cells/$(c).cdl) views/cdl/
+	cp $(foreach c,$(CORNERS),build/lib/avid_hv__$(c).lib) views/lib/
+	cp $(foreach c,$(CELLS),build/verilog/$(c).v) views/verilog/
 
 # ---- model measurements --------------------------------------------------------
 # Benchmarks outside CI; neither gates anything.
@@ -68,13 +97,25 @@ fa1-scaling: tool
 
 # ---- tests --------------------------------------------------------------------
 
-test: unit signoff-cases signoff
+test: unit checks signoff-cases signoff
 
 unit: cells
-	@start=$$(date +%s); ctest --test-dir build/cmake --output-on-failure -j$(JOBS); \
+	@start=$$(date +%s); ctest --test-dir build/cmake --output-on-failure -j$(JOBS) && \
+	  $(PYTHON) tests/unit/test_liberty_to_verilog.py && \
+	  $(PYTHON) tests/unit/test_check_figures.py && \
+	  $(KLAYOUT_PYTHON) tests/unit/test_tap_tie.py; \
 	  status=$$?; echo "==== time unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: cells
+# the project's own figures against a second calculation
+checks: verilog
+	$(PYTHON) scripts/check_specify.py --verilog build/verilog $(TT_LIB)
+	$(PYTHON) scripts/check_figures.py capacitance --liberty $(TT_LIB) --cell inv_1 --pin A \
+	  --cdl cells/inv_1.cdl
+	$(PYTHON) scripts/check_figures.py leakage --liberty $(TT_LIB) --cell inv_1 --when '!A' \
+	  --netlist build/extracted/inv_1.spice --work build/figures
+	$(KLAYOUT_PYTHON) scripts/tap_tie.py build/cells/tap.gds
+
+signoff: cells lib verilog
 	@start=$$(date +%s); signoff run signoff/avid_hv.toml; \
 	  status=$$?; echo "==== time signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -83,4 +124,4 @@ signoff-cases: cases
 	  status=$$?; echo "==== time signoff cases: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
-	rm -rf build/cmake build/cells build/cases build/signoff
+	rm -rf build/cmake build/cells build/cases build/signoff build/extracted build/lib build/verilog build/figures

@@ -7,8 +7,8 @@ drawn rules of tech/rules.toml, and every failing case found against that
 design is carried here as a row. Rows R1 to R14 come from the design review
 made before any cell was drawn, rows C1 to C6 from a second reading after the
 first cells and from review passes over the changes that followed, rows C7 and
-C8 from runs of ``avid cell`` on bad input, and rows C9 on from building the
-full cell model. Severity is graded as
+C8 from runs of ``avid cell`` on bad input, rows C9 to C18 from building the
+full cell model and fa_1, and rows C19 on from characterisation. Severity is graded as
 blocker (every cell fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -156,12 +156,15 @@ the last column says so.
        exactly 60 min.
      - major
      - One ngspice process serves a cell at a corner with every arc and side
-       state instantiated, with ``num_threads=1`` and a 20 ps maximum step.
-       Characterisation of both corners has a budget of 12 min on 2 cores,
-       the CI job keeps 8 min of slack, and signoff's own time will be
-       measured.
-     - Not built yet: characterisation, the step timings in the CI log and a
-       bar on the total.
+       state instantiated, with ``num_threads=1`` and a 20 ps maximum step,
+       and a control loop alters ramps and loads in place for the 49 points
+       (row C19). Characterisation of both corners has a budget of 12 min on
+       2 cores. fa_1 takes 337 to 365 s a corner and every other cell under
+       25 s, so the two fa_1 runs set the time on 2 cores. The job pool
+       starts the largest decks first.
+     - ``make lib`` on 8 cores: 338 s for both corners of the four logic
+       cells. CI prints the step time of ``make extract lib`` and of
+       signoff's logic and arcs.
    * - R10
      - With restoring inverters after the muxes, one mux from CIN to COUT is
        the whole per-bit path, so the claim of about one mux a bit cannot
@@ -419,3 +422,41 @@ the last column says so.
        from given rows and tracks. A wider cell would need a tap of its own
        inside, which the model does not draw.
      - signoff run signoff/avid_hv.toml, drc of fa_1 between taps.
+   * - C19
+     - The first characterisation deck changed each table point with
+       ``alterparam`` and ``reset``. The reset sets up every device of every
+       copy again, about 12 s a point for fa_1's 12 copies, so fa_1 took
+       907 s a corner.
+     - major
+     - Input ramps are altered as PWL vectors and loads as capacitor values
+       in place, with no reset. fa_1 now takes 337 to 365 s a corner, and
+       signoff's arcs check passes on the same tables.
+     - ``make lib`` and the characterisation step of CI, with its time in
+       the log; signoff run signoff/avid_hv.toml, arcs.
+   * - C20
+     - The tap's extracted netlist from ``signoff extract`` holds its four
+       ports and one capacitor, with no path from VPB to VPWR or from VNB to
+       VGND, so the tap bench (1 mA into each well) reads an open tie.
+       Magic's own extraction joins each pair of labels.
+     - major
+     - None in the project, because the netlist is the sign-off tool's. Two
+       rows of signoff/pending starting with "tool:" keep the bench open,
+       and scripts/tap_tie.py stands in: it sums the licons, mcons and li1
+       between each tap and its rail in the built GDS with the kit's Magic
+       extraction values (19.9 ohm and 207.2 ohm against 250 ohm).
+     - ``make checks``; tests/unit/test_tap_tie.py, in which a tap with one
+       p-tap licon less or one mcon fails.
+   * - C21
+     - ``avid lib`` sized its job pool by the machine's cores, 8 under
+       ``taskset -c 0,1``, so 8 ngspice runs shared 2 cores.
+     - minor
+     - The pool takes the cores that the process may use
+       (sched_getaffinity).
+     - The CI log line "runs on N workers" of a run under taskset.
+   * - C22
+     - After the .cell files gained a [function] table, the unit test of the
+       unsat core appended max_sites to the end of inv_1.cell, inside that
+       table, and the cell was refused before any search.
+     - minor
+     - The test puts the key before the table.
+     - FullModel.UnsatCoreNamesThePin.

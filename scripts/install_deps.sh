@@ -15,9 +15,12 @@ if [ ${#missing[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-# z3 headers and library come from the pinned wheel, in a venv of the build
+# z3 headers and library come from the pinned wheel, and the Liberty reader
+# of the Verilog writer from liberty-parser, in a venv of the build
 venv=build/venv
 if [ ! -x "$venv/bin/python" ]; then
   python3 -m venv "$venv"
 fi
-"$venv/bin/pip" install -q --no-cache-dir --disable-pip-version-check z3-solver==4.13.3.0
+"$venv/bin/pip" install -q --no-cache-dir --disable-pip-version-check \
+  z3-solver==4.13.3.0 \
+  liberty-parser==0.0.29 lark==1.3.1 sympy==1.14.0 mpmath==1.3.0 numpy==2.4.6

@@ -14,6 +14,7 @@
 #include "synth/source.h"
 #include "tech/tech.h"
 #include "views/views.h"
+#include "charlib/library.h"
 
 namespace fs = std::filesystem;
 using namespace avid;
@@ -22,11 +23,18 @@ namespace {
 
 const char *kUsage =
     "usage: avid cell CELLFILE [--tech DIR] [--out DIR]\n"
+    "       avid lib CORNER... [-j N] [--cells DIR] [--built DIR] [--extracted DIR]\n"
+    "                [--limits FILE] [--models FILE] [--out DIR]\n"
     "\n"
     "  cell    draws one row cell from cells/NAME.cell and its schematic, and\n"
     "          writes NAME.gds, NAME.lef, NAME.cdl and NAME.report to --out\n"
     "          (default build/cells), reading the rule table, template and\n"
-    "          layer map from --tech (default tech)\n";
+    "          layer map from --tech (default tech)\n"
+    "  lib     characterises every cell of --cells (default cells) with ngspice\n"
+    "          on the netlists of --extracted (default build/extracted) at the\n"
+    "          corners of --limits (default signoff/avid_hv.limits.toml) named\n"
+    "          by process (tt ss), and writes avid_hv__CORNER.lib to --out\n"
+    "          (default build/lib); -j sets the number of ngspice runs at once\n";
 
 void write_text(const fs::path &path, const std::string &text) {
     fs::path temporary = path;
@@ -114,6 +122,41 @@ int run_cell(const std::string &cell_file, const std::string &tech_dir, const st
     }
 }
 
+int run_lib(const std::vector<std::string> &args) {
+    LibraryOptions options;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string &arg = args[i];
+        auto value = [&]() -> const std::string & {
+            if (i + 1 >= args.size())
+                throw std::runtime_error(arg + " needs a value");
+            return args[++i];
+        };
+        if (arg == "-j") {
+            const std::string &text = value();
+            if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || std::stoi(text) < 1)
+                throw std::runtime_error("-j " + text + ": not a count of runs (legal range: 1 or more)");
+            options.jobs = std::stoi(text);
+        } else if (arg == "--cells") {
+            options.cells = value();
+        } else if (arg == "--built") {
+            options.built = value();
+        } else if (arg == "--extracted") {
+            options.extracted = value();
+        } else if (arg == "--limits") {
+            options.limits = value();
+        } else if (arg == "--models") {
+            options.models = value();
+        } else if (arg == "--out") {
+            options.out = value();
+        } else if (arg.rfind("-", 0) == 0) {
+            throw std::runtime_error("unknown option " + arg);
+        } else {
+            options.corners.push_back(arg);
+        }
+    }
+    return run_library(options);
+}
+
 } // namespace
 
 int main(int argc, char **argv) {
@@ -121,6 +164,14 @@ int main(int argc, char **argv) {
     if (args.empty() || args[0] == "help" || args[0] == "--help") {
         std::cout << kUsage;
         return args.empty() ? 2 : 0;
+    }
+
+    try {
+        if (args[0] == "lib")
+            return run_lib(args);
+    } catch (const std::exception &e) {
+        std::cerr << "avid: " << e.what() << "\n";
+        return 1;
     }
 
     std::string tech_dir = "tech", out_dir = "build/cells";

@@ -12,6 +12,8 @@
 
 #include <toml++/toml.hpp>
 
+#include "charlib/logic.h"
+
 namespace avid {
 namespace {
 
@@ -200,7 +202,7 @@ CellSource read_cell_source(const std::string &path) {
         fail(path, "kind", "'" + kind + "' (legal values: logic, tap)");
 
     // keys
-    const std::set<std::string> common = {"name", "kind", "schematic", "pins"};
+    const std::set<std::string> common = {"name", "kind", "schematic", "pins", "function"};
     const std::set<std::string> search = {"seed",  "rlimit", "wire_rlimit", "start_sites", "max_sites",
                                           "n_row", "p_row",  "joints",      "tracks"};
     for (const auto &[key, node] : t) {
@@ -209,9 +211,9 @@ CellSource read_cell_source(const std::string &path) {
             continue;
         if (search.count(name))
             fail(path, name, "unknown key for a tap cell, which is drawn without the solver "
-                             "(legal keys: name, kind, schematic, pins)");
-        fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, seed, rlimit, wire_rlimit, "
-                         "start_sites, max_sites, n_row, p_row, joints, tracks)");
+                             "(legal keys: name, kind, schematic, pins, function)");
+        fail(path, name, "unknown key (legal keys: name, kind, schematic, pins, function, seed, rlimit, "
+                         "wire_rlimit, start_sites, max_sites, n_row, p_row, joints, tracks)");
     }
 
     c.schematic = t["schematic"].value_or(std::string());
@@ -236,6 +238,30 @@ CellSource read_cell_source(const std::string &path) {
     for (const auto &supply : kSupplies)
         if (!std::count(c.pins.begin(), c.pins.end(), supply))
             fail(path, "pins", supply + " is missing (every cell has the ports VGND, VNB, VPB and VPWR)");
+
+    // output functions
+    if (auto node = t["function"]) {
+        auto *table = node.as_table();
+        if (!table)
+            fail(path, "function", "not a table of outputs and their functions");
+        for (const auto &[output, value] : *table) {
+            std::string where = "function." + std::string(output.str());
+            auto text = value.value<std::string>();
+            if (!text)
+                fail(path, where, "not a function in Liberty's form, such as \"!(A&B)\"");
+            if (!std::count(c.pins.begin(), c.pins.end(), std::string(output.str())))
+                fail(path, where, "not a pin of the cell");
+            try {
+                Function function = Function::parse(*text);
+                for (const auto &input : function.inputs())
+                    if (!std::count(c.pins.begin(), c.pins.end(), input))
+                        fail(path, where, "input " + input + " is not a pin of the cell");
+            } catch (const LogicError &e) {
+                fail(path, where, e.what());
+            }
+            c.functions[std::string(output.str())] = *text;
+        }
+    }
 
     // search limits
     if (c.kind == CellKind::Logic) {

@@ -55,6 +55,7 @@ struct CellSource {
     std::vector<std::string> n_row, p_row;   // given row orders, nets and devices
     std::string joints = "either";           // either, side_by_side, upright
     std::map<std::string, std::vector<int>> tracks;   // given met1 tracks of a net's trunks
+    std::map<std::string, std::string> functions;     // output to its Liberty function
 };
 
 CellSource read_cell_source(const std::string &path);

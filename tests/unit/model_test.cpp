@@ -198,7 +198,9 @@ TEST(FullModel, UnsatCoreNamesThePin) {
     }
     std::ofstream(tech / "template.toml") << text;
     fs::path cell = scratch.path() / "inv_1.cell";
-    std::ofstream(cell) << contents(kSource + "/cells/inv_1.cell") << "max_sites = 4\n";
+    std::string source = contents(kSource + "/cells/inv_1.cell");
+    source.insert(source.find("[function]"), "max_sites = 4\n\n");
+    std::ofstream(cell) << source;
 
     fs::path out = scratch.path() / "out";
     Outcome run = run_cell(cell.string(), out, "--tech '" + tech.string() + "'");

@@ -1,0 +1,560 @@
+// ============================================================================
+// characterise.cpp  ngspice decks, results and Liberty of the cells
+// ============================================================================
+#include "charlib/characterise.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <iomanip>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+namespace avid {
+namespace {
+
+// Every name the deck prints starts with this, so that a garbled line of
+// its own is told apart from ngspice's chatter.
+const std::string kPrefix = "av";
+
+// The first edge comes after this settled start.
+constexpr double kFirstEdge = 0.5;   // ns
+
+std::string number(double value) {
+    std::ostringstream text;
+    text << std::setprecision(6) << value;
+    return text.str();
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+// Time an output needs to settle within 10 % of its rail after its input
+// edge starts, with room to spare: 1.5 ns, one input ramp and 80 ns a pF of
+// load (fa_1 at ss reached 90 % within 6 ns at 0.1 pF).
+double settle(double ramp, double load) { return 1.5 + ramp + 80.0 * load; }
+
+double ramp_of(double slew) { return slew / 0.6; }
+
+struct Point {
+    double slew, load, ramp, second_edge, stop;
+};
+
+Point point(const Grid &grid, std::size_t i, std::size_t j) {
+    Point p{grid.slews[i], grid.loads[j], ramp_of(grid.slews[i]), 0, 0};
+    double wait = settle(p.ramp, p.load);
+    p.second_edge = kFirstEdge + p.ramp + wait;
+    p.stop = p.second_edge + p.ramp + wait;
+    return p;
+}
+
+std::string value_name(std::size_t i, std::size_t j, std::size_t k, std::size_t output, const std::string &what) {
+    return kPrefix + "m" + std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(k) + "_" +
+           std::to_string(output) + "_" + what;
+}
+
+std::string instance_name(std::size_t i, std::size_t j, std::size_t k, const std::string &what) {
+    return kPrefix + "m" + std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(k) + "_" + what;
+}
+
+} // namespace
+
+// ---- corners ----------------------------------------------------------------
+
+std::vector<Corner> read_corners(const std::string &limits, const std::vector<std::string> &processes) {
+    toml::table t;
+    try {
+        t = toml::parse_file(limits);
+    } catch (const toml::parse_error &e) {
+        throw CharacteriseError(limits + ": not readable as TOML: " + std::string(e.description()));
+    }
+    auto kit = t["kit"].value<std::string>();
+    if (!kit || *kit != "sky130")
+        throw CharacteriseError(limits + ": kit: '" + kit.value_or("") + "' is not a kit this tool characterises "
+                                "(legal value: sky130)");
+    std::vector<Corner> all;
+    if (auto *rows = t["corner"].as_array())
+        for (const auto &row : *rows) {
+            auto *table = row.as_table();
+            if (!table)
+                continue;
+            Corner c;
+            c.name = (*table)["name"].value_or(std::string());
+            c.process = (*table)["process"].value_or(std::string());
+            auto vdd = (*table)["vdd"].value<double>();
+            auto temperature = (*table)["temp"].value<double>();
+            if (c.name.empty() || c.process.empty() || !vdd || !temperature)
+                throw CharacteriseError(limits + ": corner '" + c.name + "' lacks name, process, vdd or temp");
+            c.vdd = *vdd;
+            c.temperature = *temperature;
+            all.push_back(c);
+        }
+    std::vector<Corner> chosen;
+    for (const auto &process : processes) {
+        auto it = std::find_if(all.begin(), all.end(),
+                               [&](const Corner &c) { return c.process == process || c.name == process; });
+        if (it == all.end()) {
+            std::string names;
+            for (const auto &c : all)
+                names += (names.empty() ? "" : ", ") + c.process + " (" + c.name + ")";
+            throw CharacteriseError(limits + ": no corner " + process + " (corners: " + names + ")");
+        }
+        chosen.push_back(*it);
+    }
+    if (chosen.empty())
+        throw CharacteriseError("no corner asked for (legal: process names of " + limits + ", such as tt)");
+    return chosen;
+}
+
+// ---- arcs ---------------------------------------------------------------------
+
+Plan plan_cell(const CellInfo &cell) {
+    Plan plan;
+    plan.cell = cell;
+    const std::size_t count = cell.inputs.size();
+    std::set<std::vector<bool>> reached;
+    auto state_key = [&](const std::map<std::string, bool> &state) {
+        std::vector<bool> key;
+        for (const auto &input : cell.inputs)
+            key.push_back(state.at(input));
+        return key;
+    };
+
+    for (const auto &input : cell.inputs)
+        for (unsigned code = 0; code < (1u << (count - 1)); ++code) {
+            Copy copy;
+            copy.input = input;
+            unsigned bit = 0;
+            for (const auto &other : cell.inputs)
+                if (other != input)
+                    copy.side[other] = (code >> bit++) & 1u;
+            bool toggles = false;
+            for (const auto &output : cell.outputs) {
+                auto low = copy.side, high = copy.side;
+                low[input] = false;
+                high[input] = true;
+                bool before = cell.functions.at(output).eval(low), after = cell.functions.at(output).eval(high);
+                copy.sense[output] = before == after ? 0 : (after ? 1 : -1);
+                toggles = toggles || before != after;
+            }
+            if (!toggles)
+                continue;
+            for (bool level : {false, true}) {
+                auto state = copy.side;
+                state[input] = level;
+                reached.insert(state_key(state));
+            }
+            plan.copies.push_back(copy);
+        }
+
+    for (unsigned code = 0; code < (1u << count); ++code) {
+        std::map<std::string, bool> state;
+        for (std::size_t b = 0; b < count; ++b)
+            state[cell.inputs[b]] = (code >> b) & 1u;
+        if (!reached.count(state_key(state)))
+            plan.static_states.push_back(state);
+    }
+    return plan;
+}
+
+// ---- grid -----------------------------------------------------------------------
+
+// Slews from a strong gate's sharp edge to a weak gate driving 0.1 pF at
+// 3.3 V; loads from one gate to a long net with several gates.
+Grid default_grid() {
+    return Grid{{0.03, 0.06, 0.12, 0.25, 0.5, 1.0, 2.0}, {0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1}};
+}
+
+// ---- deck -----------------------------------------------------------------------
+
+std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, const DeckPaths &paths) {
+    const CellInfo &cell = plan.cell;
+    const double vdd = corner.vdd;
+    std::ostringstream out;
+    out << "* avid characterisation of " << cell.name << " at " << corner.name << "\n";
+    out << ".lib \"" << paths.models << "\" " << corner.process << "\n";
+    out << ".include \"" << paths.netlist << "\"\n";
+    out << ".temp " << number(corner.temperature) << "\n";
+    out << "\n";
+    const Point first = point(grid, 0, 0);
+    auto ramp_source = [&](const Point &p) {
+        return "0 0 " + number(kFirstEdge) + "n 0 " + number(kFirstEdge + p.ramp) + "n " + number(vdd) + " " +
+               number(p.second_edge) + "n " + number(vdd) + " " + number(p.second_edge + p.ramp) + "n 0";
+    };
+
+    // one copy of the cell a toggling input and side state, with its own
+    // supplies so that each copy's energy can be read alone
+    auto instance = [&](const std::string &tag, const std::map<std::string, bool> &levels,
+                        const std::string &toggling) {
+        out << "Vp" << tag << " p" << tag << " 0 " << number(vdd) << "\n";
+        out << "Vg" << tag << " g" << tag << " 0 0\n";
+        if (!toggling.empty())
+            out << "Vin" << tag << " in" << tag << " 0 DC 0 PWL(" << ramp_source(first) << ")\n";
+        out << "X" << tag;
+        for (const auto &pin : cell.pins) {
+            if (pin == "VPWR" || pin == "VPB")
+                out << " p" << tag;
+            else if (pin == "VGND" || pin == "VNB")
+                out << " g" << tag;
+            else if (pin == toggling)
+                out << " in" << tag;
+            else if (levels.count(pin))
+                out << (levels.at(pin) ? " p" : " g") << tag;
+            else
+                out << " o" << tag << "_" << lower(pin);
+        }
+        out << " " << cell.name << "\n";
+        for (const auto &output : cell.outputs)
+            out << "Cl" << tag << "_" << lower(output) << " o" << tag << "_" << lower(output) << " 0 "
+                << number(first.load) << "p\n";
+    };
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        instance(std::to_string(k), plan.copies[k].side, plan.copies[k].input);
+    for (std::size_t s = 0; s < plan.static_states.size(); ++s)
+        instance("s" + std::to_string(s), plan.static_states[s], "");
+
+    // ---- control ------------------------------------------------------------------
+    out << "\n.control\n";
+    auto supplies = [&](const std::string &name) {
+        for (std::size_t k = 0; k < plan.copies.size(); ++k)
+            out << "let " << kPrefix << name << "_" << k << " = -i(vp" << k << ")\nprint " << kPrefix << name << "_"
+                << k << "\n";
+    };
+
+    // leakage, inputs low and then high
+    out << "op\n";
+    supplies("l0");
+    for (std::size_t s = 0; s < plan.static_states.size(); ++s)
+        out << "let " << kPrefix << "ls_" << s << " = -i(vps" << s << ")\nprint " << kPrefix << "ls_" << s << "\n";
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        out << "alter vin" << k << " dc = " << number(vdd) << "\n";
+    out << "op\n";
+    supplies("l1");
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        out << "alter vin" << k << " dc = 0\n";
+
+    // table points
+    const double middle = vdd / 2, low = 0.2 * vdd, high = 0.8 * vdd;
+    for (std::size_t i = 0; i < grid.slews.size(); ++i)
+        for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+            // Sources and loads are altered in place, because a reset would
+            // set up every device of every copy again.
+            Point p = point(grid, i, j);
+            for (std::size_t k = 0; k < plan.copies.size(); ++k) {
+                out << "alter @vin" << k << "[pwl] = [ " << ramp_source(p) << " ]\n";
+                for (const auto &output : cell.outputs)
+                    out << "alter cl" << k << "_" << lower(output) << " = " << number(p.load) << "p\n";
+            }
+            out << "tran 10p " << number(p.stop) << "n 0 20p\n";
+            for (std::size_t k = 0; k < plan.copies.size(); ++k) {
+                const Copy &in = plan.copies[k];
+                const std::string source = "v(in" + std::to_string(k) + ")";
+                for (std::size_t o = 0; o < cell.outputs.size(); ++o) {
+                    int sense = in.sense.at(cell.outputs[o]);
+                    if (!sense)
+                        continue;
+                    const std::string signal = "v(o" + std::to_string(k) + "_" + lower(cell.outputs[o]) + ")";
+                    const char *first = sense > 0 ? "RISE" : "FALL", *second = sense > 0 ? "FALL" : "RISE";
+                    auto meas = [&](const std::string &what, const std::string &body) {
+                        out << "meas tran " << value_name(i, j, k, o, what) << " " << body << "\n";
+                    };
+                    meas("d1", "TRIG " + source + " VAL=" + number(middle) + " RISE=1 TARG " + signal +
+                                   " VAL=" + number(middle) + " TD=" + number(kFirstEdge) + "n " + first + "=1");
+                    meas("d2", "TRIG " + source + " VAL=" + number(middle) + " FALL=1 TARG " + signal +
+                                   " VAL=" + number(middle) + " TD=" + number(p.second_edge) + "n " + second + "=1");
+                    auto slew = [&](const std::string &what, const char *way, double td) {
+                        double from = std::string(way) == "RISE" ? low : high, to = std::string(way) == "RISE" ? high : low;
+                        meas(what, "TRIG " + signal + " VAL=" + number(from) + " TD=" + number(td) + "n " + way +
+                                       "=1 TARG " + signal + " VAL=" + number(to) + " TD=" + number(td) + "n " +
+                                       way + "=1");
+                    };
+                    slew("s1", first, kFirstEdge);
+                    slew("s2", second, p.second_edge);
+                    meas("v1", "FIND " + signal + " AT=" + number(p.second_edge) + "n");
+                    meas("v2", "FIND " + signal + " AT=" + number(p.stop - 0.01) + "n");
+                }
+                auto integral = [&](const std::string &what, const std::string &signal, double from, double to) {
+                    out << "meas tran " << instance_name(i, j, k, what) << " INTEG " << signal << " FROM="
+                        << number(from) << "n TO=" << number(to) << "n\n";
+                };
+                integral("e1", "i(vp" + std::to_string(k) + ")", kFirstEdge, p.second_edge);
+                integral("e2", "i(vp" + std::to_string(k) + ")", p.second_edge, p.stop);
+                integral("q1", "i(vin" + std::to_string(k) + ")", kFirstEdge, p.second_edge);
+                integral("q2", "i(vin" + std::to_string(k) + ")", p.second_edge, p.stop);
+            }
+        }
+    out << ".endc\n.end\n";
+    return out.str();
+}
+
+// ---- results --------------------------------------------------------------------
+
+std::map<std::string, double> read_values(const std::string &output) {
+    static const std::regex line(R"(^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(\s.*)?$)");
+    std::map<std::string, double> values;
+    std::istringstream in(output);
+    int number_of_line = 0;
+    for (std::string text; std::getline(in, text);) {
+        ++number_of_line;
+        if (!text.empty() && text.back() == '\r')
+            text.pop_back();
+        std::string trimmed = text.substr(std::min(text.find_first_not_of(" \t"), text.size()));
+        if (trimmed.rfind(kPrefix, 0) != 0)
+            continue;
+        std::smatch match;
+        if (!std::regex_match(trimmed, match, line))
+            throw CharacteriseError("output line " + std::to_string(number_of_line) + " cannot be read: " + text);
+        values[match[1].str()] = std::stod(match[2].str());
+    }
+    return values;
+}
+
+CellResult collect(const Plan &plan, const Corner &corner, const Grid &grid,
+                   const std::map<std::string, double> &values) {
+    const CellInfo &cell = plan.cell;
+    const double vdd = corner.vdd;
+    auto get = [&](const std::string &name) {
+        auto it = values.find(name);
+        if (it == values.end())
+            throw CharacteriseError("measurement " + name + " failed or is missing");
+        return it->second;
+    };
+    const std::size_t rows = grid.slews.size(), columns = grid.loads.size();
+    auto empty = [&](double fill) { return std::vector<std::vector<double>>(rows, std::vector<double>(columns, fill)); };
+
+    CellResult result;
+    result.cell = cell;
+
+    // ---- timing and energy, arc by arc ----------------------------------------------
+    for (const auto &input : cell.inputs)
+        for (std::size_t o = 0; o < cell.outputs.size(); ++o) {
+            const std::string &output = cell.outputs[o];
+            Arc arc{input, output, "", empty(0), empty(0), empty(0), empty(0), empty(0), empty(0)};
+            std::set<int> senses;
+            int copies = 0;
+            for (std::size_t k = 0; k < plan.copies.size(); ++k) {
+                const Copy &in = plan.copies[k];
+                int sense = in.sense.at(output);
+                if (in.input != input || !sense)
+                    continue;
+                senses.insert(sense);
+                ++copies;
+                int switching = 0;
+                for (const auto &other : cell.outputs)
+                    switching += in.sense.at(other) != 0;
+                for (std::size_t i = 0; i < rows; ++i)
+                    for (std::size_t j = 0; j < columns; ++j) {
+                        Point p = point(grid, i, j);
+
+                        // settled levels before each edge
+                        double before = get(value_name(i, j, k, o, "v1")), after = get(value_name(i, j, k, o, "v2"));
+                        double want_before = sense > 0 ? vdd : 0, want_after = sense > 0 ? 0 : vdd;
+                        if (std::fabs(before - want_before) > 0.1 * vdd || std::fabs(after - want_after) > 0.1 * vdd)
+                            throw CharacteriseError(output + " of copy " + std::to_string(k) + " did not settle at "
+                                                    "slew " + number(p.slew) + " ns, load " + number(p.load) + " pF");
+
+                        // first edge: input rises; second: input falls
+                        double d1 = get(value_name(i, j, k, o, "d1")) * 1e9, d2 = get(value_name(i, j, k, o, "d2")) * 1e9;
+                        double s1 = get(value_name(i, j, k, o, "s1")) * 1e9, s2 = get(value_name(i, j, k, o, "s2")) * 1e9;
+                        double &rise = arc.cell_rise[i][j], &fall = arc.cell_fall[i][j];
+                        double &rise_slew = arc.rise_transition[i][j], &fall_slew = arc.fall_transition[i][j];
+                        if (sense > 0) {
+                            rise = std::max(rise, d1), fall = std::max(fall, d2);
+                            rise_slew = std::max(rise_slew, s1), fall_slew = std::max(fall_slew, s2);
+                        } else {
+                            fall = std::max(fall, d1), rise = std::max(rise, d2);
+                            fall_slew = std::max(fall_slew, s1), rise_slew = std::max(rise_slew, s2);
+                        }
+
+                        // Energy from the supply, less the load's C V^2 where an
+                        // output rises, shared among the outputs that switch.
+                        auto energy = [&](const std::string &what, bool input_rises) {
+                            double drawn = -get(instance_name(i, j, k, what)) * vdd * 1e12;
+                            for (const auto &other : cell.outputs) {
+                                int s = in.sense.at(other);
+                                bool rises = s != 0 && ((s > 0) == input_rises);
+                                if (rises)
+                                    drawn -= p.load * vdd * vdd;
+                            }
+                            return drawn / switching;
+                        };
+                        double e1 = energy("e1", true), e2 = energy("e2", false);
+                        (sense > 0 ? arc.rise_energy : arc.fall_energy)[i][j] += e1;
+                        (sense > 0 ? arc.fall_energy : arc.rise_energy)[i][j] += e2;
+                    }
+            }
+            if (!copies)
+                continue;
+            for (auto *table : {&arc.rise_energy, &arc.fall_energy})
+                for (auto &row : *table)
+                    for (auto &value : row)
+                        value /= copies;
+            arc.sense = senses.size() == 2 ? "non_unate" : (*senses.begin() > 0 ? "positive_unate" : "negative_unate");
+            result.arcs.push_back(arc);
+        }
+
+    // ---- input capacitance, charge over swing at the middle point ------------------
+    const std::size_t mid_i = rows / 2, mid_j = columns / 2;
+    for (const auto &input : cell.inputs) {
+        double rise = 0, fall = 0;
+        int copies = 0;
+        for (std::size_t k = 0; k < plan.copies.size(); ++k) {
+            if (plan.copies[k].input != input)
+                continue;
+            rise += std::fabs(get(instance_name(mid_i, mid_j, k, "q1"))) / vdd * 1e12;
+            fall += std::fabs(get(instance_name(mid_i, mid_j, k, "q2"))) / vdd * 1e12;
+            ++copies;
+        }
+        if (!copies)
+            throw CharacteriseError("input " + input + " of " + cell.name + " switches no output");
+        result.capacitance[input] = {rise / copies, fall / copies};
+    }
+
+    // ---- leakage in every input state ------------------------------------------------
+    std::map<std::vector<bool>, std::vector<double>> found;
+    auto key = [&](const std::map<std::string, bool> &state) {
+        std::vector<bool> bits;
+        for (const auto &input : cell.inputs)
+            bits.push_back(state.at(input));
+        return bits;
+    };
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        for (int level : {0, 1}) {
+            auto state = plan.copies[k].side;
+            state[plan.copies[k].input] = level;
+            found[key(state)].push_back(get(kPrefix + "l" + std::to_string(level) + "_" + std::to_string(k)));
+        }
+    for (std::size_t s = 0; s < plan.static_states.size(); ++s)
+        found[key(plan.static_states[s])].push_back(get(kPrefix + "ls_" + std::to_string(s)));
+    for (const auto &[bits, currents] : found) {
+        Leakage leak;
+        for (std::size_t b = 0; b < bits.size(); ++b)
+            leak.state[cell.inputs[b]] = bits[b];
+        double sum = 0;
+        for (double current : currents)
+            sum += current;
+        leak.power = sum / currents.size() * vdd * 1e9;
+        result.leakage.push_back(leak);
+    }
+    return result;
+}
+
+// ---- Liberty ----------------------------------------------------------------------
+
+namespace {
+
+std::string list(const std::vector<double> &values) {
+    std::string text;
+    for (double v : values)
+        text += (text.empty() ? "" : ", ") + number(v);
+    return text;
+}
+
+void table(std::ostringstream &out, const std::string &kind, const std::string &template_name, const Grid &grid,
+           const std::vector<std::vector<double>> &values, const std::string &indent) {
+    out << indent << kind << " (\"" << template_name << "\") {\n";
+    out << indent << "  index_1 (\"" << list(grid.slews) << "\");\n";
+    out << indent << "  index_2 (\"" << list(grid.loads) << "\");\n";
+    out << indent << "  values (";
+    for (std::size_t i = 0; i < values.size(); ++i)
+        out << (i ? ", \\\n" + indent + "          " : "") << "\"" << list(values[i]) << "\"";
+    out << ");\n" << indent << "}\n";
+}
+
+void pg_pins(std::ostringstream &out) {
+    out << "    pg_pin (\"VGND\") { pg_type : \"primary_ground\"; voltage_name : \"VGND\"; related_bias_pin : \"VNB\"; }\n";
+    out << "    pg_pin (\"VNB\") { pg_type : \"pwell\"; voltage_name : \"VNB\"; physical_connection : \"device_layer\"; }\n";
+    out << "    pg_pin (\"VPB\") { pg_type : \"nwell\"; voltage_name : \"VPB\"; physical_connection : \"device_layer\"; }\n";
+    out << "    pg_pin (\"VPWR\") { pg_type : \"primary_power\"; voltage_name : \"VPWR\"; related_bias_pin : \"VPB\"; }\n";
+}
+
+} // namespace
+
+std::string liberty_text(const std::string &library, const Corner &corner, const Grid &grid,
+                         const std::vector<CellResult> &cells) {
+    std::ostringstream out;
+    out << "/* " << library << ": avid_hv cells at " << corner.name << ", written by avid lib from ngspice runs on\n"
+        << "   the netlists of signoff extract; do not edit. */\n";
+    out << "library (\"" << library << "\") {\n";
+    out << "  technology (\"cmos\");\n  delay_model : \"table_lookup\";\n";
+    out << "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n";
+    out << "  leakage_power_unit : \"1nW\";\n  pulling_resistance_unit : \"1kohm\";\n";
+    out << "  capacitive_load_unit (1, \"pf\");\n";
+    out << "  nom_process : 1;\n  nom_voltage : " << number(corner.vdd) << ";\n  nom_temperature : "
+        << number(corner.temperature) << ";\n";
+    out << "  operating_conditions (\"" << corner.name << "\") { process : 1; voltage : " << number(corner.vdd)
+        << "; temperature : " << number(corner.temperature) << "; }\n";
+    out << "  default_operating_conditions : \"" << corner.name << "\";\n";
+    for (const char *edge : {"rise", "fall"}) {
+        out << "  input_threshold_pct_" << edge << " : 50;\n  output_threshold_pct_" << edge << " : 50;\n";
+        out << "  slew_lower_threshold_pct_" << edge << " : 20;\n  slew_upper_threshold_pct_" << edge << " : 80;\n";
+    }
+    out << "  slew_derate_from_library : 1;\n";
+    out << "  voltage_map (\"VPWR\", " << number(corner.vdd) << ");\n  voltage_map (\"VPB\", " << number(corner.vdd)
+        << ");\n  voltage_map (\"VGND\", 0);\n  voltage_map (\"VNB\", 0);\n";
+    out << "  lu_table_template (\"delay_7x7\") {\n    variable_1 : input_net_transition;\n"
+        << "    variable_2 : total_output_net_capacitance;\n    index_1 (\"" << list(grid.slews) << "\");\n"
+        << "    index_2 (\"" << list(grid.loads) << "\");\n  }\n";
+    out << "  power_lut_template (\"energy_7x7\") {\n    variable_1 : input_transition_time;\n"
+        << "    variable_2 : total_output_net_capacitance;\n    index_1 (\"" << list(grid.slews) << "\");\n"
+        << "    index_2 (\"" << list(grid.loads) << "\");\n  }\n";
+
+    for (const auto &result : cells) {
+        const CellInfo &cell = result.cell;
+        out << "\n  cell (\"" << cell.name << "\") {\n";
+        out << "    area : " << number(cell.area) << ";\n";
+        if (cell.tap) {
+            out << "    dont_touch : true;\n    dont_use : true;\n";
+            pg_pins(out);
+            out << "  }\n";
+            continue;
+        }
+        double total = 0;
+        for (const auto &leak : result.leakage)
+            total += leak.power;
+        out << "    cell_leakage_power : " << number(total / result.leakage.size()) << ";\n";
+        for (const auto &leak : result.leakage)
+            out << "    leakage_power () { when : \"" << condition_text(cell.inputs, leak.state)
+                << "\"; value : " << number(leak.power) << "; related_pg_pin : \"VPWR\"; }\n";
+        pg_pins(out);
+        for (const auto &input : cell.inputs) {
+            const PinCapacitance &c = result.capacitance.at(input);
+            out << "    pin (\"" << input << "\") {\n      direction : \"input\";\n";
+            out << "      capacitance : " << number((c.rise + c.fall) / 2) << ";\n";
+            out << "      rise_capacitance : " << number(c.rise) << ";\n      fall_capacitance : " << number(c.fall)
+                << ";\n";
+            out << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n    }\n";
+        }
+        for (const auto &output : cell.outputs) {
+            out << "    pin (\"" << output << "\") {\n      direction : \"output\";\n";
+            out << "      function : \"" << cell.functions.at(output).text() << "\";\n";
+            out << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n";
+            for (const auto &arc : result.arcs) {
+                if (arc.output != output)
+                    continue;
+                out << "      timing () {\n        related_pin : \"" << arc.input << "\";\n";
+                out << "        timing_sense : " << arc.sense << ";\n        timing_type : combinational;\n";
+                table(out, "cell_rise", "delay_7x7", grid, arc.cell_rise, "        ");
+                table(out, "rise_transition", "delay_7x7", grid, arc.rise_transition, "        ");
+                table(out, "cell_fall", "delay_7x7", grid, arc.cell_fall, "        ");
+                table(out, "fall_transition", "delay_7x7", grid, arc.fall_transition, "        ");
+                out << "      }\n";
+                out << "      internal_power () {\n        related_pin : \"" << arc.input << "\";\n";
+                table(out, "rise_power", "energy_7x7", grid, arc.rise_energy, "        ");
+                table(out, "fall_power", "energy_7x7", grid, arc.fall_energy, "        ");
+                out << "      }\n";
+            }
+            out << "    }\n";
+        }
+        out << "  }\n";
+    }
+    out << "}\n";
+    return out.str();
+}
+
+} // namespace avid

@@ -1,0 +1,266 @@
+// ============================================================================
+// charlib_test.cpp    arcs, worst side states and refused runs
+// ============================================================================
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <string>
+
+#include "charlib/characterise.h"
+#include "charlib/logic.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace avid;
+using namespace avid_test;
+
+namespace {
+
+CellInfo aoi21() {
+    CellInfo cell;
+    cell.name = "aoi21_1";
+    cell.pins = {"A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.inputs = {"A1", "A2", "B1"};
+    cell.outputs = {"Y"};
+    cell.functions.emplace("Y", Function::parse("!((A1&A2)|B1)"));
+    cell.area = 15.6288;
+    return cell;
+}
+
+Corner tt() { return Corner{"tt_025C_3v30", "tt", 3.3, 25}; }
+
+// Every value the deck would print, filled in by rule, as a clean run of
+// ngspice would leave them.
+std::map<std::string, double> clean_values(const Plan &plan, const Corner &corner, const Grid &grid,
+                                           const std::function<double(const std::string &)> &delay) {
+    std::string deck = deck_text(plan, corner, grid, DeckPaths{"models.spice", "cell.spice"});
+    std::map<std::string, double> values;
+    static const std::regex measured(R"(meas tran (av\S+))"), printed(R"(print (av\S+))");
+    for (std::sregex_iterator it(deck.begin(), deck.end(), measured), end; it != end; ++it) {
+        std::string name = (*it)[1];
+        double value = 1e-10;
+        if (name.size() > 3 && name.compare(name.size() - 3, 3, "_v1") == 0)
+            value = 0;
+        values[name] = value;
+    }
+    for (std::sregex_iterator it(deck.begin(), deck.end(), printed), end; it != end; ++it)
+        values[(*it)[1]] = 1e-12;
+
+    // settled levels follow each copy's sense
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        for (std::size_t i = 0; i < grid.slews.size(); ++i)
+            for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+                std::string stem = "avm" + std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(k) + "_0_";
+                int sense = plan.copies[k].sense.at("Y");
+                values[stem + "v1"] = sense > 0 ? corner.vdd : 0;
+                values[stem + "v2"] = sense > 0 ? 0 : corner.vdd;
+                values[stem + "d1"] = delay(stem + "d1");
+                values[stem + "d2"] = delay(stem + "d2");
+            }
+    return values;
+}
+
+} // namespace
+
+// ---- functions and arcs -------------------------------------------------------
+
+TEST(Logic, ParsesAndEvaluates) {
+    Function sum = Function::parse("(A^B)^CIN");
+    EXPECT_TRUE(sum.eval({{"A", true}, {"B", false}, {"CIN", false}}));
+    EXPECT_FALSE(sum.eval({{"A", true}, {"B", true}, {"CIN", false}}));
+    EXPECT_EQ(sum.inputs(), (std::set<std::string>{"A", "B", "CIN"}));
+    EXPECT_THROW(Function::parse("A &"), LogicError);
+    EXPECT_THROW(Function::parse("(A|B"), LogicError);
+}
+
+TEST(Plan, Aoi21SideStates) {
+    Plan plan = plan_cell(aoi21());
+
+    // A1 and A2 switch Y in one state each, B1 in three
+    std::map<std::string, int> copies;
+    for (const auto &copy : plan.copies) {
+        ++copies[copy.input];
+        EXPECT_EQ(copy.sense.at("Y"), -1);
+    }
+    EXPECT_EQ(copies["A1"], 1);
+    EXPECT_EQ(copies["A2"], 1);
+    EXPECT_EQ(copies["B1"], 3);
+
+    // A1 A2 B1 = 1 1 1 is reached by no copy, so it is drawn as a static one
+    ASSERT_EQ(plan.static_states.size(), 1u);
+    EXPECT_TRUE(plan.static_states[0].at("A1") && plan.static_states[0].at("A2") && plan.static_states[0].at("B1"));
+}
+
+TEST(Plan, FullAdderSumIsNonUnate) {
+    CellInfo cell;
+    cell.name = "fa_1";
+    cell.inputs = {"A", "B", "CIN"};
+    cell.outputs = {"COUT", "SUM"};
+    cell.functions.emplace("SUM", Function::parse("(A^B)^CIN"));
+    cell.functions.emplace("COUT", Function::parse("(A&B)|(CIN&(A|B))"));
+    Plan plan = plan_cell(cell);
+    EXPECT_EQ(plan.copies.size(), 12u);
+    std::set<int> senses;
+    for (const auto &copy : plan.copies)
+        if (copy.input == "A")
+            senses.insert(copy.sense.at("SUM"));
+    EXPECT_EQ(senses, (std::set<int>{-1, 1}));
+}
+
+// ---- worst side state -----------------------------------------------------------
+
+// B1 of aoi21_1 is measured in three side states; the table must hold the
+// slowest, whichever copy it is.
+TEST(Collect, SlowestSideStateInEitherOrder) {
+    Plan plan = plan_cell(aoi21());
+    Grid grid = default_grid();
+    std::vector<std::size_t> b1;
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        if (plan.copies[k].input == "B1")
+            b1.push_back(k);
+    ASSERT_EQ(b1.size(), 3u);
+
+    for (bool rising : {true, false}) {
+        auto delay = [&](const std::string &name) {
+            // copy index from "avmI_J_K_0_dN"
+            std::smatch match;
+            std::regex_search(name, match, std::regex(R"(avm\d+_\d+_(\d+)_)"));
+            std::size_t k = std::stoul(match[1]);
+            std::size_t rank = std::find(b1.begin(), b1.end(), k) - b1.begin();
+            if (rank >= b1.size())
+                return 1e-10;
+            return (rising ? 1.0 + rank : 3.0 - rank) * 1e-10;
+        };
+        CellResult result = collect(plan, tt(), grid, clean_values(plan, tt(), grid, delay));
+        for (const auto &arc : result.arcs)
+            if (arc.input == "B1") {
+                EXPECT_DOUBLE_EQ(arc.cell_fall[3][3], 0.3) << (rising ? "rising" : "falling") << " order";
+                EXPECT_DOUBLE_EQ(arc.cell_rise[3][3], 0.3) << (rising ? "rising" : "falling") << " order";
+                EXPECT_EQ(arc.sense, "negative_unate");
+            }
+    }
+}
+
+// ---- refused output -------------------------------------------------------------
+
+TEST(Collect, FailedMeasureIsNamed) {
+    Plan plan = plan_cell(aoi21());
+    Grid grid = default_grid();
+    auto values = clean_values(plan, tt(), grid, [](const std::string &) { return 1e-10; });
+    values.erase("avm2_4_0_0_d2");
+    try {
+        collect(plan, tt(), grid, values);
+        FAIL() << "a missing measurement was accepted";
+    } catch (const CharacteriseError &e) {
+        EXPECT_NE(std::string(e.what()).find("avm2_4_0_0_d2"), std::string::npos) << e.what();
+    }
+}
+
+TEST(Collect, UnsettledOutputIsRefused) {
+    Plan plan = plan_cell(aoi21());
+    Grid grid = default_grid();
+    auto values = clean_values(plan, tt(), grid, [](const std::string &) { return 1e-10; });
+    values["avm6_6_0_0_v1"] = 0.5 * tt().vdd;
+    EXPECT_THROW(collect(plan, tt(), grid, values), CharacteriseError);
+}
+
+TEST(ReadValues, GarbledLineIsRefused) {
+    EXPECT_EQ(read_values("Circuit: x\navm0_0_0_0_d1 = 1.5e-10 targ= 2e-9\n").at("avm0_0_0_0_d1"), 1.5e-10);
+    EXPECT_THROW(read_values("avm0_0_0_0_d1 = failed\n"), CharacteriseError);
+    EXPECT_THROW(read_values("avm0_0_0_0_d1 1.5e-10\n"), CharacteriseError);
+}
+
+// ---- corners ------------------------------------------------------------------------
+
+TEST(Corners, ByProcessName) {
+    auto corners = read_corners(kSource + "/signoff/avid_hv.limits.toml", {"tt", "ss"});
+    ASSERT_EQ(corners.size(), 2u);
+    EXPECT_EQ(corners[0].name, "tt_025C_3v30");
+    EXPECT_DOUBLE_EQ(corners[1].vdd, 3.0);
+    EXPECT_DOUBLE_EQ(corners[1].temperature, 100);
+}
+
+TEST(Corners, UnknownNameAndWrongKitRefused) {
+    EXPECT_THROW(read_corners(kSource + "/signoff/avid_hv.limits.toml", {"ff"}), CharacteriseError);
+    ScratchDir scratch("corners");
+    std::string text = contents(kSource + "/signoff/avid_hv.limits.toml");
+    text.replace(text.find("kit  = \"sky130\""), 15, "kit  = \"nokit\"");
+    std::ofstream(scratch.path() / "limits.toml") << text;
+    EXPECT_THROW(read_corners((scratch.path() / "limits.toml").string(), {"tt"}), CharacteriseError);
+    EXPECT_THROW(read_corners((scratch.path() / "missing.toml").string(), {"tt"}), CharacteriseError);
+}
+
+// ---- the command ------------------------------------------------------------------------
+
+TEST(LibCommand, MissingNetlistNamesCellAndCorner) {
+    ScratchDir scratch("lib");
+    fs::create_directories(scratch.path() / "cells");
+    fs::copy_file(kSource + "/cells/inv_1.cell", scratch.path() / "cells" / "inv_1.cell");
+    fs::create_directories(scratch.path() / "built");
+    std::ofstream(scratch.path() / "built" / "inv_1.lef") << "MACRO inv_1\n  SIZE 1.92 BY 4.07 ;\nEND inv_1\n";
+    fs::create_directories(scratch.path() / "extracted");
+    fs::path log = scratch.path() / "lib.log";
+    int status = run_avid("lib tt --cells '" + (scratch.path() / "cells").string() + "' --built '" +
+                              (scratch.path() / "built").string() + "' --extracted '" +
+                              (scratch.path() / "extracted").string() + "' --out '" + (scratch.path() / "out").string() +
+                              "'",
+                          log);
+    std::string text = contents(log);
+    EXPECT_NE(status, 0) << text;
+    EXPECT_NE(text.find("inv_1 at tt_025C_3v30"), std::string::npos) << text;
+    EXPECT_NE(text.find("inv_1.spice is missing"), std::string::npos) << text;
+    EXPECT_FALSE(fs::exists(scratch.path() / "out" / "avid_hv__tt_025C_3v30.lib"));
+}
+
+TEST(LibCommand, UnknownCornerRefused) {
+    ScratchDir scratch("libcorner");
+    fs::path log = scratch.path() / "lib.log";
+    int status = run_avid("lib nokit_corner --out '" + (scratch.path() / "out").string() + "'", log);
+    EXPECT_NE(status, 0);
+    EXPECT_NE(contents(log).find("no corner nokit_corner"), std::string::npos) << contents(log);
+}
+
+namespace {
+
+// avid lib on inv_1 with a netlist and model file of the test's own, so that
+// ngspice runs in well under a second.
+struct FakeRun {
+    ScratchDir scratch{"libfake"};
+    int status = 0;
+    std::string text;
+
+    explicit FakeRun(const std::string &netlist) {
+        fs::path root = scratch.path();
+        fs::create_directories(root / "cells");
+        fs::copy_file(kSource + "/cells/inv_1.cell", root / "cells" / "inv_1.cell");
+        fs::create_directories(root / "built");
+        std::ofstream(root / "built" / "inv_1.lef") << "MACRO inv_1\n  SIZE 1.92 BY 4.07 ;\nEND inv_1\n";
+        fs::create_directories(root / "extracted");
+        std::ofstream(root / "extracted" / "inv_1.spice") << netlist;
+        std::ofstream(root / "models.spice") << "* empty corner\n.lib tt\n.endl tt\n";
+        fs::path log = root / "lib.log";
+        status = run_avid("lib tt -j 1 --cells '" + (root / "cells").string() + "' --built '" + (root / "built").string() +
+                              "' --extracted '" + (root / "extracted").string() + "' --models '" +
+                              (root / "models.spice").string() + "' --out '" + (root / "out").string() + "'",
+                          log);
+        text = contents(log);
+    }
+};
+
+} // namespace
+
+TEST(LibCommand, NgspiceErrorNamesRunFolder) {
+    FakeRun run(".subckt inv_1 A VGND VNB VPB VPWR Y\nXbad Y A VGND VNB no_such_device\n.ends\n");
+    EXPECT_NE(run.status, 0) << run.text;
+    EXPECT_NE(run.text.find("inv_1 at tt_025C_3v30 (run folder"), std::string::npos) << run.text;
+    EXPECT_FALSE(fs::exists(run.scratch.path() / "out" / "avid_hv__tt_025C_3v30.lib"));
+}
+
+TEST(LibCommand, OutputThatNeverSwitchesFails) {
+    FakeRun run(".subckt inv_1 A VGND VNB VPB VPWR Y\nR1 Y VGND 1k\nR2 A VGND 1meg\n.ends\n");
+    EXPECT_NE(run.status, 0) << run.text;
+    EXPECT_NE(run.text.find("inv_1 at tt_025C_3v30 (run folder"), std::string::npos) << run.text;
+    EXPECT_FALSE(fs::exists(run.scratch.path() / "out" / "avid_hv__tt_025C_3v30.lib"));
+}

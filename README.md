@@ -48,10 +48,10 @@ On a fresh machine, two commands set up and run everything:
 
 ```
 make          # installs what is missing, builds avid, draws every cell
-make test     # unit tests, then signoff run signoff/avid_hv.toml
+make test     # unit tests, characterisation, Verilog, own checks, then signoff run signoff/avid_hv.toml
 ```
 
-`make` installs the Debian packages it needs (apt-get, so it runs as root) and the pinned z3-solver wheel into build/venv, whose headers and library `avid` is built against. `make views` copies the built LEF and CDL views into views/, where they are committed.
+`make` installs the Debian packages it needs (apt-get, so it runs as root) and, into build/venv, the pinned z3-solver wheel, whose headers and library `avid` is built against, and liberty-parser for the Verilog writer. `make test` extracts the cells, characterises them at both corners (section 4), writes the Verilog models, runs the unit tests and `make checks`, and ends with the sign-off. `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
 
 A single cell is drawn with:
 
@@ -100,7 +100,63 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 `make model-bench` draws every cell and layout case into build/bench and prints the bound, width, rlimit counts and wall time of each. `make fa1-scaling` runs the model once on the draft full adder in tests/cases/fa1_draft. Neither runs in CI or gates anything.
 
-## 4. Sign-off
+## 4. Characterisation and Verilog
+
+`avid lib tt ss` characterises every logic cell of cells/ at the corners of signoff/avid_hv.limits.toml named by process, and writes build/lib/avid_hv__tt_025C_3v30.lib and build/lib/avid_hv__ss_100C_3v00.lib. It simulates the netlists that `signoff extract signoff/avid_hv.toml` writes to build/extracted, with the kit's models from libs.tech/combined under $PDK_ROOT, because sign-off simulates that same netlist again and another extraction would differ from it by more than the 5 % that the arcs check allows. `make lib` runs both commands.
+
+One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores (`-j N` overrides it), largest decks first, and prints each run as it finishes. If any run fails, or a corner name is not in the limits file, no Liberty file is written, and the message names the cell, corner and run folder.
+
+The Liberty files follow the conventions listed below.
+
+| Item | Convention |
+|---|---|
+| delay | 50 % of the supply at input and output |
+| slew | 20 % to 80 %, from a straight input ramp of slew / 0.6 from rail to rail |
+| tables | 7 by 7, input slew 0.03, 0.06, 0.12, 0.25, 0.5, 1 and 2 ns by output load 0.001, 0.002, 0.005, 0.01, 0.02, 0.05 and 0.1 pF |
+| side states | every state of the other inputs in which the arc switches; the table (with no `when`) holds the slowest at each point |
+| pin capacitance | charge drawn from the input source over each edge, divided by the supply, at 0.25 ns and 0.01 pF |
+| leakage | supply current times supply in every input state, and their mean as cell_leakage_power |
+| internal energy | energy from the supply over each edge, less the load's C V^2 where an output rises, shared among the outputs that switch and averaged over side states |
+
+The slew index runs from the sharpest edge in the library (inv_1 falling into 1 fF, 26 ps at tt) to 2 ns. Every output slew at loads up to 0.05 pF lies inside it at both corners (the slowest is aoi21_1 rising from B1, 1.67 ns at ss), and only the 0.1 pF column of the slowest arcs runs past it, to 3.0 ns at ss. The load index runs from a pin on a short net (1 fF) to 0.1 pF. One input of inv_1, nand2_1 or aoi21_1 is 4.3 to 4.6 fF, fa_1's CIN is 12 fF, and its A and B are 25 and 28 fF, so a net of the adder block with a few pins and its met1 stays within the middle of the range.
+
+`make verilog` writes build/verilog/CELL.v from the tt Liberty with scripts/liberty_to_verilog.py, which reads Liberty through the liberty-parser package. Each model gives the function as a continuous assignment and a specify block whose delays are the tt cell_rise and cell_fall at the fourth of the seven points on both axes (0.25 ns and 0.01 pF). The tap's module has its supply ports only. `make views` copies both Liberty files to views/lib and the models to views/verilog, where signoff's rebuilt check holds them equal to a fresh build. A run of `avid lib tt` with the FMA and AVX code paths of the C library switched off (GLIBC_TUNABLES) wrote the same file byte for byte, so the committed Liberty does not depend on the CPU's maths routines.
+
+### 4.1 Figures at tt
+
+The figures below are from `make lib` (`avid lib tt ss`) on the cells of this commit, at tt_025C_3v30, with an input slew of 0.25 ns and a load of 0.01 pF. Leakage is the mean over the input states.
+
+| Cell | Arc | Input cap (fF) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | Leakage (nW) |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A to Y | 4.43 | 188 | 155 | 154 | 135 | 0.0168 |
+| nand2_1 | A to Y | 4.64 | 196 | 216 | 160 | 198 | 0.0237 |
+| nand2_1 | B to Y | 4.43 | 206 | 201 | 169 | 194 | |
+| aoi21_1 | A1 to Y | 4.57 | 299 | 254 | 278 | 232 | 0.0274 |
+| aoi21_1 | A2 to Y | 4.26 | 323 | 244 | 305 | 230 | |
+| aoi21_1 | B1 to Y | 4.51 | 305 | 167 | 304 | 152 | |
+| fa_1 | CIN to COUT | 12.05 | 274 | 295 | 291 | 225 | 0.421 |
+| fa_1 | CIN to SUM | | 282 | 308 | 301 | 237 | |
+| fa_1 | A to COUT | 24.94 | 683 | 742 | 333 | 263 | |
+| fa_1 | A to SUM | | 710 | 718 | 340 | 279 | |
+| fa_1 | B to COUT | 28.06 | 749 | 774 | 346 | 279 | |
+| fa_1 | B to SUM | | 758 | 799 | 356 | 289 | |
+
+The kit's thick-oxide inverter sky130_fd_sc_hvl__inv_1 at tt_025C_3v30 has an A capacitance of 4.37 fF and a cell_fall of 102 ps at 10 fF. inv_1 has 4.43 fF, and a cell_fall of 101 ps at 10 fF with an input slew of 0.03 ns. The kit's hvl library is not installed on this machine, so its figures were not read again here and the input slew of its 102 ps is not known.
+
+### 4.2 Checks of the figures
+
+signoff's logic, liberty and arcs checks simulate the cells again. The figures that it does not simulate are compared by `make checks` with a second calculation, for inv_1 at tt.
+
+| Figure | Second calculation | Bound | Run |
+|---|---|---|---|
+| specify delays of every model | the Liberty entry that each names (scripts/check_specify.py) | equal to the printed digits | 12 paths in 5 cells equal |
+| inv_1 A capacitance | gate area (n 0.75 by 0.5 um, p 1.5 by 0.5 um) times the oxide capacitance of the models' toxe and epsrox (scripts/check_figures.py) | 1.0 to 1.6 times | 4.43 fF against 3.32 fF, 1.33 times |
+| inv_1 leakage with A low | an ngspice operating point of the extracted netlist | within 5 % | 0.02272 nW both |
+| tap well ties | resistance of the licons, mcons and li1 between each tap and its rail, from the kit's Magic extraction values (scripts/tap_tie.py) | 250 mV at 1 mA | VPB 19.9 mV, VNB 207.2 mV |
+
+The tap has no logic, and sign-off judges it by benches/tap.sp, which drives 1 mA into VPB and into VNB on the extracted netlist. That netlist loses the tie between each well and its rail, so the bench reads an open tie, and the tap_tie check stands in. Both are listed in signoff/pending.
+
+## 5. Sign-off
 
 `signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
 
@@ -108,14 +164,16 @@ A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults o
 
 The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must fail. One swaps the A1 and B1 labels of aoi21_1 (tests/faults/aoi21_pin_swap.py). The other removes the licons that tie one CIN column of fa_1's muxes to li1, so that the mux's select gates float (tests/faults/fa1_select_cut.py).
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | src | the `avid` tool: geometry, tech readers, device generators, cell model, views |
 | tech | template.toml, rules.toml, layers.toml and the SITE LEF |
 | cells | NAME.cdl (hand-written schematic) and NAME.cell (layout source) |
-| views | committed LEF and CDL views |
+| views | committed LEF, CDL, Liberty and Verilog views |
 | signoff | sign-off configuration, locked limits and the pending list |
-| tests | unit tests and their input cases |
-| doc | design review table |
+| benches | ngspice benches: the tap bench and the fa_1 schematic design run |
+| scripts | dependency installer, Verilog writer and the project's own checks |
+| tests | unit tests, their input cases and the planted faults |
+| doc | design review table, model scaling record and the fa_1 design run |
