@@ -163,8 +163,9 @@ the last column says so.
        25 s, so the two fa_1 runs set the time on 2 cores. The job pool
        starts the largest decks first.
      - ``make lib`` on 8 cores: 338 s for both corners of the four logic
-       cells. CI prints the step time of ``make extract lib`` and of
-       signoff's logic and arcs.
+       cells. The CI job on a clean clone under ``taskset -c 0,1``: 425 s
+       for ``avid lib tt ss``, 824 s for the whole job. CI prints the step
+       time of ``make extract lib``.
    * - R10
      - With restoring inverters after the muxes, one mux from CIN to COUT is
        the whole per-bit path, so the claim of about one mux a bit cannot

@@ -104,7 +104,7 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 `avid lib tt ss` characterises every logic cell of cells/ at the corners of signoff/avid_hv.limits.toml named by process, and writes build/lib/avid_hv__tt_025C_3v30.lib and build/lib/avid_hv__ss_100C_3v00.lib. It simulates the netlists that `signoff extract signoff/avid_hv.toml` writes to build/extracted, with the kit's models from libs.tech/combined under $PDK_ROOT, because sign-off simulates that same netlist again and another extraction would differ from it by more than the 5 % that the arcs check allows. `make lib` runs both commands.
 
-One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores (`-j N` overrides it), largest decks first, and prints each run as it finishes. If any run fails, or a corner name is not in the limits file, no Liberty file is written, and the message names the cell, corner and run folder.
+One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores (`-j N` overrides it), largest decks first, and prints each run as it finishes. If any run fails, or a corner name is not in the limits file, no Liberty file is written, and the message names the cell, corner and run folder. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 425 s for the eight runs, against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
 
 The Liberty files follow the conventions listed below.
 
