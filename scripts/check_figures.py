@@ -11,13 +11,7 @@ import re
 import subprocess
 import sys
 
-try:
-    from liberty.parser import parse_liberty
-    from liberty.types import EscapedString
-except ImportError as error:
-    print(f"check_figures.py: liberty-parser cannot be imported by {sys.executable} ({error})",
-          file=sys.stderr)
-    sys.exit(2)
+from liberty_to_verilog import Failure, read_liberty, text
 
 EPSILON_0         = 8.8541878128e-12
 CAPACITANCE_RANGE = (1.0, 1.6)
@@ -32,10 +26,6 @@ SCALES      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
                "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FARADS      = {"ff": 1e-15, "pf": 1e-12}
 NANOWATTS   = {"pw": 1e-3, "nw": 1.0, "uw": 1e3, "mw": 1e6, "w": 1e9}
-
-
-class Failure(Exception):
-    pass
 
 
 # ---- numbers ------------------------------------------------------------------
@@ -78,12 +68,6 @@ def spice_lines(path):
 
 # ---- Liberty ------------------------------------------------------------------
 
-def text(value):
-    if isinstance(value, EscapedString):
-        return value.value
-    return None if value is None else str(value)
-
-
 def attribute(group, name, where):
     values = group.get_attributes(name)
     if len(values) > 1:
@@ -99,23 +83,6 @@ def number(group, name, where):
         return float(text(value))
     except ValueError:
         raise Failure(f"{where}: {name} {text(value)!r} is not a number")
-
-
-def read_liberty(path):
-    try:
-        data = pathlib.Path(path).read_text(encoding="utf-8", errors="replace")
-    except OSError as error:
-        raise Failure(f"{path}: cannot be read ({error.strerror})")
-
-    try:
-        library = parse_liberty(data)
-    except Exception as error:
-        line = f"line {error.line_num + 1}: " if hasattr(error, "line_num") else ""
-        detail = str(error).strip() or type(error).__name__
-        raise Failure(f"{path}: is not readable as Liberty ({line}{detail})")
-    if library.group_name != "library":
-        raise Failure(f"{path}: top group is {library.group_name}, not library")
-    return library
 
 
 def find_cell(library, name, path):

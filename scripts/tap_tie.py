@@ -14,9 +14,7 @@ except ImportError as error:
     print(f"tap_tie: klayout.db cannot be imported by {sys.executable}: {error}")
     sys.exit(2)
 
-# ==============================================================================
-# Kit values
-# ==============================================================================
+# ---- kit values --------------------------------------------------------------
 
 LAYERS = {
     "nwell":    (64, 20),
@@ -43,9 +41,7 @@ MCON_OHM       = 9.3
 LI1_OHM_SQ     = 12.8
 MET1_OHM_SQ    = 0.125
 
-# ==============================================================================
-# Limits
-# ==============================================================================
+# ---- limits ------------------------------------------------------------------
 # The drop limit leaves more than half of a junction's 0.6 V turn-on for the
 # well's own resistance between the tap and the farthest device, which this
 # check does not count. Two cuts a kind is the library's rule wherever a
@@ -55,9 +51,7 @@ TEST_CURRENT_A = 1e-3
 DROP_LIMIT_V   = 0.25
 MIN_CUTS       = 2
 
-# ==============================================================================
-# Layout
-# ==============================================================================
+# ---- layout ------------------------------------------------------------------
 
 Piece = collections.namedtuple("Piece", "layer index polygon")
 
@@ -104,9 +98,7 @@ def overlapping(pieces, cut):
     return [piece for piece in pieces if not (db.Region(piece.polygon) & cut_region).is_empty()]
 
 
-# ==============================================================================
-# Connectivity
-# ==============================================================================
+# ---- connectivity ------------------------------------------------------------
 
 def joints(cell, taps, licon_ohm):
     """Cuts between conductor pieces, as (lower, upper) -> (kind, ohm, cuts)."""
@@ -165,9 +157,7 @@ def squares(piece, entry, leaving):
     return total
 
 
-# ==============================================================================
-# Ties
-# ==============================================================================
+# ---- ties --------------------------------------------------------------------
 
 Tie = collections.namedtuple("Tie", "port tap rail cuts ohm sheet problems")
 
@@ -223,9 +213,7 @@ def report(path, cell, ties):
               f"{item.cuts.get('mcon', 0):>5} {item.sheet:>7.2f} {ohm:>7} {drop:>8}  {result}")
 
 
-# ==============================================================================
-# Main
-# ==============================================================================
+# ---- main --------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="Checks the well ties of a tap cell GDS.")

@@ -259,22 +259,22 @@ std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, 
                     if (!sense)
                         continue;
                     const std::string signal = "v(o" + std::to_string(k) + "_" + lower(cell.outputs[o]) + ")";
-                    const char *first = sense > 0 ? "RISE" : "FALL", *second = sense > 0 ? "FALL" : "RISE";
+                    const char *leading = sense > 0 ? "RISE" : "FALL", *trailing = sense > 0 ? "FALL" : "RISE";
                     auto meas = [&](const std::string &what, const std::string &body) {
                         out << "meas tran " << value_name(i, j, k, o, what) << " " << body << "\n";
                     };
                     meas("d1", "TRIG " + source + " VAL=" + number(middle) + " RISE=1 TARG " + signal +
-                                   " VAL=" + number(middle) + " TD=" + number(kFirstEdge) + "n " + first + "=1");
+                                   " VAL=" + number(middle) + " TD=" + number(kFirstEdge) + "n " + leading + "=1");
                     meas("d2", "TRIG " + source + " VAL=" + number(middle) + " FALL=1 TARG " + signal +
-                                   " VAL=" + number(middle) + " TD=" + number(p.second_edge) + "n " + second + "=1");
+                                   " VAL=" + number(middle) + " TD=" + number(p.second_edge) + "n " + trailing + "=1");
                     auto slew = [&](const std::string &what, const char *way, double td) {
                         double from = std::string(way) == "RISE" ? low : high, to = std::string(way) == "RISE" ? high : low;
                         meas(what, "TRIG " + signal + " VAL=" + number(from) + " TD=" + number(td) + "n " + way +
                                        "=1 TARG " + signal + " VAL=" + number(to) + " TD=" + number(td) + "n " +
                                        way + "=1");
                     };
-                    slew("s1", first, kFirstEdge);
-                    slew("s2", second, p.second_edge);
+                    slew("s1", leading, kFirstEdge);
+                    slew("s2", trailing, p.second_edge);
                     meas("v1", "FIND " + signal + " AT=" + number(p.second_edge) + "n");
                     meas("v2", "FIND " + signal + " AT=" + number(p.stop - 0.01) + "n");
                 }

@@ -66,10 +66,6 @@ CellInfo cell_info(const CellSource &source, const fs::path &built) {
         if (!supply && !source.functions.count(pin))
             cell.inputs.push_back(pin);
     }
-    for (const auto &[output, function] : cell.functions)
-        for (const auto &input : function.inputs())
-            if (std::find(cell.inputs.begin(), cell.inputs.end(), input) == cell.inputs.end())
-                throw CharacteriseError(source.path + ": function." + output + ": " + input + " is not an input");
     return cell;
 }
 

@@ -256,6 +256,8 @@ CellSource read_cell_source(const std::string &path) {
                 for (const auto &input : function.inputs())
                     if (!std::count(c.pins.begin(), c.pins.end(), input))
                         fail(path, where, "input " + input + " is not a pin of the cell");
+                    else if (std::count(kSupplies.begin(), kSupplies.end(), input) || table->contains(input))
+                        fail(path, where, input + " is a supply or an output, not an input");
             } catch (const LogicError &e) {
                 fail(path, where, e.what());
             }

@@ -76,7 +76,11 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"joints_bad", "joints: 'diagonal'"},
         Refusal{"tracks_unknown_net", "tracks.Z: no routed net of that name"},
         Refusal{"tracks_reversed", "tracks.Y: the second track must lie above the first"},
-        Refusal{"tracks_range", "tracks.Y: track 12 (legal range: 1 to 9)"}),
+        Refusal{"tracks_range", "tracks.Y: track 12 (legal range: 1 to 9)"},
+        Refusal{"function_garbled", "function.Y: function \"!(A&\": missing operand"},
+        Refusal{"function_not_pin", "function.Z: not a pin of the cell"},
+        Refusal{"function_supply", "function.Y: VPWR is a supply or an output"},
+        Refusal{"function_output", "function.Y: Y is a supply or an output"}),
     [](const ::testing::TestParamInfo<Refusal> &info) { return info.param.cell; });
 
 TEST(RefusedSource, EscapedNameWritesNothingBesideTheOutputFolder) {
