@@ -12,9 +12,12 @@ PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNERS := tt_025C_3v30 ss_100C_3v00
 TT_LIB  := build/lib/avid_hv__tt_025C_3v30.lib
+SS_LIB  := build/lib/avid_hv__ss_100C_3v00.lib
+TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+BLOCK   := build/block
 
-.PHONY: all deps tool cells cases extract lib verilog views test unit checks signoff signoff-cases model-bench \
-        fa1-scaling clean
+.PHONY: all deps tool cells cases extract lib verilog views block test unit block-test checks signoff \
+        signoff-cases model-bench fa1-scaling clean
 
 all: cells
 
@@ -84,6 +87,47 @@ views: cells lib verilog
 	cp $(foreach c,$(CORNERS),build/lib/avid_hv__$(c).lib) views/lib/
 	cp $(foreach c,$(CELLS),build/verilog/$(c).v) views/verilog/
 
+# ---- routed block ----------------------------------------------------------------
+# Yosys maps the flags onto the tt Liberty, OpenROAD packs and routes the rows,
+# KLayout streams the GDS, and OpenSTA times the routed wires at tt and ss.
+
+block: $(BLOCK)/adder4.gds $(BLOCK)/timing_tt_025C_3v30.rpt $(BLOCK)/timing_ss_100C_3v00.rpt \
+       $(BLOCK)/figures.txt
+
+$(BLOCK)/adder4_synth.v: flow/adder4/adder4.v flow/adder4/synth.ys build/lib/.done
+	@mkdir -p $(BLOCK)
+	TMPDIR=/tmp yosys -q -l $(BLOCK)/synth.log -s flow/adder4/synth.ys
+	@cat $(BLOCK)/adder4_synth.stat
+
+$(BLOCK)/adder4.odb: $(BLOCK)/adder4_synth.v flow/adder4/adder4.tcl flow/adder4/rows.tcl tech/template.toml \
+                     tech/avid_hv_site.lef $(foreach c,$(CELLS),build/cells/$(c).gds)
+	@start=$$(date +%s); openroad -exit -no_init flow/adder4/adder4.tcl > $(BLOCK)/adder4.log 2>&1; \
+	  status=$$?; grep -E '^(====|rows|  row|router violations|\[ERROR)|Error|DRT-0164' $(BLOCK)/adder4.log; \
+	  grep -A1 'Complete pin access' $(BLOCK)/adder4.log | sed -n 's/.*elapsed time = \([0-9:]*\).*/pin access: \1/p'; \
+	  echo "==== time openroad adder4: $$(( $$(date +%s) - start )) s"; \
+	  if [ $$status -ne 0 ]; then rm -f $@; tail -20 $(BLOCK)/adder4.log; exit $$status; fi
+
+$(BLOCK)/adder4.gds: $(BLOCK)/adder4.odb flow/adder4/stream.py tech/layers.toml
+	$(KLAYOUT_PYTHON) flow/adder4/stream.py --def $(BLOCK)/adder4.def \
+	  --lef $(TECH_LEF) tech/avid_hv_site.lef $(foreach c,$(CELLS),build/cells/$(c).lef) \
+	  --gds $(foreach c,$(CELLS),build/cells/$(c).gds) --layers tech/layers.toml \
+	  --map $(BLOCK)/adder4.map --out $@
+
+$(BLOCK)/timing_tt_025C_3v30.rpt: $(BLOCK)/adder4.odb flow/adder4/timing.tcl flow/adder4/adder4.sdc
+	CORNER=tt_025C_3v30 RC=nom sta -exit flow/adder4/timing.tcl > $@.partial 2>&1 || (cat $@.partial; exit 1)
+	@mv $@.partial $@
+
+$(BLOCK)/timing_ss_100C_3v00.rpt: $(BLOCK)/adder4.odb flow/adder4/timing.tcl flow/adder4/adder4.sdc
+	CORNER=ss_100C_3v00 RC=max sta -exit flow/adder4/timing.tcl > $@.partial 2>&1 || (cat $@.partial; exit 1)
+	@mv $@.partial $@
+
+$(BLOCK)/figures.txt: $(BLOCK)/adder4.odb scripts/block_figures.py
+	python3 scripts/block_figures.py --def $(BLOCK)/adder4.def --tech-lef $(TECH_LEF) \
+	  --lef tech/avid_hv_site.lef $(foreach c,$(CELLS),build/cells/$(c).lef) \
+	  --router-log $(BLOCK)/adder4.log > $@.partial || (cat $@.partial; exit 1)
+	@mv $@.partial $@
+	@cat $@
+
 # ---- model measurements --------------------------------------------------------
 # Benchmarks outside CI; neither gates anything.
 
@@ -97,25 +141,44 @@ fa1-scaling: tool
 
 # ---- tests --------------------------------------------------------------------
 
-test: unit checks signoff-cases signoff
+test: unit block-test checks signoff-cases signoff
 
 unit: cells
 	@start=$$(date +%s); ctest --test-dir build/cmake --output-on-failure -j$(JOBS) && \
 	  $(PYTHON) tests/unit/test_liberty_to_verilog.py && \
 	  $(PYTHON) tests/unit/test_check_figures.py && \
-	  $(KLAYOUT_PYTHON) tests/unit/test_tap_tie.py; \
+	  $(KLAYOUT_PYTHON) tests/unit/test_tap_tie.py && \
+	  $(PYTHON) tests/unit/test_check_sta_arc.py && \
+	  python3 tests/unit/test_block_figures.py; \
 	  status=$$?; echo "==== time unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# the bench on both netlists, the overflow fault, and the row check
+block-test: block
+	@start=$$(date +%s); bash tests/block/run_tb.sh $(BLOCK)/adder4_synth.v && \
+	  bash tests/block/run_tb.sh $(BLOCK)/adder4_routed.v && \
+	  bash tests/block/test_fault.sh && \
+	  openroad -exit -no_init tests/block/test_rows.tcl > $(BLOCK)/test_rows.log 2>&1; \
+	  status=$$?; grep -E '^(ok|FAIL|test_rows)' $(BLOCK)/test_rows.log; \
+	  echo "==== time block tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
 # the project's own figures against a second calculation
-checks: verilog
+checks: verilog block
 	$(PYTHON) scripts/check_specify.py --verilog build/verilog $(TT_LIB)
 	$(PYTHON) scripts/check_figures.py capacitance --liberty $(TT_LIB) --cell inv_1 --pin A \
 	  --cdl cells/inv_1.cdl
 	$(PYTHON) scripts/check_figures.py leakage --liberty $(TT_LIB) --cell inv_1 --when '!A' \
 	  --netlist build/extracted/inv_1.spice --work build/figures
 	$(KLAYOUT_PYTHON) scripts/tap_tie.py build/cells/tap.gds
+	$(PYTHON) scripts/check_figures.py max-capacitance --liberty $(TT_LIB)
+	$(PYTHON) scripts/check_figures.py max-capacitance --liberty $(SS_LIB)
+	$(PYTHON) scripts/check_sta_arc.py --report $(BLOCK)/timing_tt_025C_3v30.rpt \
+	  --section "cin to cout at tt_025C_3v30, nom RC" --instance bit1 --from CIN --to COUT \
+	  --liberty $(TT_LIB) --netlist build/extracted/fa_1.spice --work build/figures/sta_arc_tt
+	$(PYTHON) scripts/check_sta_arc.py --report $(BLOCK)/timing_ss_100C_3v00.rpt \
+	  --section "cin to cout at ss_100C_3v00, max RC" --instance bit1 --from CIN --to COUT \
+	  --liberty $(SS_LIB) --netlist build/extracted/fa_1.spice --work build/figures/sta_arc_ss
 
-signoff: cells lib verilog
+signoff: cells lib verilog block
 	@start=$$(date +%s); signoff run signoff/avid_hv.toml; \
 	  status=$$?; echo "==== time signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -124,4 +187,5 @@ signoff-cases: cases
 	  status=$$?; echo "==== time signoff cases: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
-	rm -rf build/cmake build/cells build/cases build/signoff build/extracted build/lib build/verilog build/figures
+	rm -rf build/cmake build/cells build/cases build/signoff build/extracted build/lib build/verilog build/figures \
+	  build/block build/block_tb

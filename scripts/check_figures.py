@@ -11,7 +11,7 @@ import re
 import subprocess
 import sys
 
-from liberty_to_verilog import Failure, read_liberty, text
+from liberty_to_verilog import Failure, numbers, read_liberty, text
 
 EPSILON_0         = 8.8541878128e-12
 CAPACITANCE_RANGE = (1.0, 1.6)
@@ -401,6 +401,87 @@ def compare_leakage(liberty, simulated):
     return ratio, LEAKAGE_RANGE[0] <= ratio <= LEAKAGE_RANGE[1]
 
 
+# ---- load limits ----------------------------------------------------------------
+# max_capacitance is recomputed from the transition tables: the largest load
+# up to which every arc's rise and fall transition at the slowest input slew
+# stays within default_max_transition.
+
+def table_axes(templates, table, where):
+    name = text(table.args[0]) if table.args else None
+    template = templates.get(name)
+    if template is None:
+        raise Failure(f"{where}: template {name} is not a lu_table_template of the library")
+    axes = {}
+    for index in ("index_1", "index_2"):
+        variable = optional(template, "variable_" + index[-1])
+        points = table.get_attributes(index) or template.get_attributes(index)
+        if not points:
+            raise Failure(f"{where}: has no {index}")
+        axes[variable] = numbers(points[0], f"{where}: {index}")
+    if set(axes) != {"input_net_transition", "total_output_net_capacitance"}:
+        raise Failure(f"{where}: runs over {', '.join(map(str, axes))}, not input slew and load")
+    values = table.get_attributes("values")
+    if len(values) != 1:
+        raise Failure(f"{where}: values are given {len(values)} times, once is needed")
+    rows = [numbers(row, f"{where}: values") for row in values[0]]
+    first = optional(template, "variable_1")
+    slews, loads = axes["input_net_transition"], axes["total_output_net_capacitance"]
+    expected = (len(slews), len(loads)) if first == "input_net_transition" else (len(loads), len(slews))
+    if len(rows) != expected[0] or any(len(row) != expected[1] for row in rows):
+        raise Failure(f"{where}: values do not fill a {expected[0]} x {expected[1]} table")
+    if first != "input_net_transition":
+        rows = [list(column) for column in zip(*rows)]
+    return slews, loads, rows
+
+
+def load_limit(transitions, loads, limit):
+    """Largest load up to which every row of transitions stays within limit,
+    or None when the first load already exceeds it."""
+    best = None
+    for index, load in enumerate(loads):
+        if any(row[index] > limit for row in transitions):
+            break
+        best = load
+    return best
+
+
+def max_capacitance_pins(library, path):
+    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template")
+                 if group.args}
+    limit = number(library, "default_max_transition", path)
+    checked = []
+    for cell in library.get_groups("cell"):
+        cell_name = text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            if optional(pin, "direction") != "output":
+                continue
+            where = f"{path}: cell {cell_name}, pin {text(pin.args[0])}"
+            written = number(pin, "max_capacitance", where)
+            transitions, loads = [], None
+            for timing in pin.get_groups("timing"):
+                for kind in ("rise_transition", "fall_transition"):
+                    tables = timing.get_groups(kind)
+                    if len(tables) != 1:
+                        raise Failure(f"{where}: {len(tables)} {kind} tables in one timing group")
+                    slews, table_loads, rows = table_axes(templates, tables[0], f"{where}, {kind}")
+                    if slews[-1] != limit:
+                        raise Failure(f"{where}, {kind}: top slew {slews[-1]:g} is not "
+                                      f"default_max_transition {limit:g}")
+                    if loads is not None and table_loads != loads:
+                        raise Failure(f"{where}: transition tables differ in their loads")
+                    loads = table_loads
+                    transitions.append(rows[-1])
+            if not transitions:
+                raise Failure(f"{where}: output has no transition table")
+            computed = load_limit(transitions, loads, limit)
+            if computed is None:
+                raise Failure(f"{where}: no load keeps the transition within {limit:g}")
+            checked.append((cell_name, text(pin.args[0]), written, computed))
+    if not checked:
+        raise Failure(f"{path}: holds no output pin")
+    return checked
+
+
 # ---- commands -----------------------------------------------------------------
 
 def kit_file(given, relative):
@@ -473,6 +554,18 @@ def check_leakage(arguments):
     return passed
 
 
+def check_max_capacitance(arguments):
+    library = read_liberty(arguments.liberty)
+    passed = True
+    for cell, pin, written, computed in max_capacitance_pins(library, arguments.liberty):
+        # both come from the printed tables, so they must be equal to print precision
+        equal = math.isclose(written, computed, rel_tol=1e-6)
+        passed = passed and equal
+        print(f"max_capacitance  {cell} pin {pin}   liberty {written:g}   from the tables {computed:g}   "
+              f"{verdict(equal)}")
+    return passed
+
+
 def main():
     parser = argparse.ArgumentParser(description="Check Liberty figures of a cell against a second "
                                                  "calculation.")
@@ -492,10 +585,16 @@ def main():
     leakage.add_argument("--netlist", required=True, help="extracted netlist holding .subckt CELL")
     leakage.add_argument("--models", help=f"corner library (default $PDK_ROOT/{CORNER_LIBRARY})")
     leakage.add_argument("--work", default="build/figures", help="folder for the deck and log")
+
+    max_capacitance = commands.add_parser("max-capacitance",
+                                          help="each output's max_capacitance against its transition tables")
+    max_capacitance.add_argument("--liberty", required=True)
     arguments = parser.parse_args()
 
+    checks = {"capacitance": check_capacitance, "leakage": check_leakage,
+              "max-capacitance": check_max_capacitance}
     try:
-        passed = (check_capacitance if arguments.command == "capacitance" else check_leakage)(arguments)
+        passed = checks[arguments.command](arguments)
     except Failure as error:
         print(f"check_figures.py: {error}", file=sys.stderr)
         return 2

@@ -10,6 +10,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <utility>
 
 #include <toml++/toml.hpp>
 
@@ -475,6 +476,36 @@ void pg_pins(std::ostringstream &out) {
 
 } // namespace
 
+double max_capacitance(const std::string &cell, const std::string &output, const Grid &grid,
+                       const std::vector<Arc> &arcs) {
+    using Table = std::vector<std::vector<double>>;
+    if (grid.slews.empty() || grid.loads.empty())
+        throw CharacteriseError(cell + " pin " + output + ": the grid has no slews or no loads");
+    const std::size_t top = grid.slews.size() - 1;
+    const double limit = grid.slews[top];
+
+    for (std::size_t j = 0; j < grid.loads.size(); ++j)
+        for (const auto &arc : arcs) {
+            if (arc.output != output)
+                continue;
+            const std::pair<const char *, const Table *> edges[] = {{"rise_transition", &arc.rise_transition},
+                                                                    {"fall_transition", &arc.fall_transition}};
+            for (const auto &[edge, values] : edges) {
+                // A NaN fails this test, so a broken point counts as over the limit.
+                double value = values->at(top).at(j);
+                if (value <= limit)
+                    continue;
+                if (j > 0)
+                    return grid.loads[j - 1];
+                throw CharacteriseError(cell + " pin " + output + ": " + edge + " from " + arc.input + " is " +
+                                        number(value) + " ns at the top slew and the smallest load (" +
+                                        number(grid.loads[j]) + " pF), over the limit of " + number(limit) +
+                                        " ns, the top slew");
+            }
+        }
+    return grid.loads.back();
+}
+
 std::string liberty_text(const std::string &library, const Corner &corner, const Grid &grid,
                          const std::vector<CellResult> &cells) {
     std::ostringstream out;
@@ -495,6 +526,7 @@ std::string liberty_text(const std::string &library, const Corner &corner, const
         out << "  slew_lower_threshold_pct_" << edge << " : 20;\n  slew_upper_threshold_pct_" << edge << " : 80;\n";
     }
     out << "  slew_derate_from_library : 1;\n";
+    out << "  default_max_transition : " << number(grid.slews.back()) << ";\n";
     out << "  voltage_map (\"VPWR\", " << number(corner.vdd) << ");\n  voltage_map (\"VPB\", " << number(corner.vdd)
         << ");\n  voltage_map (\"VGND\", 0);\n  voltage_map (\"VNB\", 0);\n";
     out << "  lu_table_template (\"delay_7x7\") {\n    variable_1 : input_net_transition;\n"
@@ -533,6 +565,7 @@ std::string liberty_text(const std::string &library, const Corner &corner, const
         for (const auto &output : cell.outputs) {
             out << "    pin (\"" << output << "\") {\n      direction : \"output\";\n";
             out << "      function : \"" << cell.functions.at(output).text() << "\";\n";
+            out << "      max_capacitance : " << number(max_capacitance(cell.name, output, grid, result.arcs)) << ";\n";
             out << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n";
             for (const auto &arc : result.arcs) {
                 if (arc.output != output)

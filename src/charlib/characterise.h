@@ -109,6 +109,12 @@ CellResult collect(const Plan &plan, const Corner &corner, const Grid &grid,
 
 // ---- Liberty ------------------------------------------------------------------
 
+// Largest load of the grid up to which every arc to the output keeps both
+// transitions at the top slew row within the top slew; table points only,
+// and it stops at the first load that fails. Refused if the first load fails.
+double max_capacitance(const std::string &cell, const std::string &output, const Grid &grid,
+                       const std::vector<Arc> &arcs);
+
 std::string liberty_text(const std::string &library, const Corner &corner, const Grid &grid,
                          const std::vector<CellResult> &cells);
 

@@ -211,7 +211,8 @@ int run_library(const LibraryOptions &options) {
         }
         std::string name = options.library + "__" + corner.name;
         fs::path file = fs::path(options.out) / (name + ".lib");
-        std::ofstream(file.string() + ".partial") << liberty_text(name, corner, grid, results);
+        std::string text = liberty_text(name, corner, grid, results);
+        std::ofstream(file.string() + ".partial") << text;
         fs::rename(file.string() + ".partial", file);
         std::cout << "wrote " << file.string() << "\n";
     }

@@ -1,5 +1,5 @@
 // ============================================================================
-// charlib_test.cpp    arcs, worst side states and refused runs
+// charlib_test.cpp    arcs, worst side states, Liberty limits and refused runs
 // ============================================================================
 #include <gtest/gtest.h>
 
@@ -170,6 +170,103 @@ TEST(ReadValues, GarbledLineIsRefused) {
     EXPECT_EQ(read_values("Circuit: x\navm0_0_0_0_d1 = 1.5e-10 targ= 2e-9\n").at("avm0_0_0_0_d1"), 1.5e-10);
     EXPECT_THROW(read_values("avm0_0_0_0_d1 = failed\n"), CharacteriseError);
     EXPECT_THROW(read_values("avm0_0_0_0_d1 1.5e-10\n"), CharacteriseError);
+}
+
+// ---- max capacitance ---------------------------------------------------------------
+
+namespace {
+
+// An arc to Y with every transition at 0.1 ns but the top slew row, which
+// is given load by load.
+Arc top_row(const std::string &input, const std::vector<double> &rise, const std::vector<double> &fall) {
+    Grid grid = default_grid();
+    std::vector<std::vector<double>> fill(grid.slews.size(), std::vector<double>(grid.loads.size(), 0.1));
+    Arc arc{input, "Y", "negative_unate", fill, fill, fill, fill, fill, fill};
+    arc.rise_transition.back() = rise;
+    arc.fall_transition.back() = fall;
+    return arc;
+}
+
+const std::vector<double> kFast = {1, 1, 1, 1, 1, 1, 1};
+
+} // namespace
+
+TEST(MaxCap, LimitItselfPassesJustPastFails) {
+    Grid grid = default_grid();
+    ASSERT_DOUBLE_EQ(grid.slews.back(), 2.0);
+    std::vector<double> at_limit = {1, 1, 1, 2.0, 2.5, 3, 4}, past_limit = {1, 1, 1, 2.0 + 1e-6, 2.5, 3, 4};
+
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {top_row("A1", at_limit, kFast)}), 0.01);
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {top_row("A1", past_limit, kFast)}), 0.005);
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {top_row("A1", kFast, past_limit)}), 0.005);
+}
+
+TEST(MaxCap, LeastInEitherOrder) {
+    Grid grid = default_grid();
+    std::vector<double> early = {1, 1, 1, 3, 3, 3, 3}, late = {1, 1, 1, 1, 1, 3, 3};
+
+    // two arcs
+    Arc short_reach = top_row("A1", early, kFast), long_reach = top_row("B1", late, late);
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {short_reach, long_reach}), 0.005);
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {long_reach, short_reach}), 0.005);
+
+    // rise against fall of one arc
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {top_row("A1", early, late)}), 0.005);
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {top_row("A1", late, early)}), 0.005);
+
+    // arcs to another output do not count
+    Arc other = top_row("A1", {3, 3, 3, 3, 3, 3, 3}, kFast);
+    other.output = "X";
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {other, long_reach}), 0.02);
+}
+
+TEST(MaxCap, NonMonotonicStopsAtFirstFailure) {
+    Grid grid = default_grid();
+    Arc arc = top_row("B1", {1, 1, 2.5, 1, 1, 1, 1}, kFast);
+    EXPECT_DOUBLE_EQ(max_capacitance("aoi21_1", "Y", grid, {arc}), 0.002);
+}
+
+TEST(MaxCap, NoLoadWithinIsRefused) {
+    Grid grid = default_grid();
+    Arc arc = top_row("B1", kFast, {2.5, 3, 3, 3, 3, 3, 3});
+    try {
+        max_capacitance("aoi21_1", "Y", grid, {top_row("A1", kFast, kFast), arc});
+        FAIL() << "an output over the limit at every load was accepted";
+    } catch (const CharacteriseError &e) {
+        std::string text = e.what();
+        for (const char *part : {"aoi21_1", "pin Y", "B1", "fall_transition", "2.5", "limit of 2 ns"})
+            EXPECT_NE(text.find(part), std::string::npos) << part << " in: " << text;
+    }
+}
+
+// ---- Liberty --------------------------------------------------------------------------
+
+TEST(Liberty, MaxTransitionAndMaxCapacitance) {
+    Grid grid = default_grid();
+    CellResult result;
+    result.cell = aoi21();
+    for (const auto &input : result.cell.inputs) {
+        result.arcs.push_back(top_row(input, kFast, {1, 1, 1, 1, 1, 1.5, 3}));
+        result.capacitance[input] = {0.002, 0.002};
+    }
+    result.leakage.push_back(Leakage{{{"A1", false}, {"A2", false}, {"B1", false}}, 0.5});
+    CellResult tap;
+    tap.cell.name = "tap_1";
+    tap.cell.tap = true;
+
+    std::string text = liberty_text("avid_hv__tt_025C_3v30", tt(), grid, {tap, result});
+    EXPECT_NE(text.find("\n  default_max_transition : 2;\n"), std::string::npos) << text;
+
+    // the only one, in pin Y between its function and its power pins
+    std::size_t pin = text.find("pin (\"Y\")"), line = text.find("max_capacitance : 0.05;\n");
+    ASSERT_NE(pin, std::string::npos) << text;
+    ASSERT_NE(line, std::string::npos) << text;
+    EXPECT_EQ(text.find("max_capacitance"), line);
+    EXPECT_EQ(text.find("max_capacitance", line + 1), std::string::npos);
+    EXPECT_EQ(text.substr(line - 7, 7), "\n      ");
+    EXPECT_LT(pin, line);
+    EXPECT_LT(text.find("      function : ", pin), line);
+    EXPECT_LT(line, text.find("      related_power_pin : ", pin));
 }
 
 // ---- corners ------------------------------------------------------------------------

@@ -15,6 +15,11 @@
 #
 # With the nfet at nf=3 and the pfet at m=2 the pin holds 7.7572 fF. A supply
 # current of 6.88e-12 A at 3.3 V is 0.022704 nW.
+#
+# The load limit tables of nand2_1 run over 0.01, 0.02, 0.05 and 0.1 pF. With
+# default_max_transition at 1.5 ns and a top slew row of 0.3, 0.6, 1.2 and
+# 2.4 ns in every table, 0.05 pF is the largest load that stays within it. One
+# table at 0.3, 1.6, 2.0 and 3.0 ns brings that down to 0.01 pF.
 
 import contextlib
 import io
@@ -135,6 +140,79 @@ def ngspice_output(current=CURRENT, line=None):
             "No. of Data Rows : 1\n"
             f"{printed}\n"
             "Note: Simulation executed from .control section \n")
+
+
+# ---- load limit tables --------------------------------------------------------
+
+MAX_TRANSITION = 1.5
+SLEWS          = (0.1, 0.5, 1.5)
+LOADS          = (0.01, 0.02, 0.05, 0.1)
+LOWER_ROWS     = ((0.2, 0.3, 0.6, 1.1), (0.25, 0.4, 0.8, 1.3))
+TOP_ROW        = (0.3, 0.6, 1.2, 2.4)
+TIGHT_ROW      = (0.3, 1.6, 2.0, 3.0)
+TABLES         = (("A", "rise_transition"), ("A", "fall_transition"),
+                  ("B", "rise_transition"), ("B", "fall_transition"))
+
+LIMITS = string.Template("""\
+library ("limits") {
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1, "pf");
+$default
+  lu_table_template ("slew_3x4") {
+    variable_1 : $variable_1;
+    variable_2 : $variable_2;
+    index_1 ("$index_1");
+    index_2 ("$index_2");
+  }
+
+  cell ("nand2_1") {
+    area : 9.768;
+    pin ("A") { direction : "input"; capacitance : 0.004; }
+    pin ("B") { direction : "input"; capacitance : 0.004; }
+    pin ("Y") {
+      direction : "output";
+      function : "!(A&B)";
+$written
+$timing
+    }
+  }
+}
+""")
+
+
+def joined(values):
+    return ", ".join(map(str, values))
+
+
+def limits_liberty(written=0.05, default=MAX_TRANSITION, tops=None, lower=LOWER_ROWS,
+                   transposed=False, omit=()):
+    # tops maps (related pin, table) to the row at the top slew
+    tops = tops or {}
+    groups = []
+    for related in ("A", "B"):
+        tables = []
+        for kind in ("rise_transition", "fall_transition"):
+            if (related, kind) in omit:
+                continue
+            rows = [*lower, tops.get((related, kind), TOP_ROW)]
+            if transposed:
+                rows = list(zip(*rows))
+            values = ", \\\n                  ".join(f'"{joined(row)}"' for row in rows)
+            tables.append(f'        {kind} ("slew_3x4") {{\n'
+                          f'          values ({values});\n'
+                          f'        }}')
+        groups.append(f'      timing () {{\n        related_pin : "{related}";\n' +
+                      "\n".join(tables) + "\n      }")
+    axes = [("input_net_transition", SLEWS), ("total_output_net_capacitance", LOADS)]
+    if transposed:
+        axes.reverse()
+    return LIMITS.substitute(
+        default="" if default is None else f"  default_max_transition : {default};",
+        written="" if written is None else f"      max_capacitance : {written};",
+        variable_1=axes[0][0], variable_2=axes[1][0],
+        index_1=joined(axes[0][1]), index_2=joined(axes[1][1]), timing="\n".join(groups))
 
 
 # ==============================================================================
@@ -448,6 +526,120 @@ class Leakage(Case):
     def test_corner_library_without_corner_fails(self):
         self.corners.write_text(CORNERS.replace("tt", "ss"))
         self.assertExit(self.leakage(self.off_by(0)), 2, self.corners, ".lib tt")
+
+
+class MaxCapacitance(Case):
+
+    def limits(self, **changes):
+        return self.folder.write("limits.lib", limits_liberty(**changes))
+
+    def check(self, **changes):
+        return run("max-capacitance", "--liberty", self.limits(**changes))
+
+    # ---- bounds ---------------------------------------------------------------
+
+    def test_written_value_from_tables_passes(self):
+        code, output = self.check()
+        self.assertEqual(code, 0, output)
+        self.assertEqual(output.splitlines(),
+                         ["max_capacitance  nand2_1 pin Y   liberty 0.05   from the tables 0.05   pass"])
+
+    def test_transition_at_limit_passes(self):
+        tops = {("A", "rise_transition"): (0.3, 0.6, MAX_TRANSITION, 2.4)}
+        self.assertExit(self.check(tops=tops), 0, "from the tables 0.05", "pass")
+
+    def test_transition_just_past_limit_takes_next_load_down(self):
+        tops = {("A", "rise_transition"): (0.3, 0.6, MAX_TRANSITION + 1e-6, 2.4)}
+        self.assertExit(self.check(tops=tops, written=0.02), 0, "from the tables 0.02", "pass")
+        self.assertExit(self.check(tops=tops), 1, "liberty 0.05   from the tables 0.02", "FAIL")
+
+    def test_load_limit_at_the_ends(self):
+        load_limit = check_figures.load_limit
+        self.assertEqual(load_limit([(0.3, 0.6, 1.5, 2.4)], LOADS, 1.5), 0.05)
+        self.assertEqual(load_limit([(0.3, 0.6, 1.500001, 2.4)], LOADS, 1.5), 0.02)
+        self.assertEqual(load_limit([(0.3, 0.6, 1.2, 1.5)], LOADS, 1.5), 0.1)
+        self.assertIsNone(load_limit([(1.500001, 1.6, 2.0, 3.0)], LOADS, 1.5))
+
+    # ---- tightest table -------------------------------------------------------
+
+    def test_tightest_table_sets_the_limit(self):
+        for table in TABLES:
+            with self.subTest(table=table):
+                self.assertExit(self.check(tops={table: TIGHT_ROW}, written=0.01), 0,
+                                "from the tables 0.01", "pass")
+                self.assertExit(self.check(tops={table: TIGHT_ROW}), 1,
+                                "liberty 0.05   from the tables 0.01", "FAIL")
+
+    def test_tighter_row_wins_in_either_order(self):
+        self.assertEqual(check_figures.load_limit([TOP_ROW, TIGHT_ROW], LOADS, MAX_TRANSITION), 0.01)
+        self.assertEqual(check_figures.load_limit([TIGHT_ROW, TOP_ROW], LOADS, MAX_TRANSITION), 0.01)
+
+    def test_rise_and_fall_tighter_in_turn(self):
+        rise_tight = {("A", "rise_transition"): TIGHT_ROW, ("A", "fall_transition"): (0.3, 0.6, 1.6, 2.4)}
+        fall_tight = {("A", "rise_transition"): (0.3, 0.6, 1.6, 2.4), ("A", "fall_transition"): TIGHT_ROW}
+        for tops in (rise_tight, fall_tight):
+            with self.subTest(tops=tops):
+                self.assertExit(self.check(tops=tops, written=0.01), 0, "from the tables 0.01", "pass")
+
+    def test_rows_below_top_slew_are_not_read(self):
+        lower = ((9.9, 9.9, 9.9, 9.9), (9.9, 9.9, 9.9, 9.9))
+        self.assertExit(self.check(lower=lower), 0, "from the tables 0.05", "pass")
+
+    def test_load_first_template_gives_same_limit(self):
+        self.assertExit(self.check(transposed=True), 0, "from the tables 0.05", "pass")
+        self.assertExit(self.check(transposed=True, tops={("B", "fall_transition"): TIGHT_ROW}), 1,
+                        "from the tables 0.01", "FAIL")
+
+    # ---- disagreement ---------------------------------------------------------
+
+    def test_disagreeing_value_fails(self):
+        for written in (0.1, 0.02):
+            with self.subTest(written=written):
+                path = self.limits(written=written)
+                output = io.StringIO()
+                with contextlib.redirect_stdout(output):
+                    passed = check_figures.check_max_capacitance(mock.Mock(liberty=path))
+                self.assertFalse(passed)
+                self.assertIn(f"liberty {written:g}   from the tables 0.05   FAIL", output.getvalue())
+                self.assertExit(run("max-capacitance", "--liberty", path), 1, "FAIL")
+
+    # ---- unreadable input -----------------------------------------------------
+
+    def test_missing_max_capacitance_fails(self):
+        path = self.limits(written=None)
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path, "pin Y: has no max_capacitance")
+
+    def test_missing_default_max_transition_fails(self):
+        path = self.limits(default=None)
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path,
+                        "has no default_max_transition")
+
+    def test_top_slew_other_than_max_transition_fails(self):
+        path = self.limits(default=2.0)
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path,
+                        "top slew 1.5 is not default_max_transition 2")
+
+    def test_no_load_within_limit_fails(self):
+        path = self.limits(tops={("B", "rise_transition"): (1.6, 2.0, 3.0, 4.0)})
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path,
+                        "no load keeps the transition within 1.5")
+
+    def test_missing_transition_table_fails(self):
+        path = self.limits(omit=[("B", "fall_transition")])
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path,
+                        "0 fall_transition tables in one timing group")
+
+    def test_tables_over_other_loads_fail(self):
+        text = limits_liberty()
+        table = '        fall_transition ("slew_3x4") {\n'
+        path = self.folder.write("loads.lib", text.replace(
+            table, table + '          index_2 ("0.01, 0.02, 0.05, 0.2");\n', 1))
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path,
+                        "transition tables differ in their loads")
+
+    def test_missing_liberty_fails(self):
+        path = self.folder.path / "absent.lib"
+        self.assertExit(run("max-capacitance", "--liberty", path), 2, path, "cannot be read")
 
 
 if __name__ == "__main__":
