@@ -8,7 +8,9 @@ design is carried here as a row. Rows R1 to R14 come from the design review
 made before any cell was drawn, rows C1 to C6 from a second reading after the
 first cells and from review passes over the changes that followed, rows C7 and
 C8 from runs of ``avid cell`` on bad input, rows C9 to C18 from building the
-full cell model and fa_1, and rows C19 on from characterisation. Severity is graded as
+full cell model and fa_1, rows C19 to C22 from characterisation, rows D2 and D5
+from the review of the plan for the block and the own checks, and rows C23 on
+from building the routed block. Severity is graded as
 blocker (every cell fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -65,19 +67,26 @@ the last column says so.
        (nwell.overhang and hvi.overhang), as the kit's hd cells extend their
        nwell. n diffusion keeps 0.21 um from the side edges (ndiff.side).
      - signoff run signoff/avid_hv.toml in CI, drc with each cell between
-       taps passed for inv_1 and tap. Not built yet: the row ends of the
-       routed block, and the relaxed deck, which alone checks hvntm.3.
+       taps passed for every cell, and routed passed Magic's and KLayout's
+       drc on the adder block, whose three rows end at different lengths.
+       Not built yet: the relaxed deck, which alone checks hvntm.3.
    * - R4
      - The first routed block holds only the central cells, because fill_1 is
        drawn only after they route. A one-site gap between placed cells
        breaks hvi.2a, hvntm.2 and nwell.2a.
      - blocker (order of work)
-     - The block's Tcl will pack the central cells in abutted rows with a tap
-       at each row end and taps at most 28 um apart, and will fail if any gap
-       remains. Normal placement and filler insertion take over once fill_1
-       is drawn.
-     - Not built yet: the routed block, its Tcl and signoff routed on the
-       central cells.
+     - flow/adder4/adder4.tcl packs every row: cells abutted in a computed
+       order, a tap at each end, rows flipped in turn, each row ending at its
+       last cell, and a tap before any cell that would put more than 60
+       sites between two taps (see D2). It then checks every row and stops
+       on a gap, an overlap, a longer stretch or a row that does not begin
+       and end with a tap. Normal placement and filler insertion take over
+       once fill_1 is drawn.
+     - ``make block`` in CI; tests/block/test_rows.tcl (``make
+       block-test``), which shows a gap of one site, an overlap of one site,
+       61 sites between taps and a row without an end tap refused; signoff
+       run signoff/avid_hv.toml, routed passed (drc clean, lvs of 194
+       devices).
    * - R5
      - At w = 0.42 um a one-cut S/D slot is 0.32 um wide against 0.68 um for
        two cuts side by side. A model that minimises width takes the single
@@ -461,3 +470,79 @@ the last column says so.
      - minor
      - The test puts the key before the table.
      - FullModel.UnsatCoreNamesThePin.
+   * - D2
+     - A rule of "no point more than 15 um from a tap" admits tap, fa_1,
+       inv_1, tap (61 sites). Magic measures LU.2 and LU.3 from the tap's
+       licon centres, 0.42 um (n-tap) and 0.60 um (p-tap) inside the tap, so
+       fa_1's diffusion at x = 14.64 um lies 15.06 and 15.24 um from them and
+       the block's drc fails.
+     - major
+     - At most 2 (15 - 0.60) / 0.48 = 60 sites of cells stand between two
+       taps (max_stretch_sites in flow/adder4/rows.tcl). The packing puts a
+       tap before any cell that would pass that, and the row check refuses
+       a longer stretch.
+     - tests/block/test_rows.tcl: tap, fa_1, inv_1, tap and fourteen inv_1
+       with one nand2_1 (both 61 sites) refused, fifteen inv_1 (60 sites)
+       accepted; signoff routed, Magic drc clean on the block.
+   * - D5
+     - conb_1 can never enter the routed block, which signoff's routed check
+       needs, while the block has no constant and no cell is placed without a
+       function. Rewriting the flags cannot choose ABC's cells either: mapped
+       as one piece, the overflow XOR became nand2_1 and inv_1 only, and
+       aoi21_1 was left out.
+     - major (order of work)
+     - The overflow flag is split into two submodules kept apart in
+       synthesis (keep_hierarchy): !(c3 | c4), and !((c3 & c4) | both_low),
+       which ABC maps to one aoi21_1. synth.ys asserts that inv_1,
+       nand2_1, aoi21_1 and the four fa_1 are all in the netlist. Once
+       conb_1 is drawn it ties bit 0's carry in low through hilomap, and the
+       block computes a + b, since fa_1, instantiated by name, keeps the
+       constant unfolded.
+     - ``make block`` (the select asserts of flow/adder4/synth.ys); signoff
+       routed, uses/aoi21_1 passed. Not built yet: conb_1 and the tied carry
+       in, listed as release:cell:conb_1.
+   * - C23
+     - Yosys's ``abc -liberty`` stopped with "ABC failed with status B" on the
+       project's Liberty. ABC's default mapper (&nf) crashes on a library
+       that has no buffer cell.
+     - major
+     - synth.ys gives ABC a script of its own that ends in the classic
+       ``map`` instead of &nf.
+     - ``make block``, the synthesis step.
+   * - C24
+     - ``extract_parasitics -lef_rc`` in OpenROAD 26Q2 still asks for an
+       extraction rules file and stops (RCX-0468), so the block had no
+       parasitics from its routed wires.
+     - minor
+     - The Tcl extracts with the kit's OpenRCX rules in libs.tech/openlane,
+       nominal for tt and maximum for ss.
+     - ``make block``; check_sta_arc.py in ``make checks`` compares the
+       timed CIN to COUT arc of bit1 with ngspice within 10 %.
+   * - C25
+     - ``avid lib`` opened the .lib.partial file before the Liberty text was
+       made, so an error in the writer (such as an output whose slew passes
+       the top index at the smallest load, now refused while max_capacitance
+       is computed) left an empty .lib.partial behind.
+     - minor
+     - The text is made first and written after.
+     - MaxCap.NoLoadWithinIsRefused (the refusal); the write order was read,
+       not tested.
+   * - C26
+     - The first forms of the block's figure scripts, run against their own
+       tests, counted a generated via with no ROWCOL as multi-cut, stopped
+       with a Python traceback on a garbled DEF point, and passed an OpenSTA
+       report with a garbled number on a pin row away from the timed arc.
+     - minor
+     - A generated via with no ROWCOL counts one cut, unreadable points and
+       pin rows are refused by name, and the arc check requires ns and pF
+       units in the Liberty.
+     - tests/unit/test_block_figures.py and test_check_sta_arc.py.
+   * - C27
+     - The block's 113 signal vias are single-cut, from the technology LEF's
+       default vias, while the library draws two cuts wherever a second fits.
+     - minor
+     - None in this release. The two-cut rule is the library's, for what
+       ``avid`` draws, and the detailed router has no step here that adds a
+       second cut to a routed via. The README gives the count.
+     - build/block/figures.txt (``make block``), which counts single-cut and
+       multi-cut vias.

@@ -7,7 +7,6 @@
 
 import argparse
 import collections
-import math
 import pathlib
 import re
 import sys

@@ -371,18 +371,20 @@ def supply_current(output, log):
     return current
 
 
-def run_ngspice(deck, work):
+def ngspice_output(deck, work, stem):
+    """Runs STEM.sp in its own folder with one thread, and returns what
+    ngspice printed and the path of the log that holds it."""
     work = pathlib.Path(work)
-    log = work / "leakage.log"
+    log = work / f"{stem}.log"
     try:
         work.mkdir(parents=True, exist_ok=True)
         (work / ".spiceinit").write_text("set num_threads=1\n")
-        (work / "leakage.sp").write_text(deck)
+        (work / f"{stem}.sp").write_text(deck)
     except OSError as error:
         raise Failure(f"{error.filename}: cannot be written ({error.strerror})")
 
     try:
-        result = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=work, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=work, capture_output=True,
                                 text=True)
     except FileNotFoundError:
         raise Failure("ngspice: not found on PATH")
@@ -393,7 +395,11 @@ def run_ngspice(deck, work):
         raise Failure(f"{log}: cannot be written ({error.strerror})")
     if result.returncode != 0:
         raise Failure(f"{log}: ngspice exited with status {result.returncode}")
-    return supply_current(output, log)
+    return output, log
+
+
+def run_ngspice(deck, work):
+    return supply_current(*ngspice_output(deck, work, "leakage"))
 
 
 def compare_leakage(liberty, simulated):

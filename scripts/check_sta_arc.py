@@ -10,13 +10,13 @@ import itertools
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import sympy
 
 from check_figures import (CORNER_LIBRARY, SUPPLY_NETS, capacitance_farads, find_cell, kit_file,
-                           netlist_ports, number, optional, process_corner, spice_lines, verdict)
+                           netlist_ports, ngspice_output, number, optional, process_corner,
+                           spice_lines, verdict)
 from liberty_to_verilog import Failure, read_liberty, text, time_scale, translate
 
 BOUND   = 0.10
@@ -205,25 +205,7 @@ def read_delays(output, count, log):
 
 
 def run(deck, count, work):
-    work = pathlib.Path(work)
-    log = work / "arc.log"
-    try:
-        work.mkdir(parents=True, exist_ok=True)
-        (work / ".spiceinit").write_text("set num_threads=1\n")
-        (work / "arc.sp").write_text(deck)
-    except OSError as error:
-        raise Failure(f"{error.filename}: cannot be written ({error.strerror})")
-    try:
-        result = subprocess.run(["ngspice", "-b", "arc.sp"], cwd=work, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise Failure("ngspice: not found on PATH")
-    output = result.stdout + result.stderr
-    try:
-        log.write_text(output)
-    except OSError as error:
-        raise Failure(f"{log}: cannot be written ({error.strerror})")
-    if result.returncode != 0:
-        raise Failure(f"{log}: ngspice exited with status {result.returncode}")
+    output, log = ngspice_output(deck, work, "arc")
     return read_delays(output, count, log)
 
 

@@ -48,10 +48,10 @@ On a fresh machine, two commands set up and run everything:
 
 ```
 make          # installs what is missing, builds avid, draws every cell
-make test     # unit tests, characterisation, Verilog, own checks, then signoff run signoff/avid_hv.toml
+make test     # characterisation, Verilog, routed block, unit and block tests, own checks, then signoff run signoff/avid_hv.toml
 ```
 
-`make` installs the Debian packages it needs (apt-get, so it runs as root) and, into build/venv, the pinned z3-solver wheel, whose headers and library `avid` is built against, and liberty-parser for the Verilog writer. `make test` extracts the cells, characterises them at both corners (section 4), writes the Verilog models, runs the unit tests and `make checks`, and ends with the sign-off. `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
+`make` installs the Debian packages it needs (apt-get, so it runs as root) and, into build/venv, the pinned z3-solver wheel, whose headers and library `avid` is built against, and liberty-parser for the Verilog writer. `make test` extracts the cells, characterises them at both corners (section 4), writes the Verilog models, builds the routed adder block (section 5), runs the unit tests, the block tests and `make checks`, and ends with the sign-off. `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
 
 A single cell is drawn with:
 
@@ -120,6 +120,8 @@ The Liberty files follow the conventions listed below.
 
 The slew index runs from the sharpest edge in the library (inv_1 falling into 1 fF, 26 ps at tt) to 2 ns. Every output slew at loads up to 0.05 pF lies inside it at both corners (the slowest is aoi21_1 rising from B1, 1.67 ns at ss), and only the 0.1 pF column of the slowest arcs runs past it, to 3.0 ns at ss. The load index runs from a pin on a short net (1 fF) to 0.1 pF. One input of inv_1, nand2_1 or aoi21_1 is 4.3 to 4.6 fF, fa_1's CIN is 12 fF, and its A and B are 25 and 28 fF, so a net of the adder block with a few pins and its met1 stays within the middle of the range.
 
+Each output pin carries max_capacitance, the largest load of the index at which the output slew of every arc to it, rising and falling, stays within the top slew index (2 ns) when the input slew is 2 ns. The library's default_max_transition is that top index, so OpenSTA and OpenROAD hold every net of a block inside the tables. At both corners max_capacitance is 0.05 pF for aoi21_1 and both fa_1 outputs and 0.1 pF for inv_1, and nand2_1 has 0.1 pF at tt and 0.05 pF at ss.
+
 `make verilog` writes build/verilog/CELL.v from the tt Liberty with scripts/liberty_to_verilog.py, which reads Liberty through the liberty-parser package. Each model gives the function as a continuous assignment and a specify block whose delays are the tt cell_rise and cell_fall at the fourth of the seven points on both axes (0.25 ns and 0.01 pF). The tap's module has its supply ports only. `make views` copies both Liberty files to views/lib and the models to views/verilog, where signoff's rebuilt check holds them equal to a fresh build. A run of `avid lib tt` with the FMA and AVX code paths of the C library switched off (GLIBC_TUNABLES) wrote the same file byte for byte, so the committed Liberty does not depend on the CPU's maths routines.
 
 ### 4.1 Figures at tt
@@ -153,10 +155,83 @@ signoff's logic, liberty and arcs checks simulate the cells again. The figures t
 | inv_1 A capacitance | gate area (n 0.75 by 0.5 um, p 1.5 by 0.5 um) times the oxide capacitance of the models' toxe and epsrox (scripts/check_figures.py) | 1.0 to 1.6 times | 4.43 fF against 3.32 fF, 1.33 times |
 | inv_1 leakage with A low | an ngspice operating point of the extracted netlist | within 5 % | 0.02272 nW both |
 | tap well ties | resistance of the licons, mcons and li1 between each tap and its rail, from the kit's Magic extraction values (scripts/tap_tie.py) | 250 mV at 1 mA | VPB 19.9 mV, VNB 207.2 mV |
+| max_capacitance of every output, both corners | the largest load read again from the transition tables by scripts/check_figures.py (max-capacitance), apart from the writer in `avid lib` | equal | 10 pins equal |
 
 The tap has no logic, and sign-off judges it by benches/tap.sp, which drives 1 mA into VPB and into VNB on the extracted netlist. That netlist loses the tie between each well and its rail, so the bench reads an open tie, and the tap_tie check stands in. Both are listed in signoff/pending.
 
-## 5. Sign-off
+## 5. Routed block
+
+`make block` takes flow/adder4, a 4-bit ripple adder of four fa_1 with zero and overflow flags, from RTL to a routed GDS, which signoff's routed check judges (section 6). Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| a[3:0], b[3:0] | input | operands |
+| cin | input | carry in |
+| sum[3:0] | output | a + b + cin, low four bits |
+| cout | output | carry out |
+| zero | output | sum is 0 |
+| overflow | output | two's-complement overflow: the carry into bit 3 differs from cout |
+
+### 5.1 Synthesis
+
+The four fa_1 are instantiated by name and chained through their carries, because a mapper does not use a two-output cell. flow/adder4/synth.ys maps the flags with Yosys onto the tt Liberty and writes build/block/adder4_synth.v. ABC's default mapper (&nf) crashes on a library with no buffer cell, so the script runs ABC's classic `map` in its place. Mapped as one piece, the overflow XOR becomes nand2_1 and inv_1 only, and aoi21_1 would be left out of the block. Overflow is therefore split into two submodules kept apart in synthesis (keep_hierarchy): both_low = !(c3 | c4), which maps to three inv_1 and one nand2_1, and overflow = !((c3 & c4) | both_low), which maps to one aoi21_1. The zero flag maps to seven inv_1 and three nand2_1. The netlist is flattened after mapping and holds 4 fa_1, 10 inv_1, 4 nand2_1 and 1 aoi21_1. The carry in stays a port until conb_1 is drawn to tie it.
+
+### 5.2 Placement and routing
+
+flow/adder4/adder4.tcl runs OpenROAD with no flow platform. It reads the kit's hd technology LEF for layers and vias, tech/avid_hv_site.lef, the cell LEFs of build/cells and the tt Liberty. Until fill_1 is drawn, a gap of one site between cells breaks hvi.2a, hvntm.2 and nwell.2a, so every row is packed: cells abutted, a tap at each end, rows flipped in turn, and each row ending at its last cell. Magic measures the latch-up distance (LU.2, LU.3) from a tap's licon centres, which lie up to 0.60 um inside the tap, and every diffusion must lie within 15 um of one. At most 60 sites of cells (28.8 um) may therefore stand between two taps, and the Tcl places a tap before any cell that would pass that. It then checks every row and stops with a message on a gap, an overlap, a stretch over 60 sites, or a row that does not begin and end with a tap. tests/block/test_rows.tcl shows each of these refused, tap, fa_1, inv_1, tap (61 sites) among them, and shows tap, fa_1, tap and fifteen inv_1 between two taps (60 sites) accepted.
+
+The rows are listed below. Each pair of fa_1 fills an unflipped row, so every fa_1 has the same orientation and offset to the tracks. The flag cells take the flipped row between, ordered three times over by the mean position of each cell's neighbours.
+
+| Row | Orientation | Sites | Cells |
+|---|---|---|---|
+| 0 | R0 | 126 | tap, bit0, tap, bit1, tap |
+| 1 | MX | 80 | tap, 13 flag cells (56 sites), tap, 2 flag cells (12 sites), tap |
+| 2 | R0 | 126 | tap, bit2, tap, bit3, tap |
+
+li1, met1 and met2 tracks follow tech/template.toml, at x = 0.24 + 0.48 k um and y = 0.185 + 0.37 k um, so every pin lies on a crossing and met2 runs on the 0.48 um site grid. met3 to met5 keep the technology LEF's pitches. At the LEF's met2 pitch of 0.46 um each fa_1 at another offset to the tracks would need a pin access of its own, about 25 s each. On the site grid the router finds 6 distinct instances (fa_1 and the tap unflipped, the tap and the three flag cells flipped), and pin access took 21 s on two threads and 26 s under `taskset -c 0,1`.
+
+VPWR and VPB join one net, and VGND and VNB the other. pdngen lays met1 rails 0.48 um wide along every row edge across the core and two met4 straps 1.6 um wide for each net, joined to the rails by via stacks of four or five cuts a level. The straps reach the die edges, where the supply pins lie. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the left edge. Global and detailed routing use met1 to met3 (set_routing_layers), li1 stays inside the cells, and the router reaches li1 pins through single-cut L1M1_PR_MR vias. The detailed router reached zero violations in its fourth iteration (17, 9, 1, 0). The Tcl writes build/block/adder4.odb, adder4.def and adder4_routed.v, and SPEF files from OpenRCX with the kit's nominal and maximum rules (rules.openrcx.sky130A.nom.calibre and .max.calibre in libs.tech/openlane). flow/adder4/stream.py writes build/block/adder4.gds with KLayout from the DEF and the cells' GDS, through a layer map that it writes from tech/layers.toml.
+
+### 5.3 Figures
+
+The figures below are from `make block` on this commit. scripts/block_figures.py reads them from the DEF into build/block/figures.txt.
+
+| Figure | Value |
+|---|---|
+| cells | 4 fa_1, 10 inv_1, 4 nand2_1, 1 aoi21_1, 9 tap |
+| die | 70.08 by 20.35 um, 1426.13 um2 |
+| core, 3 rows of 126 sites | 60.48 by 12.21 um, 738.46 um2 |
+| cell area, taps included | 648.60 um2 |
+| utilisation | 87.8 % |
+| signal wire | 520.7 um (met1 302.7, met2 149.0, met3 69.0) |
+| signal vias | 113, all single-cut (42 li1-met1, 59 met1-met2, 12 met2-met3) |
+| supply wire | 348.3 um (met1 rails 241.9, met4 straps 81.4, via pads on met2 and met3 24.9) |
+| supply vias | 24, all multi-cut arrays |
+| router violations | 0 |
+
+The core area is 3 x 126 x 0.48 x 4.07 um = 738.46 um2, and the cell area 4 x 111.36 + 10 x 7.8144 + 4 x 9.768 + 15.6288 + 9 x 7.8144 = 648.60 um2, as the script gives. The script also holds the DEF's signal wire and via count to the router's own summary (520 um and 113 vias), and fails on a difference. The router's signal vias are single-cut. The library's rule of two cuts wherever a second fits holds for what `avid` draws, and no router step here adds a second cut to a routed via.
+
+### 5.4 Timing
+
+flow/adder4/timing.tcl reads the routed netlist into OpenSTA with the SPEF of its routed wires: nominal RC with the tt Liberty and maximum RC with the ss Liberty. flow/adder4/adder4.sdc gives every input a slew of 0.25 ns and every output a load of 0.01 pF. The block has no clock, so its paths are reported unconstrained. The table gives the figures of build/block/timing_tt_025C_3v30.rpt and timing_ss_100C_3v00.rpt from `make block`.
+
+| Path | tt_025C_3v30, nominal RC | ss_100C_3v00, maximum RC |
+|---|---|---|
+| longest: b[0] through the carries of bits 0 to 2 and SUM of bit 3 to zero | 2.949 ns | 4.235 ns |
+| cin to cout | 1.686 ns | 2.432 ns |
+| CIN to COUT of bit0, bit1, bit2, bit3 (rising) | 347, 374, 469, 493 ps | 470, 544, 683, 730 ps |
+
+Each bit's carry delay lies above the 274 ps that the Liberty gives at 0.25 ns and 0.01 pF, because each COUT drives the next fa_1's CIN (12 fF) and reaches it with a slew of 0.4 to 0.6 ns at tt. The COUT of bit2 also drives the overflow logic (27.5 fF in all). No net breaks max_transition or max_capacitance at either corner, and the run fails if one does. The closest is bit2/COUT at 0.03 pF against 0.05 pF.
+
+scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 from each report, with the input slew and load that the report gives, and runs ngspice on the extracted fa_1 in the two side states in which CIN moves COUT (A differs from B). The slowest must lie within 10 % of the report. At tt the report gives 374.4 ps against 367.8 ps from ngspice (+1.8 %), and at ss 543.9 ps against 539.9 ps (+0.7 %).
+
+### 5.5 Function and sign-off
+
+tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. `make block-test` runs the bench on both netlists, the fault and the row tests.
+
+`signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` took 31 s on two cores (`taskset -c 0,1`), 29 s of it in OpenROAD.
+
+## 6. Sign-off
 
 `signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
 
@@ -164,7 +239,7 @@ A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults o
 
 The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must fail. One swaps the A1 and B1 labels of aoi21_1 (tests/faults/aoi21_pin_swap.py). The other removes the licons that tie one CIN column of fa_1's muxes to li1, so that the mux's select gates float (tests/faults/fa1_select_cut.py).
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -172,8 +247,9 @@ The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must 
 | tech | template.toml, rules.toml, layers.toml and the SITE LEF |
 | cells | NAME.cdl (hand-written schematic) and NAME.cell (layout source) |
 | views | committed LEF, CDL, Liberty and Verilog views |
+| flow | the adder block: RTL, Yosys script, OpenROAD and OpenSTA Tcl, SDC and the GDS streaming script |
 | signoff | sign-off configuration, locked limits and the pending list |
 | benches | ngspice benches: the tap bench and the fa_1 schematic design run |
-| scripts | dependency installer, Verilog writer and the project's own checks |
-| tests | unit tests, their input cases and the planted faults |
+| scripts | dependency installer, Verilog writer, the project's own checks and the block's figures |
+| tests | unit tests, the block's bench and row tests, their input cases and the planted faults |
 | doc | design review table, model scaling record and the fa_1 design run |
