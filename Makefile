@@ -157,6 +157,7 @@ block-test: block
 	@start=$$(date +%s); bash tests/block/run_tb.sh $(BLOCK)/adder4_synth.v && \
 	  bash tests/block/run_tb.sh $(BLOCK)/adder4_routed.v && \
 	  bash tests/block/test_fault.sh && \
+	  bash tests/block/test_synth_cells.sh && \
 	  openroad -exit -no_init tests/block/test_rows.tcl > $(BLOCK)/test_rows.log 2>&1; \
 	  status=$$?; grep -E '^(ok|FAIL|test_rows)' $(BLOCK)/test_rows.log; \
 	  echo "==== time block tests: $$(( $$(date +%s) - start )) s"; exit $$status

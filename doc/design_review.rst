@@ -498,9 +498,12 @@ the last column says so.
        conb_1 is drawn it ties bit 0's carry in low through hilomap, and the
        block computes a + b, since fa_1, instantiated by name, keeps the
        constant unfolded.
-     - ``make block`` (the select asserts of flow/adder4/synth.ys); signoff
-       routed, uses/aoi21_1 passed. Not built yet: conb_1 and the tied carry
-       in, listed as release:cell:conb_1.
+     - ``make block`` (the select asserts of flow/adder4/synth.ys);
+       tests/block/test_synth_cells.sh, which writes overflow as one XOR
+       (tests/faults/adder4_overflow_one_piece.patch) and requires synthesis
+       to stop on the missing aoi21_1; signoff routed, uses/aoi21_1 passed.
+       Not built yet: conb_1 and the tied carry in, listed as
+       release:cell:conb_1.
    * - C23
      - Yosys's ``abc -liberty`` stopped with "ABC failed with status B" on the
        project's Liberty. ABC's default mapper (&nf) crashes on a library

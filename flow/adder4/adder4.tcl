@@ -10,8 +10,7 @@ set tech_lef  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_f
 set liberty   build/lib/avid_hv__tt_025C_3v30.lib
 set netlist   $out/adder4_synth.v
 set tap_name  tap
-# Two threads on every machine, so that the router's result does not depend
-# on the core count.
+# two threads, as on the 2-core CI machine
 set threads   2
 set template  [read_template tech/template.toml]
 set started   [clock milliseconds]

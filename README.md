@@ -227,7 +227,7 @@ scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 fr
 
 ### 5.5 Function and sign-off
 
-tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. `make block-test` runs the bench on both netlists, the fault and the row tests.
+tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. tests/block/test_synth_cells.sh writes overflow as one XOR instead (tests/faults/adder4_overflow_one_piece.patch), and requires synthesis to stop because aoi21_1 is missing from the netlist. `make block-test` runs the bench on both netlists, both faults and the row tests.
 
 `signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` took 31 s on two cores (`taskset -c 0,1`), 29 s of it in OpenROAD.
 
