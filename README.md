@@ -188,7 +188,7 @@ The rows are listed below. Each pair of fa_1 fills an unflipped row, so every fa
 | 1 | MX | 80 | tap, 13 flag cells (56 sites), tap, 2 flag cells (12 sites), tap |
 | 2 | R0 | 126 | tap, bit2, tap, bit3, tap |
 
-li1, met1 and met2 tracks follow tech/template.toml, at x = 0.24 + 0.48 k um and y = 0.185 + 0.37 k um, so every pin lies on a crossing and met2 runs on the 0.48 um site grid. met3 to met5 keep the technology LEF's pitches. At the LEF's met2 pitch of 0.46 um each fa_1 at another offset to the tracks would need a pin access of its own, about 25 s each. On the site grid the router finds 6 distinct instances (fa_1 and the tap unflipped, the tap and the three flag cells flipped), and pin access took 21 s on two threads and 26 s under `taskset -c 0,1`.
+li1, met1 and met2 tracks follow tech/template.toml, at x = 0.24 + 0.48 k um and y = 0.185 + 0.37 k um, so every pin lies on a crossing and met2 runs on the 0.48 um site grid. met3 to met5 keep the technology LEF's pitches. At the LEF's met2 pitch of 0.46 um each fa_1 at another offset to the tracks would need a pin access of its own, about 25 s each. On the site grid the router finds 6 distinct instances (fa_1 and the tap unflipped, the tap and the three flag cells flipped), and pin access took 21 s on two threads of an 8-core machine, 26 s under `taskset -c 0,1`, and 33 s in the CI job of a clean clone under `taskset -c 0,1`.
 
 VPWR and VPB join one net, and VGND and VNB the other. pdngen lays met1 rails 0.48 um wide along every row edge across the core and two met4 straps 1.6 um wide for each net, joined to the rails by via stacks of four or five cuts a level. The straps reach the die edges, where the supply pins lie. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the left edge. Global and detailed routing use met1 to met3 (set_routing_layers), li1 stays inside the cells, and the router reaches li1 pins through single-cut L1M1_PR_MR vias. The detailed router reached zero violations in its fourth iteration (17, 9, 1, 0). The Tcl writes build/block/adder4.odb, adder4.def and adder4_routed.v, and SPEF files from OpenRCX with the kit's nominal and maximum rules (rules.openrcx.sky130A.nom.calibre and .max.calibre in libs.tech/openlane). flow/adder4/stream.py writes build/block/adder4.gds with KLayout from the DEF and the cells' GDS, through a layer map that it writes from tech/layers.toml.
 
@@ -229,7 +229,7 @@ scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 fr
 
 tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. tests/block/test_synth_cells.sh writes overflow as one XOR instead (tests/faults/adder4_overflow_one_piece.patch), and requires synthesis to stop because aoi21_1 is missing from the netlist. `make block-test` runs the bench on both netlists, both faults and the row tests.
 
-`signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` took 31 s on two cores (`taskset -c 0,1`), 29 s of it in OpenROAD.
+`signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` took 31 s on two cores (`taskset -c 0,1`), 29 s of it in OpenROAD, and 40 s in the CI job of a clean clone on two cores, whose whole run took 869 s.
 
 ## 6. Sign-off
 
