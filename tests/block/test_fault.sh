@@ -12,25 +12,10 @@ fail() {
   exit 1
 }
 
-# ---- scratch root -------------------------------------------------------------
-# The copy keeps the flow's relative paths, so synth.ys runs there unchanged.
-# It is left behind on failure for a look at its logs.
-
-[ -f "$fault" ] || fail "no patch at $fault"
-[ -d "$root/build/lib" ] || fail "no Liberty at $root/build/lib (make lib)"
-mkdir -p "$root/build/block_tb" || fail "cannot make $root/build/block_tb"
-scratch=$(mktemp -d "$root/build/block_tb/fault.XXXXXX") || fail "mktemp failed"
-
-mkdir -p "$scratch/flow" "$scratch/build/block"
-cp -r "$root/flow/adder4" "$scratch/flow/adder4" || fail "copy of flow/adder4 failed"
-ln -s "$root/build/lib" "$scratch/build/lib"
-
 # ---- faulty netlist -----------------------------------------------------------
 
-patch -p1 --batch --forward -d "$scratch" < "$fault" > "$scratch/patch.log" 2>&1 || {
-  cat "$scratch/patch.log" >&2
-  fail "$(basename "$fault") does not apply to flow/adder4 (see $scratch)"
-}
+source "$root/tests/block/patched_copy.sh"
+patched_copy "$fault" fault
 
 start=$(date +%s%N)
 (cd "$scratch" && TMPDIR=/tmp yosys -q -s flow/adder4/synth.ys) > "$scratch/synth.log" 2>&1 || {
