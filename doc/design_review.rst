@@ -10,7 +10,8 @@ first cells and from review passes over the changes that followed, rows C7 and
 C8 from runs of ``avid cell`` on bad input, rows C9 to C18 from building the
 full cell model and fa_1, rows C19 to C22 from characterisation, rows D2 and D5
 from the review of the plan for the block and the own checks, and rows C23 on
-from building the routed block. Severity is graded as
+from building the routed block and from running ``make`` and ``make test`` on
+a fresh clone. Severity is graded as
 blocker (every cell fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -549,3 +550,52 @@ the last column says so.
        second cut to a routed via. The README gives the count.
      - build/block/figures.txt (``make block``), which counts single-cut and
        multi-cut vias.
+   * - C29
+     - On a fresh clone, ``make`` and then ``make test``, the two commands of
+       the README, stopped in block-test with "run_tb: no cell models at
+       build/verilog (make verilog)". block-test depended only on the block,
+       and ``make test`` reached it before checks had built the Verilog
+       models. The CI job passed, because .ci/run made tool, cells, extract,
+       lib, verilog and block before ``make test``.
+     - minor
+     - Every target lists the files that its recipe reads as prerequisites:
+       built files, stamps of the extract, lib and Verilog steps, sources,
+       test inputs and the kit's files. One run of ``avid``, Yosys or
+       OpenROAD that writes several files is one grouped target. Every step
+       prints its own "==== time" line, and .ci/run runs only ``make`` and
+       ``make test`` after the Debian packages.
+     - ``make`` and then ``make test`` as root with an empty HOME on a fresh
+       clone under ``taskset -c 4-7``: exit status 0 for both (102 s and
+       450 s), the sign-off ending SIGNOFF OPEN. ``make -n test`` after
+       ``make`` listed every step from the unit tests' build to the
+       sign-off. .ci/run on a second fresh clone in the same way: exit
+       status 0 in 562 s. ``make -j4`` and ``make -j4 test`` on a third:
+       exit status 0 for both (74 s and 333 s).
+   * - C30
+     - Nothing showed that flow/adder4/timing.tcl stops on a limit. Its new
+       test found three gaps: a load 0.1 fF past the max_capacitance of
+       bit3/COUT passed, because OpenSTA leaves an excess under 1 fF out of
+       its count; an input slew of 5 ns on cin passed, because OpenSTA holds
+       only output pins to default_max_transition; and a SPEF cut before its
+       tenth net passed, its missing nets timed with no wire.
+     - major
+     - timing.tcl sets the Liberty's default_max_transition on the design,
+       stops on a negative worst slack of either check as well as on a
+       count, and stops unless every driver but VPWR and VGND has
+       parasitics.
+     - tests/block/test_limits.sh in ``make block-test``: a load and an input
+       slew one step either side of each limit at tt, with the routed net's
+       own load read back from OpenSTA, and a missing, garbled or cut SPEF,
+       a missing Liberty and one without default_max_transition. Against
+       the former timing.tcl, 6 of its 11 cases failed.
+   * - C31
+     - KLayout warned "No mapping for purpose 'OUTLINE'" while streaming the
+       block, and build/block/adder4.gds had no boundary.
+     - minor
+     - stream.py writes a DIEAREA line with the kit's prBoundary
+       (boundary = [235, 4] in tech/layers.toml) into the layer map, and
+       stops unless the top cell then holds one box on that layer.
+     - tests/unit/test_stream.py. On the built block the box is
+       (0, 0) to (70.08, 20.35) um, equal to the DEF's DIEAREA, and
+       ``signoff run signoff/avid_hv.toml --only routed`` passed routed,
+       8 of 8 items.

@@ -3,7 +3,8 @@
 # stream.py         GDS of the routed block from its DEF and cell layouts
 # ==============================================================================
 # Run with the Python that has KLayout's module ($PYTHON_EXE). Exit status 1
-# means a file was missing or unreadable, or a placed cell had no layout.
+# means a file was missing or unreadable, a placed cell had no layout, or the
+# die area did not come through as one box on the boundary layer.
 
 import argparse
 import pathlib
@@ -26,21 +27,32 @@ class StreamError(Exception):
 
 # ---- layer map ------------------------------------------------------------------
 
-def layer_map(layers_toml):
-    """LEF/DEF layer map text from the kit's numbers in tech/layers.toml."""
+def read_layers(layers_toml):
     try:
-        layers = tomllib.loads(pathlib.Path(layers_toml).read_text())
+        return tomllib.loads(pathlib.Path(layers_toml).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StreamError(f"{layers_toml}: {error}")
 
+
+def layer_number(layers, layers_toml, group, name):
+    try:
+        layer, datatype = layers[group][name]
+    except (KeyError, TypeError, ValueError):
+        raise StreamError(f"{layers_toml}: no [layer, datatype] for {group}.{name}")
+    if not all(isinstance(value, int) and value >= 0 for value in (layer, datatype)):
+        raise StreamError(f"{layers_toml}: {group}.{name} is not two whole numbers")
+    return layer, datatype
+
+
+def layer_map(layers_toml):
+    """LEF/DEF layer map text from the kit's numbers in tech/layers.toml."""
+    layers = read_layers(layers_toml)
+
     def number(group, name):
-        try:
-            layer, datatype = layers[group][name]
-        except (KeyError, TypeError, ValueError):
-            raise StreamError(f"{layers_toml}: no [layer, datatype] for {group}.{name}")
-        return f"{layer} {datatype}"
+        return "{} {}".format(*layer_number(layers, layers_toml, group, name))
 
     lines = [f"# written by flow/adder4/stream.py from {layers_toml}"]
+    lines.append(f"DIEAREA ALL                  {number('drawing', 'boundary')}")
     for name in ROUTING:
         lines.append(f"{name:6s} NET,SPNET,VIA         {number('drawing', name)}")
         lines.append(f"{name:6s} PIN                   {number('pin', name)}")
@@ -52,7 +64,7 @@ def layer_map(layers_toml):
 
 # ---- stream -----------------------------------------------------------------------
 
-def stream(def_path, lefs, cell_gds, map_path, out):
+def stream(def_path, lefs, cell_gds, map_path, out, outline):
     for path in [def_path, *lefs, *cell_gds]:
         if not pathlib.Path(path).is_file():
             raise StreamError(f"{path}: no such file")
@@ -80,8 +92,15 @@ def stream(def_path, lefs, cell_gds, map_path, out):
     if empty:
         raise StreamError(f"no layout for {', '.join(empty)} in {', '.join(map(str, cell_gds))}")
 
+    # The reader drops the die area, with only a warning, where the map has no line for it.
+    index = layout.find_layer(*outline)
+    shapes = [] if index is None else list(top.shapes(index).each())
+    if len(shapes) != 1 or not shapes[0].is_box():
+        raise StreamError(f"{def_path}: {len(shapes)} shapes on the outline layer {outline[0]}/{outline[1]},"
+                          " expected one box")
+
     layout.write(str(out))
-    return top.name, sum(1 for _ in top.each_inst())
+    return top.name, sum(1 for _ in top.each_inst()), shapes[0].box
 
 
 def main():
@@ -96,11 +115,12 @@ def main():
 
     try:
         pathlib.Path(args.map).write_text(layer_map(args.layers))
-        name, count = stream(args.def_path, args.lef, args.gds, args.map, args.out)
+        outline = layer_number(read_layers(args.layers), args.layers, "drawing", "boundary")
+        name, count, box = stream(args.def_path, args.lef, args.gds, args.map, args.out, outline)
     except (StreamError, RuntimeError) as error:
         print(f"stream: {error}")
         return 1
-    print(f"stream: {args.out}, top cell {name} with {count} instances")
+    print(f"stream: {args.out}, top cell {name} with {count} instances, outline {box} on {outline[0]}/{outline[1]}")
     return 0
 
 

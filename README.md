@@ -48,10 +48,14 @@ On a fresh machine, two commands set up and run everything:
 
 ```
 make          # installs what is missing, builds avid, draws every cell
-make test     # characterisation, Verilog, routed block, unit and block tests, own checks, then signoff run signoff/avid_hv.toml
+make test     # builds what the tests read, then unit and block tests, own checks, sign-off of the layout cases and of the library
 ```
 
-`make` installs the Debian packages it needs (apt-get, so it runs as root) and, into build/venv, the pinned z3-solver wheel, whose headers and library `avid` is built against, and liberty-parser for the Verilog writer. `make test` extracts the cells, characterises them at both corners (section 4), writes the Verilog models, builds the routed adder block (section 5), runs the unit tests, the block tests and `make checks`, and ends with the sign-off. `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
+`make` installs the Debian packages it needs (apt-get, so it runs as root) and, into build/venv, the pinned z3-solver wheel, whose headers and library `avid` is built against, and liberty-parser for the Verilog writer. It then builds `avid` and draws every cell of cells/ into build/cells.
+
+`make test` makes the targets unit, block-test, checks, signoff-cases and signoff, and the block's figures. Each target lists every file that its recipe reads as a prerequisite, so make first builds what is missing or out of date: the unit tests, the extracted netlists and both Liberty files (section 4), the Verilog models, the routed adder block (section 5) and the layout test cases. This holds on a fresh clone and under `make -j`. The targets then run the unit tests, the block tests, `make checks`, `signoff run signoff/cases.toml` on the layout cases (section 6), and `signoff run signoff/avid_hv.toml`. Every step prints its wall time on a line that begins with "==== time". `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
+
+The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails.
 
 A single cell is drawn with:
 
@@ -190,7 +194,7 @@ The rows are listed below. Each pair of fa_1 fills an unflipped row, so every fa
 
 li1, met1 and met2 tracks follow tech/template.toml, at x = 0.24 + 0.48 k um and y = 0.185 + 0.37 k um, so every pin lies on a crossing and met2 runs on the 0.48 um site grid. met3 to met5 keep the technology LEF's pitches. At the LEF's met2 pitch of 0.46 um each fa_1 at another offset to the tracks would need a pin access of its own, about 25 s each. On the site grid the router finds 6 distinct instances (fa_1 and the tap unflipped, the tap and the three flag cells flipped), and pin access took 21 s on two threads of an 8-core machine, 26 s under `taskset -c 0,1`, and 33 s in the CI job of a clean clone under `taskset -c 0,1`.
 
-VPWR and VPB join one net, and VGND and VNB the other. pdngen lays met1 rails 0.48 um wide along every row edge across the core and two met4 straps 1.6 um wide for each net, joined to the rails by via stacks of four or five cuts a level. The straps reach the die edges, where the supply pins lie. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the left edge. Global and detailed routing use met1 to met3 (set_routing_layers), li1 stays inside the cells, and the router reaches li1 pins through single-cut L1M1_PR_MR vias. The detailed router reached zero violations in its fourth iteration (17, 9, 1, 0). The Tcl writes build/block/adder4.odb, adder4.def and adder4_routed.v, and SPEF files from OpenRCX with the kit's nominal and maximum rules (rules.openrcx.sky130A.nom.calibre and .max.calibre in libs.tech/openlane). flow/adder4/stream.py writes build/block/adder4.gds with KLayout from the DEF and the cells' GDS, through a layer map that it writes from tech/layers.toml.
+VPWR and VPB join one net, and VGND and VNB the other. pdngen lays met1 rails 0.48 um wide along every row edge across the core and two met4 straps 1.6 um wide for each net, joined to the rails by via stacks of four or five cuts a level. The straps reach the die edges, where the supply pins lie. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the left edge. Global and detailed routing use met1 to met3 (set_routing_layers), li1 stays inside the cells, and the router reaches li1 pins through single-cut L1M1_PR_MR vias. The detailed router reached zero violations in its fourth iteration (17, 9, 1, 0). The Tcl writes build/block/adder4.odb, adder4.def and adder4_routed.v, and SPEF files from OpenRCX with the kit's nominal and maximum rules (rules.openrcx.sky130A.nom.calibre and .max.calibre in libs.tech/openlane). flow/adder4/stream.py writes build/block/adder4.gds with KLayout from the DEF and the cells' GDS, through a layer map that it writes from tech/layers.toml. The map puts the DEF's die area on the kit's prBoundary (boundary, 235/4), and the script stops unless the top cell then holds that one box, because the reader drops the die area with only a warning where the map has no line for it. tests/unit/test_stream.py checks the map line, the box of a hand-written DEF, and the refusal of a map without the line and of a garbled layers.toml.
 
 ### 5.3 Figures
 
@@ -223,11 +227,27 @@ flow/adder4/timing.tcl reads the routed netlist into OpenSTA with the SPEF of it
 
 Each bit's carry delay lies above the 274 ps that the Liberty gives at 0.25 ns and 0.01 pF, because each COUT drives the next fa_1's CIN (12 fF) and reaches it with a slew of 0.4 to 0.6 ns at tt. The COUT of bit2 also drives the overflow logic (27.5 fF in all). No net breaks max_transition or max_capacitance at either corner, and the run fails if one does. The closest is bit2/COUT at 0.03 pF against 0.05 pF.
 
+OpenSTA holds only output pins to the Liberty's default_max_transition, so timing.tcl sets that figure on the design as well, and input ports and cell inputs are checked too. OpenSTA's violation counts leave out any excess under 1 fF, so the run stops on a negative worst slack of either check as well as on a count. It also stops on a SPEF that leaves any driver but VPWR and VGND without parasitics, as a SPEF cut short at a net boundary does.
+
+tests/block/test_limits.sh runs timing.tcl at tt on the routed block with an SDC of its own in a scratch folder, and reads the figures back through tests/block/limits_probe.tcl. The net of cout carries 0.015283 pF of wire and pins before any port load, and the wire to bit0/CIN adds 0.000194 ns to the slew of cin. Each load and slew is therefore the limit less that figure, plus or minus a step of 0.1 fF or 1 ps. The cases are listed below.
+
+| Case | Constraint | Worst pin | Slack | Run |
+|---|---|---|---|---|
+| committed constraints | adder4.sdc | | | passes |
+| load past max_capacitance (0.05 pF, fa_1 COUT) | set_load 0.034817 on cout | bit3/COUT, 0.050100 pF | -0.000100 pF | stops |
+| load within max_capacitance | set_load 0.034617 on cout | bit3/COUT, 0.049900 pF | 0.000100 pF | passes |
+| slew past default_max_transition (2 ns) | set_input_transition 2.000806 on cin | bit0/CIN, 2.001000 ns | -0.001000 ns | stops |
+| slew within default_max_transition | set_input_transition 1.998806 on cin | bit0/CIN, 1.999000 ns | 0.001000 ns | passes |
+| SPEF missing, garbled, or cut before its tenth net | adder4.sdc | | | stops |
+| Liberty missing, or without default_max_transition | adder4.sdc | | | stops |
+
+Against the former timing.tcl, which relied on the counts alone, the load and the slew past their limits and the cut SPEF all passed.
+
 scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 from each report, with the input slew and load that the report gives, and runs ngspice on the extracted fa_1 in the two side states in which CIN moves COUT (A differs from B). The slowest must lie within 10 % of the report. At tt the report gives 374.4 ps against 367.8 ps from ngspice (+1.8 %), and at ss 543.9 ps against 539.9 ps (+0.7 %).
 
 ### 5.5 Function and sign-off
 
-tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. tests/block/test_synth_cells.sh writes overflow as one XOR instead (tests/faults/adder4_overflow_one_piece.patch), and requires synthesis to stop because aoi21_1 is missing from the netlist. `make block-test` runs the bench on both netlists, both faults and the row tests.
+tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. tests/block/test_synth_cells.sh writes overflow as one XOR instead (tests/faults/adder4_overflow_one_piece.patch), and requires synthesis to stop because aoi21_1 is missing from the netlist. `make block-test` runs the bench on both netlists, both faults, the limit tests of timing.tcl (section 5.4) and the row tests.
 
 `signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` took 31 s on two cores (`taskset -c 0,1`), 29 s of it in OpenROAD, and 40 s in the CI job of a clean clone on two cores, whose whole run took 869 s.
 
@@ -251,5 +271,5 @@ The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must 
 | signoff | sign-off configuration, locked limits and the pending list |
 | benches | ngspice benches: the tap bench and the fa_1 schematic design run |
 | scripts | dependency installer, Verilog writer, the project's own checks and the block's figures |
-| tests | unit tests, the block's bench and row tests, their input cases and the planted faults |
+| tests | unit tests, the block's bench, row and limit tests, their input cases and the planted faults |
 | doc | design review table, model scaling record and the fa_1 design run |
