@@ -4,6 +4,7 @@
 #include "synth/realise.h"
 
 #include <algorithm>
+#include <cmath>
 #include <functional>
 #include <map>
 #include <set>
@@ -17,13 +18,13 @@ const std::string kGround = "VGND", kPower = "VPWR", kSubstrate = "VNB", kWell =
 
 // ---- template layers --------------------------------------------------------
 
-void draw_frame(const Tech &tech, DrawnCell &out, bool tap) {
+void draw_frame(const Tech &tech, DrawnCell &out, bool tap, Coord nwell_bottom) {
     const Template &t = tech.row_template;
     Cell &c = out.cell;
     Coord w = out.width, h = out.height;
 
     c.add("boundary", {0, 0, w, h});
-    c.add("nwell", {-t.nwell_overhang, t.nwell_bottom, w + t.nwell_overhang, h + t.nwell_overhang});
+    c.add("nwell", {-t.nwell_overhang, nwell_bottom, w + t.nwell_overhang, h + t.nwell_overhang});
     c.add("hvi", {-t.hvi_overhang, -t.hvi_overhang, w + t.hvi_overhang, h + t.hvi_overhang});
     if (tap) {
         c.add("nsdm", {0, 0, w, t.tap_rail_band});
@@ -154,7 +155,7 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
     out.width = plan.sites * t.site_width;
     out.height = t.height;
     out.pins = source.pins;
-    draw_frame(tech, out, false);
+    draw_frame(tech, out, false, tech.row_template.nwell_bottom);
     Cell &c = out.cell;
     std::vector<NetBox> li1, met1, poly;
 
@@ -301,6 +302,39 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
 
 // ---- tap cell ---------------------------------------------------------------
 
+namespace {
+
+// Least x at which a point of height y keeps `spacing` from the corner
+// (corner_x, corner_y) of a shape above and to the left of it.
+Coord clear_of_corner(Coord corner_x, Coord corner_y, Coord y, Coord spacing) {
+    Coord dy = corner_y - y;
+    if (dy >= spacing)
+        return corner_x;
+    Coord dx = static_cast<Coord>(std::ceil(std::sqrt(static_cast<double>(spacing * spacing - dy * dy))));
+    while ((dx - 1) * (dx - 1) + dy * dy >= spacing * spacing)
+        --dx;
+    while (dx * dx + dy * dy < spacing * spacing)
+        ++dx;
+    return corner_x + dx;
+}
+
+// One row of cuts whose outer cuts sit at the enclosure.
+std::vector<Rect> spread_row(const Rect &box, Coord enclose_x, Coord enclose_y, Coord size, Coord spacing) {
+    CutFit fit = fit_cuts(box.width() - 2 * enclose_x, size, spacing);
+    std::vector<Rect> cuts;
+    Coord y = box.y0 + enclose_y;
+    if (fit.count < 1 || box.height() - 2 * enclose_y < size)
+        return cuts;
+    Coord first = box.x0 + enclose_x, last = box.x1 - enclose_x - size;
+    for (int i = 0; i < fit.count; ++i) {
+        Coord x = fit.count == 1 ? first : first + (last - first) * i / (fit.count - 1);
+        cuts.push_back({x, y, x + size, y + size});
+    }
+    return cuts;
+}
+
+} // namespace
+
 DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schematic &schematic) {
     const Rules &r = tech.rules;
     const Template &t = tech.row_template;
@@ -312,31 +346,52 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
     out.width = t.tap_sites * t.site_width;
     out.height = t.height;
     out.pins = source.pins;
-    draw_frame(tech, out, true);
+
+    // p-tap above the hvntm that Magic grows, clear of the neighbours' n-well
+    Coord ptap_bottom = std::max(t.tap_hvntm_reach, t.tap_hvntm_top) + r.drawn("hvntm.6a");
+    Coord ptap_top = ptap_bottom + r.drawn("licon.1") + 2 * r.drawn("licon.6");
+    Coord least_side = std::max({clear_of_corner(t.nwell_overhang, t.nwell_bottom, ptap_top, r.drawn("hvdifftap.20")),
+                                 t.fill_hvntm_overhang + r.drawn("hvntm.6a")});
+    if (t.ptap_side < least_side)
+        throw LayoutError(source.name + ": tap.ptap_side " + um_text(t.ptap_side) +
+                          " um brings the p-tap closer than hvdifftap.20 to a neighbour's n-well (legal range: " +
+                          um_text(least_side) + " um or more)");
+    Rect ptap{t.ptap_side, ptap_bottom, out.width - t.ptap_side, ptap_top};
+
+    // the tap's own n-well starts hvdifftap.20 above the p-tap
+    Coord nwell_bottom = std::max(t.nwell_bottom, ptap.y1 + r.drawn("hvdifftap.20"));
+    Rect ntap{t.ntap_side,
+              std::max(nwell_bottom + r.drawn("hvdifftap.19"), ptap.y1 + r.drawn("hvdifftap.20+17")),
+              out.width - t.ntap_side, t.height - t.tap_rail_band - r.drawn("psd.7")};
+    if (ptap.width() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
+        throw LayoutError(source.name + ": the template leaves no room for the taps");
+    draw_frame(tech, out, true, nwell_bottom);
     Cell &c = out.cell;
 
-    // p-tap and n-tap
-    Rect ptap{t.ptap_side, t.tap_hvntm_top + r.drawn("hvntm.6a"), out.width - t.ptap_side,
-              t.nwell_bottom - r.drawn("hvdifftap.20")};
-    Rect ntap{t.ntap_side, t.nwell_bottom + r.drawn("hvdifftap.19"), out.width - t.ntap_side,
-              t.height - t.tap_rail_band - r.drawn("psd.7")};
-    if (ptap.height() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
-        throw LayoutError(source.name + ": the template leaves no room for the taps");
+    // psdm around the p-tap where it rises above the band
+    Rect implant = grow(ptap, r.drawn("psd.5b"), r.drawn("psd.5b"));
+    if (implant.y1 > t.tap_psdm_top) {
+        Coord dy = t.logic_psdm_bottom - implant.y1, dx = implant.x0;
+        if (dx * dx + dy * dy < r.drawn("psd.2") * r.drawn("psd.2"))
+            throw LayoutError(source.name + ": psdm around the p-tap comes closer than psd.2 to a neighbour's psdm");
+        c.add("psdm", {implant.x0, t.tap_rail_band, implant.x1, implant.y1});
+    }
 
-    // licon.7 applies along the p-tap and across the n-tap.
+    // Magic measures latch-up distance from the licon centres, so the p-tap's
+    // outer cuts sit at its ends.
     struct TapPart {
         Rect box;
         std::string net;
-        Coord enclose_x, enclose_y;
+        std::vector<Rect> cuts;
     };
-    for (const auto &part : {TapPart{ptap, kGround, r.drawn("licon.7"), r.drawn("licon.6")},
-                             TapPart{ntap, kPower, r.drawn("licon.6"), r.drawn("licon.7")}}) {
+    const Coord size = r.drawn("licon.1"), spacing = r.drawn("licon.2");
+    for (auto &part : {TapPart{ptap, kGround, spread_row(ptap, r.drawn("licon.7"), r.drawn("licon.6"), size, spacing)},
+                       TapPart{ntap, kPower, cut_array(ntap, r.drawn("licon.6"), r.drawn("licon.7"), size, spacing)}}) {
         c.add("tap", part.box);
-        auto cuts = cut_array(part.box, part.enclose_x, part.enclose_y, r.drawn("licon.1"), r.drawn("licon.2"));
-        if (cuts.size() < 2)
+        if (part.cuts.size() < 2)
             throw LayoutError(source.name + ": a tap holds fewer than two cuts");
-        Rect span = cuts.front();
-        for (const auto &cut_box : cuts) {
+        Rect span = part.cuts.front();
+        for (const auto &cut_box : part.cuts) {
             c.add("licon", cut_box);
             span = bounding(span, cut_box);
         }

@@ -75,16 +75,16 @@ int count(const toml::table &t, const std::string &path, const std::string &key,
 
 const std::vector<std::string> &required_rules() {
     static const std::vector<std::string> names = {
-        "difftap.1",     "hvdifftap.14",  "hvdifftap.15a", "hvdifftap.17",  "hvdifftap.18",  "hvdifftap.19",
-        "hvdifftap.20",  "hvdifftap.22",  "poly.1a",       "hvpoly.13",     "poly.2",        "poly.4",
-        "poly.7",        "poly.8",        "licon.1",       "licon.2",       "licon.5a",      "licon.5c",
-        "licon.6",       "licon.7",       "licon.8",       "licon.8a",      "licon.9",       "licon.11",
-        "licon.14",      "licon.15",      "npc.1",         "npc.2",         "npc.4",         "li.1",
-        "li.3",          "li.5",          "licon.4",       "li.6",          "ct.1",          "ct.2",
-        "ct.4",          "met1.1",        "met1.2",        "met1.4",        "met1.5",        "nsd.1",
-        "nsd.2",         "nsd.5a",        "psd.5a",        "psd.7",         "nwell.1",       "nwell.2a",
-        "hvi.1",         "hvi.2a",        "hvntm.1",       "hvntm.2",       "hvntm.3",       "hvntm.5",
-        "hvntm.6a"
+        "difftap.1",       "hvdifftap.14",    "hvdifftap.15a",   "hvdifftap.17",    "hvdifftap.18",    "hvdifftap.19",
+        "hvdifftap.20",    "hvdifftap.20+17", "hvdifftap.22",    "poly.1a",         "hvpoly.13",       "poly.2",
+        "poly.4",          "poly.7",          "poly.8",          "licon.1",         "licon.2",         "licon.5a",
+        "licon.5c",        "licon.6",         "licon.7",         "licon.8",         "licon.8a",        "licon.9",
+        "licon.11",        "licon.14",        "licon.15",        "npc.1",           "npc.2",           "npc.4",
+        "li.1",            "li.3",            "li.5",            "licon.4",         "li.6",            "ct.1",
+        "ct.2",            "ct.4",            "met1.1",          "met1.2",          "met1.4",          "met1.5",
+        "nsd.1",           "nsd.2",           "nsd.5a",          "psd.2",           "psd.5a",          "psd.5b",
+        "psd.7",           "nwell.1",         "nwell.2a",        "hvi.1",           "hvi.2a",          "hvntm.1",
+        "hvntm.2",         "hvntm.3",         "hvntm.5",         "hvntm.6a"
     };
     return names;
 }
@@ -223,6 +223,7 @@ Template Template::load(const std::string &path) {
     c.tap_hvntm_top = length(t, path, "hvntm.tap.top");
 
     c.tap_sites = count(t, path, "tap.sites", 1, 8);
+    c.tap_hvntm_reach = length(t, path, "tap.hvntm_reach");
     c.ptap_side = length(t, path, "tap.ptap_side");
     c.ntap_side = length(t, path, "tap.ntap_side");
 

@@ -68,6 +68,7 @@ struct Template {
     Coord logic_hvntm_top = 0, fill_hvntm_top = 0, fill_hvntm_overhang = 0, tap_hvntm_top = 0;
 
     int tap_sites = 0;
+    Coord tap_hvntm_reach = 0;   // highest HVNTM that Magic grows inside a tap
     Coord ptap_side = 0, ntap_side = 0;
 
     static Template load(const std::string &path);
