@@ -87,7 +87,12 @@ CASES    := widest/inv_widest mixed/inv_mixed route/buf_chain route/nand3_stack 
 CASE_GDS := $(foreach c,$(CASES),build/cases/$(notdir $(c)).gds) build/cases/tap.gds
 CASE_LEF := $(CASE_GDS:.gds=.lef)
 
-cases: $(CASE_GDS)
+# row pairs of the library's cells
+ROW_PAIRS    := rowpairs_vgnd rowpairs_vpwr rowpairs_table
+ROW_PAIR_GDS := $(ROW_PAIRS:%=build/cases/%.gds)
+ROW_PAIR_CDL := $(ROW_PAIRS:%=build/cases/%.cdl)
+
+cases: $(CASE_GDS) $(ROW_PAIR_GDS)
 
 define case_rule
 build/cases/$(notdir $(2)).gds build/cases/$(notdir $(2)).lef &: $(1)/$(2).cell $(1)/$(2).cdl $(TECH) $(AVID)
@@ -97,6 +102,13 @@ build/cases/$(notdir $(2)).gds build/cases/$(notdir $(2)).lef &: $(1)/$(2).cell 
 endef
 $(foreach c,$(CASES),$(eval $(call case_rule,tests/cases,$(c))))
 $(eval $(call case_rule,cells,tap))
+
+# the library's cells in rows facing across each rail, at every offset
+$(ROW_PAIR_GDS) $(ROW_PAIR_CDL) build/cases/rowpairs.txt &: tests/cases/rowpairs/rowpairs.py $(CELL_GDS) \
+                                                             $(CELLS:%=build/cells/%.cdl)
+	$(TIMED) $(KLAYOUT_PYTHON) tests/cases/rowpairs/rowpairs.py --cells build/cells --tap tap \
+	    --logic $(filter-out tap,$(CELLS)) --out build/cases; \
+	  $(call TIME,row pairs)
 
 # ---- characterisation and Verilog ----------------------------------------------
 
@@ -142,7 +154,7 @@ $(BLOCK)/adder4_synth.v $(BLOCK)/adder4_synth.stat &: flow/adder4/adder4.v flow/
 	  $(call TIME,yosys adder4)
 	@cat $(BLOCK)/adder4_synth.stat
 
-$(ROUTED) &: $(BLOCK)/adder4_synth.v flow/adder4/adder4.tcl flow/adder4/rows.tcl tech/template.toml \
+$(ROUTED) &: $(BLOCK)/adder4_synth.v flow/adder4/adder4.tcl flow/adder4/rows.tcl $(TECH) \
              $(SITE_LEF) $(CELL_LEF) $(LIB) $(TECH_LEF) $(RCX_RULES).nom.calibre $(RCX_RULES).max.calibre
 	@start=$$(date +%s); openroad -exit -no_init flow/adder4/adder4.tcl > $(BLOCK)/adder4.log 2>&1; \
 	  status=$$?; grep -E '^(====|rows|  row|router violations|\[ERROR)|Error|DRT-0164' $(BLOCK)/adder4.log; \
@@ -205,13 +217,14 @@ unit: $(UNIT_INPUTS)
 	  $(KLAYOUT_PYTHON) tests/unit/test_tap_tie.py && \
 	  $(PYTHON) tests/unit/test_check_sta_arc.py && \
 	  python3 tests/unit/test_block_figures.py && \
-	  $(KLAYOUT_PYTHON) tests/unit/test_stream.py; \
+	  $(KLAYOUT_PYTHON) tests/unit/test_stream.py && \
+	  $(KLAYOUT_PYTHON) tests/unit/test_rowpairs.py; \
 	  $(call TIME,unit tests)
 
 # the bench on both netlists, the overflow faults, the row check and the limits of timing.tcl
 BLOCK_TEST_INPUTS := $(BLOCK)/adder4_synth.v $(ROUTED) $(VERILOG) $(LIB) $(wildcard flow/adder4/*) \
                      $(wildcard tests/block/*) $(wildcard tests/faults/adder4_*.patch) $(CASE_FILES) \
-                     $(TECH_LEF) $(SITE_LEF) $(CELL_LEF)
+                     $(TECH_LEF) $(SITE_LEF) $(CELL_LEF) $(TECH)
 
 block-test: $(BLOCK_TEST_INPUTS)
 	$(TIMED) bash tests/block/run_tb.sh $(BLOCK)/adder4_synth.v && \
@@ -255,6 +268,7 @@ signoff: $(SIGNOFF_INPUTS)
 
 # every file that signoff/cases.toml names; its fault reruns avid on the tech files
 SIGNOFF_CASE_INPUTS := signoff/cases.toml $(LIMITS) signoff/pending $(CASE_GDS) $(CASE_LEF) $(CASE_FILES) \
+                       $(ROW_PAIR_GDS) $(ROW_PAIR_CDL) \
                        cells/tap.cdl $(SITE_LEF) tests/faults/gate_edge_at_band.patch $(AVID) $(TECH)
 
 signoff-cases: $(SIGNOFF_CASE_INPUTS)

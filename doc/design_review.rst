@@ -9,10 +9,11 @@ made before any cell was drawn, rows C1 to C6 from a second reading after the
 first cells and from review passes over the changes that followed, rows C7 and
 C8 from runs of ``avid cell`` on bad input, rows C9 to C18 from building the
 full cell model and fa_1, rows C19 to C22 from characterisation, rows D2 and D5
-from the review of the plan for the block and the own checks, and rows C23 on
-from building the routed block and from running ``make`` and ``make test`` on
-a fresh clone. Severity is graded as
-blocker (every cell fails sign-off, or the order of work cannot proceed),
+from the review of the plan for the block and the own checks, rows C23 to C27
+from building the routed block, and rows C28 on from a review of the routed
+block, which placed its cells from a global placement and ran ``make`` and
+``make test`` on a fresh clone. Severity is graded as blocker (every cell
+fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
 drawn layout). The table below gives each case, its fix or the reason there is
@@ -550,6 +551,36 @@ the last column says so.
        second cut to a routed via. The README gives the count.
      - build/block/figures.txt (``make block``), which counts single-cut and
        multi-cut vias.
+   * - C28
+     - A block of 162 inv_1, nand2_1 and aoi21_1 placed from a global
+       placement, and a two-row layout of its cells alone, failed Magic's
+       hvntm.1 twice where the taps of two rows facing across VGND overlapped
+       by one site with logic cells on the outer sides. KLayout's deck was
+       clean. Magic does not read the drawn hvntm. It grows the layer from the
+       n-diffusion of both rows, bridges their diagonal corners across the
+       overlapping taps, and then cuts out each p-tap grown by 0.185 um,
+       which left a column 0.45 um wide. tech/template.toml and the README
+       said that taps may sit at any offset between rows.
+     - major
+     - The tap's p-tap moves up to y = 1.12 um, hvntm.6a above the 0.915 um
+       that the bridges reach inside a tap, so its cut-out never meets the
+       grown layer. It keeps 0.52 um from the side edges for hvdifftap.20 to
+       a neighbour's n-well corner, and the tap's own n-well starts at
+       1.78 um. Three p-tap cuts keep the VNB tie at 207 mV against 250 mV,
+       and with those clearances they need five sites, so the tap grows from
+       four sites to five. Its outer p-tap cuts sit at the ends, 0.745 um
+       inside the cell, and 59 sites of cells may stand between two taps
+       (60 before). The 0.915 um came from a one-off run on the 4-site taps
+       with their p-taps removed, in which Magic's deck found no hvntm error
+       at any offset of any pair of cells.
+     - rowpairs_vgnd, rowpairs_vpwr and rowpairs_table in signoff/cases.toml
+       (``make signoff-cases``), built by tests/cases/rowpairs/rowpairs.py:
+       every ordered pair of logic cells between taps at every offset at
+       which edges come within three sites, across both rails, and the two
+       rows of the failing layout moved from 6 sites left to 6 sites right.
+       On the cells with the 4-site tap, signoff's drc failed rowpairs_vgnd
+       (48 markers) and rowpairs_table (5 markers) on Magic's hvntm.1. The
+       tap's geometry and refusals are unit tests in tests/unit.
    * - C29
      - On a fresh clone, ``make`` and then ``make test``, the two commands of
        the README, stopped in block-test with "run_tb: no cell models at

@@ -13,6 +13,7 @@ set tap_name  tap
 # two threads, as on the 2-core CI machine
 set threads   2
 set template  [read_template tech/template.toml]
+set rules     [read_rules tech/rules.toml]
 set started   [clock milliseconds]
 
 proc step {name} {
@@ -39,7 +40,7 @@ set site_um    [template_value $template cell.site_width]
 set height_um  [template_value $template cell.height]
 set tap_master [$db findMaster $tap_name]
 set site_dbu   [expr {round($site_um * $dbu)}]
-set max_sites  [max_stretch_sites $site_um]
+set max_sites  [max_stretch_sites $template $rules]
 set tap_sites  [expr {[$tap_master getWidth] / $site_dbu}]
 
 # ---- row plans ------------------------------------------------------------------

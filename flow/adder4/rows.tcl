@@ -42,18 +42,127 @@ proc template_value {template key} {
     return [dict get $template $key]
 }
 
+# ---- rule table -----------------------------------------------------------------
+
+# Drawn values of tech/rules.toml (kit + margin, in um) as a dict keyed by
+# rule name. Every [[rule]] must give its name, kit and margin once, and
+# any line that is not a [[rule]] header or a plain "key = value" is refused.
+proc read_rules {path} {
+    set file  [open $path]
+    set lines [split [read $file] "\n"]
+    close $file
+
+    set rules  [dict create]
+    set fields ""
+    set start  0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$line eq {[[rule]]}} {
+            if {$start > 0} {
+                set rules [add_rule $rules $fields "$path:$start"]
+            }
+            set fields [dict create]
+            set start  $number
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path:$number: line not read: $line"
+        }
+        if {$start > 0 && $key eq "name"} {
+            set read [regexp {^"([^"]+)"$} $value -> value]
+        } elseif {$start > 0 && $key in {kit margin}} {
+            set read [regexp {^[0-9]+(\.[0-9]+)?$} $value]
+        } else {
+            set read [regexp {^("[^"]*"|\[[^]]*\]|-?[0-9]+(\.[0-9]+)?)$} $value]
+        }
+        if {!$read} {
+            error "$path:$number: value not read: $line"
+        }
+        if {$start > 0} {
+            if {[dict exists $fields $key]} {
+                error "$path:$number: $key given twice in one rule"
+            }
+            dict set fields $key $value
+        }
+    }
+    if {$start > 0} {
+        set rules [add_rule $rules $fields "$path:$start"]
+    }
+    return $rules
+}
+
+proc add_rule {rules fields where} {
+    foreach key {name kit margin} {
+        if {![dict exists $fields $key]} {
+            error "$where: rule without $key"
+        }
+    }
+    set name [dict get $fields name]
+    if {[dict exists $rules $name]} {
+        error "$where: rule $name given twice"
+    }
+    dict set rules $name [expr {[dict get $fields kit] + [dict get $fields margin]}]
+    return $rules
+}
+
+proc rule_drawn {rules name} {
+    if {![dict exists $rules $name]} {
+        error "rule table: no rule $name"
+    }
+    return [dict get $rules $name]
+}
+
 # ---- latch-up distance ----------------------------------------------------------
-# Magic measures LU.2 and LU.3 from a tap's licon centres, the p-tap's lying
-# 0.60 um inside the tap cell, and every diffusion must lie within 15 um of
-# one. A stretch between two taps may therefore hold 2 (15 - 0.60) um of
-# cells: 60 sites of 0.48 um.
+# Magic measures LU.2 from the p-tap's licon centres and LU.3 from the
+# n-tap's, and every diffusion must lie within 15 um of one. The p-tap's
+# outer cuts sit licon.7 from its ends, 0.745 um inside the tap, and the
+# n-tap's centred cuts 0.48 um inside, so a stretch between two taps may
+# hold 2 (15 - 0.745) um of cells: 59 sites of 0.48 um.
 
 set latchup_distance_um 15.0
-set tap_licon_inset_um  0.60
 
-proc max_stretch_sites {site_um} {
-    global latchup_distance_um tap_licon_inset_um
-    return [expr {int(floor(2.0 * ($latchup_distance_um - $tap_licon_inset_um) / $site_um + 1e-9))}]
+# Lengths in units of the 5 nm grid, so that the n-tap's cuts are centred
+# with the same rounding as in avid.
+proc grid_units {um} {
+    return [expr {round($um / 0.005)}]
+}
+
+# Distance from a tap's side edge to the centre of its nearest licon, the
+# larger of the p-tap's and the n-tap's, in um.
+proc tap_licon_inset {template rules} {
+    set sites   [template_value $template tap.sites]
+    set width   [grid_units [expr {$sites * [template_value $template cell.site_width]}]]
+    set size    [grid_units [rule_drawn $rules licon.1]]
+    set spacing [grid_units [rule_drawn $rules licon.2]]
+
+    # p-tap: outer cuts at licon.7 from its ends
+    set ptap [expr {[grid_units [template_value $template tap.ptap_side]] \
+        + [grid_units [rule_drawn $rules licon.7]] + $size / 2.0}]
+
+    # n-tap: as many cuts as fit within licon.6, centred
+    set side  [expr {[grid_units [template_value $template tap.ntap_side]] \
+        + [grid_units [rule_drawn $rules licon.6]]}]
+    set span  [expr {$width - 2 * $side}]
+    set count [expr {($span + $spacing) / ($size + $spacing)}]
+    if {$count < 1} {
+        error "the n-tap holds no licon"
+    }
+    set used  [expr {$count * $size + ($count - 1) * $spacing}]
+    set ntap  [expr {$side + ($span - $used) / 2 + $size / 2.0}]
+
+    return [expr {max($ptap, $ntap) * 0.005}]
+}
+
+proc max_stretch_sites {template rules} {
+    global latchup_distance_um
+    set site_um  [template_value $template cell.site_width]
+    set inset_um [tap_licon_inset $template $rules]
+    return [expr {int(floor(2.0 * ($latchup_distance_um - $inset_um) / $site_um + 1e-9))}]
 }
 
 # ---- row plans ------------------------------------------------------------------

@@ -4,7 +4,6 @@
 #include "synth/realise.h"
 
 #include <algorithm>
-#include <cmath>
 #include <functional>
 #include <map>
 #include <set>
@@ -304,16 +303,21 @@ DrawnCell realise(const Tech &tech, const CellSource &source, const CellPlan &pl
 
 namespace {
 
+// Whether a point dx right of and dy below the lower right corner of a shape
+// keeps `spacing` from it.
+bool clear_of(Coord dx, Coord dy, Coord spacing) {
+    if (dx <= 0)
+        return dy >= spacing;
+    if (dy <= 0)
+        return dx >= spacing;
+    return dx * dx + dy * dy >= spacing * spacing;
+}
+
 // Least x at which a point of height y keeps `spacing` from the corner
 // (corner_x, corner_y) of a shape above and to the left of it.
 Coord clear_of_corner(Coord corner_x, Coord corner_y, Coord y, Coord spacing) {
-    Coord dy = corner_y - y;
-    if (dy >= spacing)
-        return corner_x;
-    Coord dx = static_cast<Coord>(std::ceil(std::sqrt(static_cast<double>(spacing * spacing - dy * dy))));
-    while ((dx - 1) * (dx - 1) + dy * dy >= spacing * spacing)
-        --dx;
-    while (dx * dx + dy * dy < spacing * spacing)
+    Coord dx = 0;
+    while (!clear_of(dx, corner_y - y, spacing))
         ++dx;
     return corner_x + dx;
 }
@@ -364,15 +368,15 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
               std::max(nwell_bottom + r.drawn("hvdifftap.19"), ptap.y1 + r.drawn("hvdifftap.20+17")),
               out.width - t.ntap_side, t.height - t.tap_rail_band - r.drawn("psd.7")};
     if (ptap.width() < r.drawn("difftap.1") || ntap.height() < r.drawn("difftap.1"))
-        throw LayoutError(source.name + ": the template leaves no room for the taps");
+        throw LayoutError(source.name + ": tap.sites " + std::to_string(t.tap_sites) +
+                          " leaves no room for the p-tap and n-tap between the clearances of the template");
     draw_frame(tech, out, true, nwell_bottom);
     Cell &c = out.cell;
 
     // psdm around the p-tap where it rises above the band
     Rect implant = grow(ptap, r.drawn("psd.5b"), r.drawn("psd.5b"));
     if (implant.y1 > t.tap_psdm_top) {
-        Coord dy = t.logic_psdm_bottom - implant.y1, dx = implant.x0;
-        if (dx * dx + dy * dy < r.drawn("psd.2") * r.drawn("psd.2"))
+        if (!clear_of(implant.x0, t.logic_psdm_bottom - implant.y1, r.drawn("psd.2")))
             throw LayoutError(source.name + ": psdm around the p-tap comes closer than psd.2 to a neighbour's psdm");
         c.add("psdm", {implant.x0, t.tap_rail_band, implant.x1, implant.y1});
     }
@@ -389,7 +393,9 @@ DrawnCell draw_tap_cell(const Tech &tech, const CellSource &source, const Schema
                        TapPart{ntap, kPower, cut_array(ntap, r.drawn("licon.6"), r.drawn("licon.7"), size, spacing)}}) {
         c.add("tap", part.box);
         if (part.cuts.size() < 2)
-            throw LayoutError(source.name + ": a tap holds fewer than two cuts");
+            throw LayoutError(source.name + ": tap.sites " + std::to_string(t.tap_sites) +
+                              " leaves room for fewer than two cuts in the " +
+                              (part.net == kGround ? "p-tap" : "n-tap"));
         Rect span = part.cuts.front();
         for (const auto &cut_box : part.cuts) {
             c.add("licon", cut_box);

@@ -11,11 +11,11 @@
 # mean width over that run.
 #
 #   tie  licon         mcon        li1                        total
-#   VPB  185 / 16      9.3 / 4     12.8 * 0.615 / 1.310       11.56 + 2.33 + 6.01 =  19.9 ohm
-#   VNB  585 / 3       9.3 / 4     12.8 * 0.855 / 1.109      195.00 + 2.33 + 9.87 = 207.2 ohm
+#   VPB  185 / 15      9.3 / 5     12.8 * 0.705 / 1.667       12.33 + 1.86 +  5.41 =  19.6 ohm
+#   VNB  585 / 3       9.3 / 5     12.8 * 1.055 / 1.291      195.00 + 1.86 + 10.46 = 207.3 ohm
 #
-# At 1 mA these are 19.9 mV and 207.2 mV against the 250 mV limit. One p-tap
-# licon less gives 292.5 + 2.33 + 9.87 = 304.7 mV, the first step past it.
+# At 1 mA these are 19.6 mV and 207.3 mV against the 250 mV limit. One p-tap
+# licon less gives 292.5 + 1.86 + 10.46 = 304.8 mV, the first step past it.
 
 import pathlib
 import subprocess
@@ -33,7 +33,7 @@ NWELL = (64, 20)
 LICON = (66, 44)
 MCON  = (67, 44)
 
-HAND_OHM = {"VPB": 19.9, "VNB": 207.2}
+HAND_OHM = {"VPB": 19.6, "VNB": 207.3}
 
 
 # ==============================================================================
@@ -105,8 +105,8 @@ class TapTie(unittest.TestCase):
         self.assertIn("tap_tie: PASS", output)
 
         found = rows(output)
-        self.assertEqual(found["VPB"][3:5], ["16", "4"], output)
-        self.assertEqual(found["VNB"][3:5], ["3", "4"], output)
+        self.assertEqual(found["VPB"][3:5], ["15", "5"], output)
+        self.assertEqual(found["VNB"][3:5], ["3", "5"], output)
 
     def test_resistance_matches_hand_figures(self):
         found = rows(run(TAP)[1])

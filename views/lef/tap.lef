@@ -7,7 +7,7 @@ MACRO tap
   CLASS CORE WELLTAP ;
   FOREIGN tap ;
   ORIGIN 0 0 ;
-  SIZE 1.92 BY 4.07 ;
+  SIZE 2.4 BY 4.07 ;
   SYMMETRY X Y ;
   SITE avid_hv ;
   PIN VGND
@@ -15,10 +15,10 @@ MACRO tap
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0 -0.105 1.92 0.105 ;
-        RECT 0.415 0 1.505 1.13 ;
+        RECT 0 -0.105 2.4 0.105 ;
+        RECT 0.56 0 1.84 1.33 ;
       LAYER met1 ;
-        RECT 0 -0.24 1.92 0.24 ;
+        RECT 0 -0.24 2.4 0.24 ;
     END
   END VGND
   PIN VNB
@@ -42,10 +42,10 @@ MACRO tap
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0 3.965 1.92 4.175 ;
-        RECT 0.315 2.02 1.605 4.07 ;
+        RECT 0 3.965 2.4 4.175 ;
+        RECT 0.375 2.29 2.025 4.07 ;
       LAYER met1 ;
-        RECT 0 3.83 1.92 4.31 ;
+        RECT 0 3.83 2.4 4.31 ;
     END
   END VPWR
 END tap

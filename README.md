@@ -12,7 +12,7 @@ The library now holds five cells. The remaining first-release cells are listed i
 | nand2_1 | Y = !(A & B) | 5 sites (2.40 um) | 0.75 each, in series | 1.5 each, in parallel |
 | aoi21_1 | Y = !((A1 & A2) \| B1) | 8 sites (3.84 um) | 0.75 each | 1.5 each |
 | fa_1 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | 57 sites (27.36 um) | 0.75 each (19) | 1.5 each (19) |
-| tap | wells tied | 4 sites (1.92 um) | | |
+| tap | wells tied | 5 sites (2.40 um) | | |
 
 The nfets of nand2_1 and of the A1, A2 stack of aoi21_1 keep the w of inv_1, so each series stack sinks about half of inv_1's current, and each pfet matches inv_1's. Every pfet of a cell sits in one diffusion row and every nfet in the other, so a row holds at most the band the template gives it (n 0.885 um, p 1.855 um a finger).
 
@@ -32,7 +32,7 @@ fa_1 is the parallel full adder of "A Full Adder Cell Based on MOSFET Technology
 
 The schematic was simulated before layout at tt (3.3 V, 25 C) and ss (3.0 V, 100 C), through all eight input vectors with each output loaded by the CIN of a second fa_1, by benches/design/run_fa1_schematic.sh. Every output settled within 0.01 mV of its rail at both corners, and the delays in the table above come from that run ("fa_1 schematic design run" in doc/).
 
-fa_1 is drawn by the same model as every other cell, from stick lines of both rows and a plan of met1 tracks in cells/fa_1.cell. The gates of one column share one poly bar and so one net, which puts each transmission gate's nfet and pfet in two columns. The cell is 57 sites (27.36 um). Its search starts at 57 sites (start_sites), so the least width is not proved. The track plan was taken from a run with the tracks free, which found 58 sites after 946 s of one core. With that plan fixed, 57 sites is found in about 35 s, and 56 and 55 sites are unsatisfiable. A cell over about 61 sites would put its middle more than 15 um from the taps on either side, which Magic's latch-up rules (LU.2, LU.3) refuse in signoff's drc, as a 70-site trial did.
+fa_1 is drawn by the same model as every other cell, from stick lines of both rows and a plan of met1 tracks in cells/fa_1.cell. The gates of one column share one poly bar and so one net, which puts each transmission gate's nfet and pfet in two columns. The cell is 57 sites (27.36 um). Its search starts at 57 sites (start_sites), so the least width is not proved. The track plan was taken from a run with the tracks free, which found 58 sites after 946 s of one core. With that plan fixed, 57 sites is found in about 35 s, and 56 and 55 sites are unsatisfiable. A cell wider than the 59 sites allowed between two taps (section 5.2) would put its middle more than 15 um from the nearest tap licon, which Magic's latch-up rules (LU.2, LU.3) refuse in signoff's drc, as a 70-site trial did.
 
 For comparison, sky130_fd_sc_hd__fa_1 is 8.28 um wide at 1.8 V in thin oxide, which is context only. A full adder of this library's own cells in the mirror form (COUT_n = aoi21(CIN, A+B, A.B) and SUM_n = aoi21(COUT_n, A+B+CIN, A.B.CIN), with the terms from nand2_1 and inv_1 and an inverter on each output) needs 8 inv_1, 4 nand2_1 and 2 aoi21_1, 68 sites (32.64 um) before any routing between them. Both figures come from the widths of `make cells`.
 
@@ -40,7 +40,11 @@ For comparison, sky130_fd_sc_hd__fa_1 is 8.28 um wide at 1.8 V in thin oxide, wh
 
 Every cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (substrate). VPB and VNB are tied to the rails only in the tap cell.
 
-The tap carries an hvntm strip 0.70 um tall along VGND, nsdm 0.38 um tall along VGND and psdm 0.38 um tall along VPWR, so the hvntm and implant bands along both rails are unbroken in every row. Taps may therefore be placed at any offset between rows. The p-tap sits between the strip and the n-well, 0.245 um tall, and holds one row of three cuts, which sets the tap's width of 4 sites.
+The tap carries an hvntm strip 0.70 um tall along VGND, nsdm 0.38 um tall along VGND and psdm 0.38 um tall along VPWR, so the drawn hvntm and implant bands along both rails are unbroken in every row.
+
+Magic's deck does not read the drawn hvntm. It grows the layer again from the n-diffusion of the thick-oxide devices, so two rows that face each other across VGND are judged as one layer. Where the taps of the two rows overlapped by one site, with logic cells on the outer sides, the deck bridged the diagonal corners of the two rows' n-diffusion through the taps, and then cut out each p-tap grown by 0.185 um. That left pieces narrower than hvntm.1 (0.7 um). In a one-off run on the 4-site taps with their p-taps removed, at every offset of every pair of cells, Magic's deck found no hvntm error, and the HVNTM that Magic wrote with `gds write` reached at most 0.915 um above the rail inside a tap. The p-tap therefore sits hvntm.6a (0.205 um) above that height, from y = 1.12 to 1.33 um, and its cut-out never reaches the grown layer. It keeps 0.52 um from the side edges, which holds hvdifftap.20 (0.45 um) to the corner of a neighbour's n-well, and the tap's own n-well starts at 1.78 um. The p-tap holds three cuts in one row, because two would put the VNB tie at 305 mV against its limit of 250 mV (section 4.2), and three cuts with those side clearances need five sites. The tap is therefore one site wider than before. Its outer cuts sit at the p-tap's ends, 0.745 um inside the cell, because Magic measures latch-up distance from the licon centres.
+
+Cells may therefore face each other at any offset across both rails. The layout case of section 6 shows this for every pair of cells at every offset at which their edges come within three sites, and the layouts of the former 4-site tap fail it.
 
 ## 2. Commands
 
@@ -158,7 +162,7 @@ signoff's logic, liberty and arcs checks simulate the cells again. The figures t
 | specify delays of every model | the Liberty entry that each names (scripts/check_specify.py) | equal to the printed digits | 12 paths in 5 cells equal |
 | inv_1 A capacitance | gate area (n 0.75 by 0.5 um, p 1.5 by 0.5 um) times the oxide capacitance of the models' toxe and epsrox (scripts/check_figures.py) | 1.0 to 1.6 times | 4.43 fF against 3.32 fF, 1.33 times |
 | inv_1 leakage with A low | an ngspice operating point of the extracted netlist | within 5 % | 0.02272 nW both |
-| tap well ties | resistance of the licons, mcons and li1 between each tap and its rail, from the kit's Magic extraction values (scripts/tap_tie.py) | 250 mV at 1 mA | VPB 19.9 mV, VNB 207.2 mV |
+| tap well ties | resistance of the licons, mcons and li1 between each tap and its rail, from the kit's Magic extraction values (scripts/tap_tie.py) | 250 mV at 1 mA | VPB 19.6 mV, VNB 207.2 mV |
 | max_capacitance of every output, both corners | the largest load read again from the transition tables by scripts/check_figures.py (max-capacitance), apart from the writer in `avid lib` | equal | 10 pins equal |
 
 The tap has no logic, and sign-off judges it by benches/tap.sp, which drives 1 mA into VPB and into VNB on the extracted netlist. That netlist loses the tie between each well and its rail, so the bench reads an open tie, and the tap_tie check stands in. Both are listed in signoff/pending.
@@ -182,38 +186,40 @@ The four fa_1 are instantiated by name and chained through their carries, becaus
 
 ### 5.2 Placement and routing
 
-flow/adder4/adder4.tcl runs OpenROAD with no flow platform. It reads the kit's hd technology LEF for layers and vias, tech/avid_hv_site.lef, the cell LEFs of build/cells and the tt Liberty. Until fill_1 is drawn, a gap of one site between cells breaks hvi.2a, hvntm.2 and nwell.2a, so every row is packed: cells abutted, a tap at each end, rows flipped in turn, and each row ending at its last cell. Magic measures the latch-up distance (LU.2, LU.3) from a tap's licon centres, which lie up to 0.60 um inside the tap, and every diffusion must lie within 15 um of one. At most 60 sites of cells (28.8 um) may therefore stand between two taps, and the Tcl places a tap before any cell that would pass that. It then checks every row and stops with a message on a gap, an overlap, a stretch over 60 sites, or a row that does not begin and end with a tap. tests/block/test_rows.tcl shows each of these refused, tap, fa_1, inv_1, tap (61 sites) among them, and shows tap, fa_1, tap and fifteen inv_1 between two taps (60 sites) accepted.
+flow/adder4/adder4.tcl runs OpenROAD with no flow platform. It reads the kit's hd technology LEF for layers and vias, tech/avid_hv_site.lef, the cell LEFs of build/cells and the tt Liberty. Until fill_1 is drawn, a gap of one site between cells breaks hvi.2a, hvntm.2 and nwell.2a, so every row is packed: cells abutted, a tap at each end, rows flipped in turn, and each row ending at its last cell. Magic measures the latch-up distance from a tap's licon centres (LU.2 from the p-tap, LU.3 from the n-tap), and every diffusion must lie within 15 um of one. In the 5-site tap the p-tap's outer licon centres lie 0.745 um inside the tap and the n-tap's 0.48 um, so the p-tap binds and at most 59 sites of cells (28.32 um) may stand between two taps. flow/adder4/rows.tcl works out both insets from tech/template.toml (tap.sites, tap.ptap_side, tap.ntap_side) and the drawn licon.1, licon.2, licon.6 and licon.7 of tech/rules.toml, and stops on a missing rule or a value it cannot read. The Tcl places a tap before any cell that would pass the limit. It then checks every row and stops with a message on a gap, an overlap, a stretch over 59 sites, or a row that does not begin and end with a tap.
+
+tests/block/test_rows.tcl shows each of these refused, fifteen inv_1 between two taps (60 sites) and tap, fa_1, inv_1, tap (61 sites) among them. It shows tap, fa_1, tap and eleven inv_1 with three nand2_1 between two taps (59 sites) accepted, and an n-tap moved to 0.80 um from the tap's sides taking the limit to 58 sites. Reading the limit stops with an error on a missing rule table, a garbled kit value, a rule without its margin and a table without licon.7.
 
 The rows are listed below. Each pair of fa_1 fills an unflipped row, so every fa_1 has the same orientation and offset to the tracks. The flag cells take the flipped row between, ordered three times over by the mean position of each cell's neighbours.
 
 | Row | Orientation | Sites | Cells |
 |---|---|---|---|
-| 0 | R0 | 126 | tap, bit0, tap, bit1, tap |
-| 1 | MX | 80 | tap, 13 flag cells (56 sites), tap, 2 flag cells (12 sites), tap |
-| 2 | R0 | 126 | tap, bit2, tap, bit3, tap |
+| 0 | R0 | 129 | tap, bit0, tap, bit1, tap |
+| 1 | MX | 83 | tap, 13 flag cells (56 sites), tap, 2 flag cells (12 sites), tap |
+| 2 | R0 | 129 | tap, bit2, tap, bit3, tap |
 
-li1, met1 and met2 tracks follow tech/template.toml, at x = 0.24 + 0.48 k um and y = 0.185 + 0.37 k um, so every pin lies on a crossing and met2 runs on the 0.48 um site grid. met3 to met5 keep the technology LEF's pitches. At the LEF's met2 pitch of 0.46 um each fa_1 at another offset to the tracks would need a pin access of its own, about 25 s each. On the site grid the router finds 6 distinct instances (fa_1 and the tap unflipped, the tap and the three flag cells flipped), and pin access took 21 s on two threads of an 8-core machine, 26 s under `taskset -c 0,1`, and 33 s in the CI job of a clean clone under `taskset -c 0,1`.
+li1, met1 and met2 tracks follow tech/template.toml, at x = 0.24 + 0.48 k um and y = 0.185 + 0.37 k um, so every pin lies on a crossing and met2 runs on the 0.48 um site grid. met3 to met5 keep the technology LEF's pitches. At the LEF's met2 pitch of 0.46 um each fa_1 at another offset to the tracks would need a pin access of its own, about 25 s each. On the site grid the router finds 6 distinct instances (fa_1 and the tap unflipped, the tap and the three flag cells flipped), and pin access took 17 s on two threads under `taskset -c 4-7` (four cores of an 8-core machine) and 16 s under `taskset -c 4,5` (two cores), in two runs of the OpenROAD step on this commit.
 
-VPWR and VPB join one net, and VGND and VNB the other. pdngen lays met1 rails 0.48 um wide along every row edge across the core and two met4 straps 1.6 um wide for each net, joined to the rails by via stacks of four or five cuts a level. The straps reach the die edges, where the supply pins lie. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the left edge. Global and detailed routing use met1 to met3 (set_routing_layers), li1 stays inside the cells, and the router reaches li1 pins through single-cut L1M1_PR_MR vias. The detailed router reached zero violations in its fourth iteration (17, 9, 1, 0). The Tcl writes build/block/adder4.odb, adder4.def and adder4_routed.v, and SPEF files from OpenRCX with the kit's nominal and maximum rules (rules.openrcx.sky130A.nom.calibre and .max.calibre in libs.tech/openlane). flow/adder4/stream.py writes build/block/adder4.gds with KLayout from the DEF and the cells' GDS, through a layer map that it writes from tech/layers.toml. The map puts the DEF's die area on the kit's prBoundary (boundary, 235/4), and the script stops unless the top cell then holds that one box, because the reader drops the die area with only a warning where the map has no line for it. tests/unit/test_stream.py checks the map line, the box of a hand-written DEF, and the refusal of a map without the line and of a garbled layers.toml.
+VPWR and VPB join one net, and VGND and VNB the other. pdngen lays met1 rails 0.48 um wide along every row edge across the core and met4 straps 1.6 um wide (three for VPWR and two for VGND across the 61.92 um core), joined to the rails by via stacks of four or five cuts a level. The straps reach the die edges, where the supply pins lie. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the left edge. Global and detailed routing use met1 to met3 (set_routing_layers), li1 stays inside the cells, and the router reaches li1 pins through single-cut L1M1_PR_MR vias. The detailed router reached zero violations in its fourth iteration (21, 8, 9, 0). The Tcl writes build/block/adder4.odb, adder4.def and adder4_routed.v, and SPEF files from OpenRCX with the kit's nominal and maximum rules (rules.openrcx.sky130A.nom.calibre and .max.calibre in libs.tech/openlane). flow/adder4/stream.py writes build/block/adder4.gds with KLayout from the DEF and the cells' GDS, through a layer map that it writes from tech/layers.toml. The map puts the DEF's die area on the kit's prBoundary (boundary, 235/4), and the script stops unless the top cell then holds that one box, because the reader drops the die area with only a warning where the map has no line for it. tests/unit/test_stream.py checks the map line, the box of a hand-written DEF, and the refusal of a map without the line and of a garbled layers.toml.
 
 ### 5.3 Figures
 
-The figures below are from `make block` on this commit. scripts/block_figures.py reads them from the DEF into build/block/figures.txt.
+The figures below are from `make block` on this commit. scripts/block_figures.py reads them from the DEF into build/block/figures.txt, and the split of signal vias by layer is the router's up-via summary in build/block/adder4.log.
 
 | Figure | Value |
 |---|---|
 | cells | 4 fa_1, 10 inv_1, 4 nand2_1, 1 aoi21_1, 9 tap |
-| die | 70.08 by 20.35 um, 1426.13 um2 |
-| core, 3 rows of 126 sites | 60.48 by 12.21 um, 738.46 um2 |
-| cell area, taps included | 648.60 um2 |
-| utilisation | 87.8 % |
-| signal wire | 520.7 um (met1 302.7, met2 149.0, met3 69.0) |
-| signal vias | 113, all single-cut (42 li1-met1, 59 met1-met2, 12 met2-met3) |
-| supply wire | 348.3 um (met1 rails 241.9, met4 straps 81.4, via pads on met2 and met3 24.9) |
-| supply vias | 24, all multi-cut arrays |
+| die | 71.52 by 20.35 um, 1455.43 um2 |
+| core, 3 rows of 129 sites | 61.92 by 12.21 um, 756.04 um2 |
+| cell area, taps included | 666.18 um2 |
+| utilisation | 88.1 % |
+| signal wire | 507.3 um (met1 279.9, met2 145.9, met3 81.5) |
+| signal vias | 114, all single-cut (40 li1-met1, 61 met1-met2, 13 met2-met3) |
+| supply wire | 380.8 um (met1 rails 247.8, met4 straps 101.8, via pads on met2 and met3 31.2) |
+| supply vias | 30, all multi-cut arrays |
 | router violations | 0 |
 
-The core area is 3 x 126 x 0.48 x 4.07 um = 738.46 um2, and the cell area 4 x 111.36 + 10 x 7.8144 + 4 x 9.768 + 15.6288 + 9 x 7.8144 = 648.60 um2, as the script gives. The script also holds the DEF's signal wire and via count to the router's own summary (520 um and 113 vias), and fails on a difference. The router's signal vias are single-cut. The library's rule of two cuts wherever a second fits holds for what `avid` draws, and no router step here adds a second cut to a routed via.
+The core area is 3 x 129 x 0.48 x 4.07 um = 756.04 um2, and the cell area 4 x 111.3552 + 10 x 7.8144 + 4 x 9.768 + 15.6288 + 9 x 9.768 = 666.18 um2, as the script gives. The script also holds the DEF's signal wire and via count to the router's own summary (507 um and 114 vias), and fails on a difference. The router's signal vias are single-cut. The library's rule of two cuts wherever a second fits holds for what `avid` draws, and no router step here adds a second cut to a routed via.
 
 ### 5.4 Timing
 
@@ -221,41 +227,43 @@ flow/adder4/timing.tcl reads the routed netlist into OpenSTA with the SPEF of it
 
 | Path | tt_025C_3v30, nominal RC | ss_100C_3v00, maximum RC |
 |---|---|---|
-| longest: b[0] through the carries of bits 0 to 2 and SUM of bit 3 to zero | 2.949 ns | 4.235 ns |
-| cin to cout | 1.686 ns | 2.432 ns |
-| CIN to COUT of bit0, bit1, bit2, bit3 (rising) | 347, 374, 469, 493 ps | 470, 544, 683, 730 ps |
+| longest: b[0] through the carries of bits 0 to 2 and SUM of bit 3 to zero | 2.921 ns | 4.194 ns |
+| cin to cout | 1.685 ns | 2.431 ns |
+| CIN to COUT of bit0, bit1, bit2, bit3 (rising) | 346, 378, 467, 489 ps | 469, 550, 681, 725 ps |
 
-Each bit's carry delay lies above the 274 ps that the Liberty gives at 0.25 ns and 0.01 pF, because each COUT drives the next fa_1's CIN (12 fF) and reaches it with a slew of 0.4 to 0.6 ns at tt. The COUT of bit2 also drives the overflow logic (27.5 fF in all). No net breaks max_transition or max_capacitance at either corner, and the run fails if one does. The closest is bit2/COUT at 0.03 pF against 0.05 pF.
+Each bit's carry delay lies above the 274 ps that the Liberty gives at 0.25 ns and 0.01 pF, because each COUT drives the next fa_1's CIN (12 fF) and reaches it with a slew of 0.4 to 0.6 ns at tt. The COUT of bit2 also drives the overflow logic (27.1 fF in all at tt). No net breaks max_transition or max_capacitance at either corner, and the run fails if one does. The closest is bit2/COUT at 0.03 pF against 0.05 pF.
 
 OpenSTA holds only output pins to the Liberty's default_max_transition, so timing.tcl sets that figure on the design as well, and input ports and cell inputs are checked too. OpenSTA's violation counts leave out any excess under 1 fF, so the run stops on a negative worst slack of either check as well as on a count. It also stops on a SPEF that leaves any driver but VPWR and VGND without parasitics, as a SPEF cut short at a net boundary does.
 
-tests/block/test_limits.sh runs timing.tcl at tt on the routed block with an SDC of its own in a scratch folder, and reads the figures back through tests/block/limits_probe.tcl. The net of cout carries 0.015283 pF of wire and pins before any port load, and the wire to bit0/CIN adds 0.000194 ns to the slew of cin. Each load and slew is therefore the limit less that figure, plus or minus a step of 0.1 fF or 1 ps. The cases are listed below.
+tests/block/test_limits.sh runs timing.tcl at tt on the routed block with an SDC of its own in a scratch folder, and reads the figures back through tests/block/limits_probe.tcl. In the routed block of this commit the net of cout carries 0.015063 pF of wire and pins before any port load, and the wire to bit0/CIN adds 0.000196 ns to the slew of cin. Each load and slew is therefore the limit less that figure, plus or minus a step of 0.1 fF or 1 ps. The cases are listed below.
 
 | Case | Constraint | Worst pin | Slack | Run |
 |---|---|---|---|---|
 | committed constraints | adder4.sdc | | | passes |
-| load past max_capacitance (0.05 pF, fa_1 COUT) | set_load 0.034817 on cout | bit3/COUT, 0.050100 pF | -0.000100 pF | stops |
-| load within max_capacitance | set_load 0.034617 on cout | bit3/COUT, 0.049900 pF | 0.000100 pF | passes |
-| slew past default_max_transition (2 ns) | set_input_transition 2.000806 on cin | bit0/CIN, 2.001000 ns | -0.001000 ns | stops |
-| slew within default_max_transition | set_input_transition 1.998806 on cin | bit0/CIN, 1.999000 ns | 0.001000 ns | passes |
+| load past max_capacitance (0.05 pF, fa_1 COUT) | set_load 0.035037 on cout | bit3/COUT, 0.050100 pF | -0.000100 pF | stops |
+| load within max_capacitance | set_load 0.034837 on cout | bit3/COUT, 0.049900 pF | 0.000100 pF | passes |
+| slew past default_max_transition (2 ns) | set_input_transition 2.000804 on cin | bit0/CIN, 2.000999 ns | -0.000999 ns | stops |
+| slew within default_max_transition | set_input_transition 1.998804 on cin | bit0/CIN, 1.998999 ns | 0.001001 ns | passes |
 | SPEF missing, garbled, or cut before its tenth net | adder4.sdc | | | stops |
 | Liberty missing, or without default_max_transition | adder4.sdc | | | stops |
 
 Against the former timing.tcl, which relied on the counts alone, the load and the slew past their limits and the cut SPEF all passed.
 
-scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 from each report, with the input slew and load that the report gives, and runs ngspice on the extracted fa_1 in the two side states in which CIN moves COUT (A differs from B). The slowest must lie within 10 % of the report. At tt the report gives 374.4 ps against 367.8 ps from ngspice (+1.8 %), and at ss 543.9 ps against 539.9 ps (+0.7 %).
+scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 from each report, with the input slew and load that the report gives, and runs ngspice on the extracted fa_1 in the two side states in which CIN moves COUT (A differs from B). The slowest must lie within 10 % of the report. At tt the report gives 378.1 ps against 371.3 ps from ngspice (+1.8 %), and at ss 550.3 ps against 545.2 ps (+0.9 %).
 
 ### 5.5 Function and sign-off
 
 tests/block/adder4_tb.v (Icarus Verilog) applies all 512 input combinations to the synthesised netlist and to the routed one, with the models of build/verilog and their specify delays, and compares sum, cout, zero and overflow with a + b + cin. It stops at the first mismatch and prints the vector. tests/faults/adder4_overflow.patch, a deliberate test bug, takes overflow from the carry into bit 2. tests/block/test_fault.sh applies it to a copy of the RTL, synthesises the copy, and requires the bench to fail, which it does at a = 0000, b = 0011, cin = 1. tests/block/test_synth_cells.sh writes overflow as one XOR instead (tests/faults/adder4_overflow_one_piece.patch), and requires synthesis to stop because aoi21_1 is missing from the netlist. `make block-test` runs the bench on both netlists, both faults, the limit tests of timing.tcl (section 5.4) and the row tests.
 
-`signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` took 31 s on two cores (`taskset -c 0,1`), 29 s of it in OpenROAD, and 40 s in the CI job of a clean clone on two cores, whose whole run took 869 s.
+`signoff run signoff/avid_hv.toml` passed routed on this block: every row cell is used as drawn, Magic's and KLayout's DRC found no violation, and lvs matched 194 devices. lvs compares each transistor's body, so the taps' joins of VPB to VPWR and VNB to VGND, which the tap's own extraction drops, are judged here. `make block` on this commit took 19 s on two cores (`taskset -c 4,5`) from an empty build/block with the Liberty files built, 19 s of it in OpenROAD.
 
 ## 6. Sign-off
 
 `signoff` is a tool that the project needs. It judges the built library and builds nothing. The configuration is signoff/avid_hv.toml, which includes the locked specification limits signoff/avid_hv.limits.toml. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and that list also holds every part of the first release that is not built yet.
 
 A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults on layout test cases beside the tap. Its cell inv_widest fills both diffusion bands, so that the gate end caps of rows flipped about a rail face each other at the closest legal distance. inv_mixed (5 sites) has side-by-side cuts in the n row and cuts across the p diffusion, and its odd width makes the abutment check place the taps of two rows at an offset. buf_chain has an inner node that drives a gate, nand3_stack a three-high series stack, and nor3_join a net whose two contacts in the n row can only meet on met1. The fault moves the bands to the cell edge, which `avid` must refuse.
+
+The cases rowpairs_vgnd and rowpairs_vpwr put the library's cells in pairs of rows that face each other across VGND (lower row flipped) and across VPWR (upper row flipped). tests/cases/rowpairs/rowpairs.py builds them from the built cells' GDS and writes a schematic of the placed cells, with every instance's signal pins on nets of their own and the rails joined, as a block joins them. Each cell stands between taps, and for every ordered pair of logic cells the upper row is placed at every offset at which an edge of one row's cell or taps comes within three sites of an edge of the other's. The narrower cell is repeated along its row, so one row pair holds several offsets. For cells up to aoi21_1 this covers every offset, and for two fa_1 it covers the offsets near their ends. Taps face every cell and every tap at every offset in these rows. rowpairs_table holds the two rows of the block in which the fault was first seen (inv_1, inv_1, tap, aoi21_1, tap below and inv_1, tap, aoi21_1, inv_1, tap above), with the upper row moved from 6 sites left to 6 sites right. The script writes the list of placements to build/cases/rowpairs.txt, so that a marker can be traced to its cells. On the cells with the former 4-site tap, signoff's drc failed rowpairs_vgnd with 48 and rowpairs_table with 5 markers of hvntm.1 from Magic, and rowpairs_vpwr passed. Row cells placed mirrored about the y axis are not among the cases, because the block flow places every cell in its row's orientation.
 
 The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must fail. One swaps the A1 and B1 labels of aoi21_1 (tests/faults/aoi21_pin_swap.py). The other removes the licons that tie one CIN column of fa_1's muxes to li1, so that the mux's select gates float (tests/faults/fa1_select_cut.py).
 
