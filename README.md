@@ -59,7 +59,7 @@ make test     # builds what the tests read, then unit and block tests, own check
 
 `make test` makes the targets unit, block-test, checks, signoff-cases and signoff, and the block's figures. Each target lists every file that its recipe reads as a prerequisite, so make first builds what is missing or out of date: the unit tests, the extracted netlists and both Liberty files (section 4), the Verilog models, the routed adder block (section 5) and the layout test cases. This holds on a fresh clone and under `make -j`. The targets then run the unit tests, the block tests, `make checks`, `signoff run signoff/cases.toml` on the layout cases (section 6), and `signoff run signoff/avid_hv.toml`. Every step prints its wall time on a line that begins with "==== time". `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
 
-The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails.
+The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails. On a clean clone at commit 721dfd2, on 2 cores (`taskset -c 0,1`) with an empty HOME, the whole job took 647 s, of which `signoff run signoff/cases.toml` took 167 s (most of it the row pairs of section 6) and `signoff run signoff/avid_hv.toml` 27 s.
 
 A single cell is drawn with:
 
@@ -112,7 +112,7 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 `avid lib tt ss` characterises every logic cell of cells/ at the corners of signoff/avid_hv.limits.toml named by process, and writes build/lib/avid_hv__tt_025C_3v30.lib and build/lib/avid_hv__ss_100C_3v00.lib. It simulates the netlists that `signoff extract signoff/avid_hv.toml` writes to build/extracted, with the kit's models from libs.tech/combined under $PDK_ROOT, because sign-off simulates that same netlist again and another extraction would differ from it by more than the 5 % that the arcs check allows. `make lib` runs both commands.
 
-One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores (`-j N` overrides it), largest decks first, and prints each run as it finishes. If any run fails, or a corner name is not in the limits file, no Liberty file is written, and the message names the cell, corner and run folder. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 425 s for the eight runs, against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
+One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores (`-j N` overrides it), largest decks first, and prints each run as it finishes. If any run fails, or a corner name is not in the limits file, no Liberty file is written, and the message names the cell, corner and run folder. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 189 s for the eight runs at commit 721dfd2 (425 s in an earlier run of the same job), against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
 
 The Liberty files follow the conventions listed below.
 
