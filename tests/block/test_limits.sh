@@ -13,6 +13,7 @@ spef=$root/build/block/adder4_$rc.spef
 sdc=$root/flow/adder4/adder4.sdc
 timing=$root/flow/adder4/timing.tcl
 probe=$root/tests/block/limits_probe.tcl
+python=$root/build/venv/bin/python
 stop_line="nets of the block break the Liberty's max_transition or max_capacitance at $corner"
 
 # the output that is loaded, the input that is slowed, and the step to either side of each limit
@@ -31,7 +32,7 @@ fail() {
 
 # ---- inputs -------------------------------------------------------------------
 
-for path in "$liberty" "$netlist" "$spef" "$sdc" "$timing" "$probe"; do
+for path in "$liberty" "$netlist" "$spef" "$sdc" "$timing" "$probe" "$python"; do
   [ -f "$path" ] || fail "no input at $path (make block)"
 done
 command -v sta > /dev/null || fail "sta is not on PATH"
@@ -69,31 +70,28 @@ probe_field() {
   awk -v key="probe $*" -v field="$field" 'index($0, key " ") == 1 { print $field; exit }' "$log"
 }
 
-# An attribute of a Liberty group: the library's own with one argument, or a
-# cell pin's with the cell, the pin and the attribute.
+# An attribute of the library with one argument, or of a cell pin with the
+# cell, the pin and the attribute, through the project's own Liberty reader.
 liberty_value() {
-  awk -v cell="${3:+$1}" -v pin="${3:+$2}" -v name="${3:-$1}" '
-    function group_name(line) {
-      sub(/^[^(]*\([ \t]*"?/, "", line)
-      sub(/"?[ \t]*\).*$/, "", line)
-      return line
-    }
-    {
-      line = $0
-      if (line ~ /^[ \t]*cell[ \t]*\(/ && depth == 1) {
-        in_cell = (group_name(line) == cell)
-      } else if (line ~ /^[ \t]*pin[ \t]*\(/ && depth == 2) {
-        in_pin = (in_cell && group_name(line) == pin)
-      } else if (line ~ "^[ \t]*" name "[ \t]*:" && ((cell == "" && depth == 1) || (in_pin && depth == 3))) {
-        sub("^[ \t]*" name "[ \t]*:[ \t]*", "", line)
-        sub(/[ \t]*;.*$/, "", line)
-        print line
-        exit
-      }
-      depth += gsub(/\{/, "{", line) - gsub(/\}/, "}", line)
-      if (depth < 3) in_pin = 0
-      if (depth < 2) in_cell = 0
-    }' "$liberty"
+  "$python" - "$root/scripts" "$liberty" "$@" <<'PY'
+import sys
+scripts, path, *names = sys.argv[1:]
+sys.path.insert(0, scripts)
+from liberty_to_verilog import Failure, attribute, read_liberty, text
+try:
+    group = read_liberty(path)
+    if len(names) == 3:
+        cells = [cell for cell in group.get_groups("cell") if text(cell.args[0]) == names[0]]
+        pins = [pin for cell in cells for pin in cell.get_groups("pin") if text(pin.args[0]) == names[1]]
+        if len(pins) != 1:
+            sys.exit(f"{path}: pin {names[1]} of {names[0]} found {len(pins)} times")
+        group = pins[0]
+    value = attribute(group, names[-1], path)
+except Failure as error:
+    sys.exit(str(error))
+if value is not None:
+    print(value)
+PY
 }
 
 # awk arithmetic on decimal figures
