@@ -33,10 +33,12 @@ RCX_RULES    := $(KIT)/libs.tech/openlane/rules.openrcx.sky130A
 
 # stamps of steps that write a folder of files
 EXTRACTED := build/extracted/.done
-LIB       := build/lib/.done
 VERILOG   := build/verilog/.done
+
+# every corner's Liberty, written together by one run of avid lib
 TT_LIB    := build/lib/avid_hv__tt_025C_3v30.lib
 SS_LIB    := build/lib/avid_hv__ss_100C_3v00.lib
+LIB       := $(TT_LIB) $(SS_LIB)
 
 ROUTED    := $(BLOCK)/adder4.odb $(BLOCK)/adder4.def $(BLOCK)/adder4_routed.v \
              $(BLOCK)/adder4_nom.spef $(BLOCK)/adder4_max.spef $(BLOCK)/adder4.log
@@ -121,10 +123,11 @@ $(EXTRACTED): $(CELL_GDS) $(CELL_LEF) $(CELL_SOURCES) signoff/avid_hv.toml $(LIM
 
 lib: $(LIB)
 
-$(LIB): $(EXTRACTED) $(AVID) $(CELL_SOURCES) $(CELL_LEF) $(LIMITS) $(KIT_MODELS)
+# The Liberty files are the targets, without a stamp, because a failed run
+# of avid lib keeps the earlier files and make must run it again.
+$(LIB) &: $(EXTRACTED) $(AVID) $(CELL_SOURCES) $(CELL_LEF) $(LIMITS) $(KIT_MODELS)
 	$(TIMED) $(AVID) lib tt ss; \
 	  $(call TIME,avid lib tt ss)
-	@touch $@
 
 verilog: $(VERILOG)
 
@@ -218,7 +221,8 @@ unit: $(UNIT_INPUTS)
 	  $(PYTHON) tests/unit/test_check_sta_arc.py && \
 	  python3 tests/unit/test_block_figures.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_stream.py && \
-	  $(KLAYOUT_PYTHON) tests/unit/test_rowpairs.py; \
+	  $(KLAYOUT_PYTHON) tests/unit/test_rowpairs.py && \
+	  bash tests/unit/test_make_lib.sh; \
 	  $(call TIME,unit tests)
 
 # the bench on both netlists, the overflow faults, the row check and the limits of timing.tcl

@@ -12,7 +12,8 @@ full cell model and fa_1, rows C19 to C22 from characterisation, rows D2 and D5
 from the review of the plan for the block and the own checks, rows C23 to C27
 from building the routed block, and rows C28 on from a review of the routed
 block, which placed its cells from a global placement and ran ``make`` and
-``make test`` on a fresh clone. Severity is graded as blocker (every cell
+``make test`` on a fresh clone, and row C32 from runs of ``avid lib`` on bad
+input. Severity is graded as blocker (every cell
 fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -630,3 +631,38 @@ the last column says so.
        (0, 0) to (70.08, 20.35) um, equal to the DEF's DIEAREA, and
        ``signoff run signoff/avid_hv.toml --only routed`` passed routed,
        8 of 8 items.
+   * - C32
+     - ``avid lib`` was run on 59 bad or odd inputs (31 on the command, 28 on
+       the function table and pins of the .cell file). 43 were refused or
+       handled well. The other 16 fell into 11 failing cases: an extracted
+       netlist with its ports in another order than the cell's pins
+       (nand2_1 with A and B swapped) gave a Liberty with A and B swapped and
+       exit status 0, inv_1 with A and Y swapped failed in a measurement, a
+       corner named twice wrote the cell twice into one Liberty file or
+       shared a run folder, ``-j 100000`` aborted with ngspice left running,
+       ``-j 99999999999`` failed in stoi, a failure before any simulation
+       deleted the earlier Liberty while make's stamp stayed, Ctrl-C was
+       ignored while ngspice ran, ``--models`` naming a folder gave only an
+       exit status, a function that the transistors do not do failed in a
+       measurement, and a supply pin given a function was accepted.
+     - major
+     - ``avid lib`` compares the ports of each netlist's .subckt with the
+       cell's pins before any run, runs a corner named twice once, takes
+       ``-j`` from 1 to 1024 and caps the workers at the number of runs, and
+       refuses a folder given as --models. The deck prints every output
+       level at the two operating points, and a level on the other side of
+       half the supply from the function is refused with the input state.
+       Liberty files are written aside and renamed only when every corner is
+       complete, so a failed run keeps the earlier files, and ``make lib``
+       has the Liberty files as targets instead of a stamp. ngspice runs in
+       a process group of its own, and SIGINT, SIGTERM, SIGHUP or SIGQUIT
+       stops every run and exits with status 130. The .cell reader refuses
+       a function on VGND, VNB, VPB or VPWR.
+     - tests/unit/lib_command_test.cpp (behavioural cells on an empty model
+       file), tests/unit/charlib_test.cpp (Levels), the case
+       tests/cases/refused/function_on_supply.cell and
+       tests/unit/test_make_lib.sh, in ``make unit``. Against the former
+       code, 16 of these tests failed when run, the tests of subckt_ports and
+       check_levels (three) could not be compiled because neither function
+       existed, and the case of a Liberty file removed by hand in
+       test_make_lib.sh failed against the former Makefile.

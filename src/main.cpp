@@ -34,7 +34,10 @@ const char *kUsage =
     "          on the netlists of --extracted (default build/extracted) at the\n"
     "          corners of --limits (default signoff/avid_hv.limits.toml) named\n"
     "          by process (tt ss), and writes avid_hv__CORNER.lib to --out\n"
-    "          (default build/lib); -j sets the number of ngspice runs at once\n";
+    "          (default build/lib); -j sets the number of ngspice runs at once\n"
+    "          (1 to 1024, capped at the number of runs; default one a usable\n"
+    "          core). A corner named twice runs once. A failed or interrupted\n"
+    "          run keeps the earlier Liberty files\n";
 
 void write_text(const fs::path &path, const std::string &text) {
     fs::path temporary = path;
@@ -132,10 +135,15 @@ int run_lib(const std::vector<std::string> &args) {
             return args[++i];
         };
         if (arg == "-j") {
+            // more runs at once than this would only wait on each other
+            constexpr int kMostJobs = 1024;
             const std::string &text = value();
-            if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || std::stoi(text) < 1)
-                throw std::runtime_error("-j " + text + ": not a count of runs (legal range: 1 or more)");
-            options.jobs = std::stoi(text);
+            bool digits = !text.empty() && text.size() <= 4 && text.find_first_not_of("0123456789") == std::string::npos;
+            int jobs = digits ? std::stoi(text) : 0;
+            if (jobs < 1 || jobs > kMostJobs)
+                throw std::runtime_error("-j " + text + ": not a count of runs (legal range: 1 to " +
+                                         std::to_string(kMostJobs) + ")");
+            options.jobs = jobs;
         } else if (arg == "--cells") {
             options.cells = value();
         } else if (arg == "--built") {

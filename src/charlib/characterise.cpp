@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <fstream>
 #include <iomanip>
 #include <regex>
 #include <set>
@@ -59,8 +60,25 @@ std::string value_name(std::size_t i, std::size_t j, std::size_t k, std::size_t 
            std::to_string(output) + "_" + what;
 }
 
+// output o of copy k at an operating point, its input low (0) or high (1)
+std::string level_name(int level, std::size_t k, std::size_t output) {
+    return kPrefix + "o" + std::to_string(level) + "_" + std::to_string(k) + "_" + std::to_string(output);
+}
+
+std::string static_level_name(std::size_t s, std::size_t output) {
+    return kPrefix + "os_" + std::to_string(s) + "_" + std::to_string(output);
+}
+
 std::string instance_name(std::size_t i, std::size_t j, std::size_t k, const std::string &what) {
     return kPrefix + "m" + std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(k) + "_" + what;
+}
+
+// "A=1 B=0" in the order of the cell's inputs
+std::string state_text(const std::vector<std::string> &inputs, const std::map<std::string, bool> &state) {
+    std::string text;
+    for (const auto &input : inputs)
+        text += (text.empty() ? "" : " ") + input + "=" + (state.at(input) ? "1" : "0");
+    return text;
 }
 
 } // namespace
@@ -105,11 +123,43 @@ std::vector<Corner> read_corners(const std::string &limits, const std::vector<st
                 names += (names.empty() ? "" : ", ") + c.process + " (" + c.name + ")";
             throw CharacteriseError(limits + ": no corner " + process + " (corners: " + names + ")");
         }
-        chosen.push_back(*it);
+        if (std::none_of(chosen.begin(), chosen.end(), [&](const Corner &c) { return c.name == it->name; }))
+            chosen.push_back(*it);
     }
     if (chosen.empty())
         throw CharacteriseError("no corner asked for (legal: process names of " + limits + ", such as tt)");
     return chosen;
+}
+
+// ---- netlist ports ------------------------------------------------------------
+
+std::vector<std::string> subckt_ports(const std::string &netlist, const std::string &cell) {
+    std::ifstream in(netlist);
+    if (!in)
+        throw CharacteriseError(netlist + ": cannot be read");
+
+    // continuation lines joined first
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (!line.empty() && line[0] == '+' && !lines.empty())
+            lines.back() += " " + line.substr(1);
+        else
+            lines.push_back(line);
+    }
+    for (const auto &line : lines) {
+        std::istringstream words(line);
+        std::string head, name;
+        words >> head >> name;
+        if (lower(head) != ".subckt" || name != cell)
+            continue;
+        std::vector<std::string> ports;
+        for (std::string word; words >> word && word.find('=') == std::string::npos;)
+            ports.push_back(word);
+        return ports;
+    }
+    throw CharacteriseError(netlist + ": no .subckt " + cell);
 }
 
 // ---- arcs ---------------------------------------------------------------------
@@ -227,15 +277,28 @@ std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, 
                 << k << "\n";
     };
 
-    // leakage, inputs low and then high
+    auto levels = [&](int level) {
+        for (std::size_t k = 0; k < plan.copies.size(); ++k)
+            for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+                out << "let " << level_name(level, k, o) << " = v(o" << k << "_" << lower(cell.outputs[o])
+                    << ")\nprint " << level_name(level, k, o) << "\n";
+    };
+
+    // leakage and output levels, inputs low and then high
     out << "op\n";
     supplies("l0");
-    for (std::size_t s = 0; s < plan.static_states.size(); ++s)
+    levels(0);
+    for (std::size_t s = 0; s < plan.static_states.size(); ++s) {
         out << "let " << kPrefix << "ls_" << s << " = -i(vps" << s << ")\nprint " << kPrefix << "ls_" << s << "\n";
+        for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+            out << "let " << static_level_name(s, o) << " = v(os" << s << "_" << lower(cell.outputs[o])
+                << ")\nprint " << static_level_name(s, o) << "\n";
+    }
     for (std::size_t k = 0; k < plan.copies.size(); ++k)
         out << "alter vin" << k << " dc = " << number(vdd) << "\n";
     out << "op\n";
     supplies("l1");
+    levels(1);
     for (std::size_t k = 0; k < plan.copies.size(); ++k)
         out << "alter vin" << k << " dc = 0\n";
 
@@ -315,8 +378,42 @@ std::map<std::string, double> read_values(const std::string &output) {
     return values;
 }
 
+void check_levels(const Plan &plan, const Corner &corner, const std::map<std::string, double> &values,
+                  bool required) {
+    const CellInfo &cell = plan.cell;
+    auto judge = [&](const std::map<std::string, bool> &state, std::size_t o, const std::string &name) {
+        auto it = values.find(name);
+        if (it == values.end()) {
+            if (required)
+                throw CharacteriseError("measurement " + name + " failed or is missing");
+            return;
+        }
+        const std::string &output = cell.outputs[o];
+        const Function &function = cell.functions.at(output);
+        bool predicted = function.eval(state), simulated = it->second > corner.vdd / 2;
+        if (predicted == simulated)
+            return;
+        std::ostringstream text;
+        text << "at " << state_text(cell.inputs, state) << " " << output << " is " << (simulated ? "high" : "low")
+             << " (" << std::fixed << std::setprecision(2) << it->second << " V), where " << output << " = "
+             << function.text() << " gives " << (predicted ? "high" : "low");
+        throw CharacteriseError(text.str());
+    };
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        for (int level : {0, 1}) {
+            auto state = plan.copies[k].side;
+            state[plan.copies[k].input] = level;
+            for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+                judge(state, o, level_name(level, k, o));
+        }
+    for (std::size_t s = 0; s < plan.static_states.size(); ++s)
+        for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+            judge(plan.static_states[s], o, static_level_name(s, o));
+}
+
 CellResult collect(const Plan &plan, const Corner &corner, const Grid &grid,
                    const std::map<std::string, double> &values) {
+    check_levels(plan, corner, values, true);
     const CellInfo &cell = plan.cell;
     const double vdd = corner.vdd;
     auto get = [&](const std::string &name) {

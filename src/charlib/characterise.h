@@ -24,8 +24,9 @@ struct Corner {
     double vdd = 0, temperature = 0;
 };
 
-// The corners of the limits file whose process names are asked for, in the
-// order asked. An unknown name or a kit other than sky130 is refused.
+// The corners of the limits file whose process or corner names are asked
+// for, in the order asked, each once however often it is named. An unknown
+// name or a kit other than sky130 is refused.
 std::vector<Corner> read_corners(const std::string &limits, const std::vector<std::string> &processes);
 
 // ---- cells and arcs ---------------------------------------------------------
@@ -56,6 +57,10 @@ struct Plan {
 
 Plan plan_cell(const CellInfo &cell);
 
+// The ports of the netlist's .subckt CELL, in order; a missing file or
+// subcircuit is refused.
+std::vector<std::string> subckt_ports(const std::string &netlist, const std::string &cell);
+
 // ---- table grid -------------------------------------------------------------
 
 struct Grid {
@@ -77,6 +82,14 @@ std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, 
 // "name = number" values of one ngspice run; a line that starts with the
 // deck's own prefix and does not parse is refused.
 std::map<std::string, double> read_values(const std::string &output);
+
+// Refuses the first output level of the operating points that lies on the
+// other side of half the supply from the level its function gives, naming
+// the input state. A level the run did not print is refused when required
+// and passed over otherwise, so that a failed run can be judged by the
+// levels it did print before its other errors.
+void check_levels(const Plan &plan, const Corner &corner, const std::map<std::string, double> &values,
+                  bool required);
 
 // Tables and scalars of one cell at one corner.
 struct Arc {

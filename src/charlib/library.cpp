@@ -3,19 +3,27 @@
 // ============================================================================
 #include "charlib/library.h"
 
+#include <fcntl.h>
+#include <pthread.h>
 #include <sched.h>
+#include <signal.h>
+#include <spawn.h>
 #include <sys/wait.h>
 
 #include <algorithm>
 #include <atomic>
+#include <cerrno>
 #include <chrono>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <iterator>
 #include <mutex>
+#include <set>
 #include <sstream>
+#include <system_error>
 #include <thread>
 
 #include "charlib/characterise.h"
@@ -69,6 +77,13 @@ CellInfo cell_info(const CellSource &source, const fs::path &built) {
     return cell;
 }
 
+std::string joined(const std::vector<std::string> &words) {
+    std::string text;
+    for (const auto &word : words)
+        text += (text.empty() ? "" : " ") + word;
+    return text;
+}
+
 // Cores this process may run on, which taskset or a container can make
 // fewer than the machine has.
 int usable_cores() {
@@ -87,23 +102,161 @@ struct Job {
     double cost;   // netlist bytes times copies
 };
 
-void run_job(Job &job, const Grid &grid, const DeckPaths &paths) {
+// ---- ngspice children ---------------------------------------------------------------
+// Each ngspice run is a child in its own process group, so that a Ctrl-C at
+// the terminal reaches avid alone and avid stops every run itself.
+
+class Children {
+  public:
+    // Starts ngspice in folder unless the run was interrupted; -1 then.
+    pid_t start(const fs::path &folder) {
+        std::lock_guard<std::mutex> lock(mutex_);
+        if (interrupted_)
+            return -1;
+
+        posix_spawn_file_actions_t actions;
+        posix_spawn_file_actions_init(&actions);
+        posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
+        posix_spawn_file_actions_addopen(&actions, 1, "ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        posix_spawn_file_actions_adddup2(&actions, 1, 2);
+        posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+
+        // avid blocks the stop signals in its own threads; ngspice gets them back
+        posix_spawnattr_t attributes;
+        posix_spawnattr_init(&attributes);
+        sigset_t none, stops;
+        sigemptyset(&none);
+        stop_signals(stops);
+        posix_spawnattr_setsigmask(&attributes, &none);
+        posix_spawnattr_setsigdefault(&attributes, &stops);
+        posix_spawnattr_setpgroup(&attributes, 0);
+        posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF | POSIX_SPAWN_SETPGROUP);
+
+        char program[] = "ngspice", batch[] = "-b", deck[] = "deck.sp";
+        char *argv[] = {program, batch, deck, nullptr};
+        pid_t pid = -1;
+        int failed = posix_spawnp(&pid, program, &actions, &attributes, argv, environ);
+        posix_spawn_file_actions_destroy(&actions);
+        posix_spawnattr_destroy(&attributes);
+        if (failed)
+            throw CharacteriseError(std::string("ngspice cannot be started: ") + std::strerror(failed));
+        running_.insert(pid);
+        return pid;
+    }
+
+    // Exit status of pid, or -1 when it ended on a signal. The child is
+    // taken off the list before it is reaped, so that no reused id is
+    // ever stopped.
+    int wait(pid_t pid) {
+        siginfo_t info{};
+        while (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) != 0 && errno == EINTR) {
+        }
+        {
+            std::lock_guard<std::mutex> lock(mutex_);
+            running_.erase(pid);
+        }
+        int raw = 0;
+        while (waitpid(pid, &raw, 0) < 0 && errno == EINTR) {
+        }
+        return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    }
+
+    // Stops every running child and every later start.
+    void interrupt() {
+        std::lock_guard<std::mutex> lock(mutex_);
+        interrupted_ = true;
+        for (pid_t pid : running_)
+            kill(pid, SIGKILL);
+    }
+
+    bool interrupted() {
+        std::lock_guard<std::mutex> lock(mutex_);
+        return interrupted_;
+    }
+
+    static void stop_signals(sigset_t &set) {
+        sigemptyset(&set);
+        for (int signal : {SIGINT, SIGTERM, SIGHUP, SIGQUIT})
+            sigaddset(&set, signal);
+    }
+
+  private:
+    std::mutex mutex_;
+    std::set<pid_t> running_;
+    bool interrupted_ = false;
+};
+
+// Waits for a stop signal on a thread of its own while the runs go on. The
+// stop signals are blocked in every other thread of avid.
+class StopWatch {
+  public:
+    explicit StopWatch(Children &children) {
+        sigset_t set;
+        Children::stop_signals(set);
+        sigaddset(&set, SIGUSR1);
+        pthread_sigmask(SIG_BLOCK, &set, &saved_);
+        watcher_ = std::thread([this, set, &children]() {
+            int signal = 0;
+            sigwait(&set, &signal);
+            if (signal != SIGUSR1) {
+                received_ = signal;
+                children.interrupt();
+            }
+        });
+    }
+
+    // SIGUSR1 ends the watcher when the runs are over.
+    ~StopWatch() {
+        if (watcher_.joinable()) {
+            pthread_kill(watcher_.native_handle(), SIGUSR1);
+            watcher_.join();
+        }
+        pthread_sigmask(SIG_SETMASK, &saved_, nullptr);
+    }
+
+    // Takes a stop signal that came after the watcher ended and is still
+    // blocked, if there is one.
+    bool pending() const {
+        sigset_t stops;
+        Children::stop_signals(stops);
+        timespec now{0, 0};
+        return sigtimedwait(&stops, nullptr, &now) > 0;
+    }
+
+    int received() const { return received_; }
+
+  private:
+    sigset_t saved_;
+    std::thread watcher_;
+    std::atomic<int> received_{0};
+};
+
+void run_job(Job &job, const Grid &grid, const DeckPaths &paths, Children &children) {
     fs::create_directories(job.folder);
     std::ofstream(job.folder / ".spiceinit") << "set num_threads=1\n";
     std::ofstream(job.folder / "deck.sp") << deck_text(job.plan, job.corner, grid, paths);
     fs::remove(job.folder / "ngspice.log");
-    std::string command = "cd '" + job.folder.string() + "' && ngspice -b deck.sp > ngspice.log 2>&1";
-    int raw = std::system(command.c_str());
-    int status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    pid_t pid = children.start(job.folder);
+    if (pid < 0)
+        throw CharacteriseError("interrupted");
+    int status = children.wait(pid);
+    if (children.interrupted())
+        throw CharacteriseError("interrupted");
+
     std::string log = fs::exists(job.folder / "ngspice.log") ? contents(job.folder / "ngspice.log") : "";
+    auto values = read_values(log);
+    check_levels(job.plan, job.corner, values, false);
+
+    // ngspice's own error line, in any of its spellings
     std::istringstream lines(log);
     for (std::string line; std::getline(lines, line);)
-        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos)
+        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
+            line.rfind("ERROR", 0) == 0)
             throw CharacteriseError("ngspice" + (status ? " exited with status " + std::to_string(status) : "") +
                                     ": " + line);
     if (status != 0)
         throw CharacteriseError("ngspice exited with status " + std::to_string(status) + " (see ngspice.log)");
-    job.result = collect(job.plan, job.corner, grid, read_values(log));
+    job.result = collect(job.plan, job.corner, grid, values);
 }
 
 } // namespace
@@ -121,24 +274,23 @@ int run_library(const LibraryOptions &options) {
             throw CharacteriseError("PDK_ROOT is not set, and no --models file is given");
         paths.models = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
     }
-    if (!fs::exists(paths.models))
+    if (fs::is_directory(paths.models))
+        throw CharacteriseError(paths.models + ": a folder, not a model file (--models takes the kit's "
+                                "sky130.lib.spice or a file of the same sections)");
+    if (!fs::is_regular_file(paths.models))
         throw CharacteriseError(paths.models + ": cannot be read");
     paths.models = fs::absolute(paths.models).string();
 
-    // a failed run leaves no library behind
-    for (const auto &corner : corners)
-        fs::remove(fs::path(options.out) / (options.library + "__" + corner.name + ".lib"));
-
     // ---- cells ------------------------------------------------------------------------
-    std::vector<fs::path> files;
+    std::vector<fs::path> sources;
     for (const auto &entry : fs::directory_iterator(options.cells))
         if (entry.path().extension() == ".cell")
-            files.push_back(entry.path());
-    std::sort(files.begin(), files.end());
-    if (files.empty())
+            sources.push_back(entry.path());
+    std::sort(sources.begin(), sources.end());
+    if (sources.empty())
         throw CharacteriseError(options.cells + ": no .cell file");
     std::vector<CellInfo> cells;
-    for (const auto &file : files)
+    for (const auto &file : sources)
         cells.push_back(cell_info(read_cell_source(file.string()), options.built));
 
     std::vector<Job> jobs;
@@ -150,6 +302,11 @@ int run_library(const LibraryOptions &options) {
             if (!fs::exists(netlist))
                 throw CharacteriseError(cell.name + " at " + corner.name + ": " + netlist.string() +
                                         " is missing (run signoff extract first)");
+            std::vector<std::string> ports = subckt_ports(netlist.string(), cell.name);
+            if (ports != cell.pins)
+                throw CharacteriseError(netlist.string() + ": the ports of .subckt " + cell.name + " (" +
+                                        joined(ports) + ") are not the cell's pins in their order (" +
+                                        joined(cell.pins) + ")");
             Job job{plan_cell(cell), corner, fs::path(options.out) / "work" / corner.name / cell.name, {}, {}, 0};
             job.cost = static_cast<double>(fs::file_size(netlist)) *
                        static_cast<double>(job.plan.copies.size() + job.plan.static_states.size());
@@ -160,19 +317,24 @@ int run_library(const LibraryOptions &options) {
     std::stable_sort(jobs.begin(), jobs.end(), [](const Job &a, const Job &b) { return a.cost > b.cost; });
 
     // ---- job pool ---------------------------------------------------------------------
-    int workers = options.jobs > 0 ? options.jobs : usable_cores();
+    const int workers = std::max(1, std::min<int>(options.jobs > 0 ? options.jobs : usable_cores(),
+                                                  static_cast<int>(jobs.size())));
+    Children children;
+    StopWatch watch(children);
     std::atomic<std::size_t> next{0}, done{0};
     std::mutex print;
     auto worker = [&]() {
-        for (std::size_t k; (k = next++) < jobs.size();) {
+        for (std::size_t k; !children.interrupted() && (k = next++) < jobs.size();) {
             Job &job = jobs[k];
             DeckPaths own = paths;
             own.netlist = fs::absolute(fs::path(options.extracted) / (job.plan.cell.name + ".spice")).string();
             try {
-                run_job(job, grid, own);
+                run_job(job, grid, own, children);
             } catch (const std::exception &e) {
                 job.error = e.what();
             }
+            if (children.interrupted())
+                break;
             double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             std::lock_guard<std::mutex> lock(print);
             std::cout << job.plan.cell.name << " " << job.corner.name << ": " << ++done << " of " << jobs.size()
@@ -181,10 +343,24 @@ int run_library(const LibraryOptions &options) {
         }
     };
     std::vector<std::thread> threads;
-    for (int w = 0; w < workers; ++w)
-        threads.emplace_back(worker);
+    try {
+        for (int w = 0; w < workers; ++w)
+            threads.emplace_back(worker);
+    } catch (const std::system_error &e) {
+        children.interrupt();
+        for (auto &thread : threads)
+            thread.join();
+        throw CharacteriseError("cannot start " + std::to_string(workers) + " workers (" + e.what() +
+                                "); give a smaller -j");
+    }
     for (auto &thread : threads)
         thread.join();
+
+    if (children.interrupted()) {
+        std::cerr << "avid lib: interrupted by signal " << watch.received() << "; every ngspice run stopped, "
+                  << "no Liberty written\n";
+        return 130;
+    }
 
     bool failed = false;
     for (const auto &job : jobs)
@@ -197,22 +373,44 @@ int run_library(const LibraryOptions &options) {
         return 1;
 
     // ---- Liberty ------------------------------------------------------------------------
+    // Every corner is written aside first and renamed only when all are
+    // complete, so that a failed run keeps the earlier files.
     fs::create_directories(options.out);
-    for (const auto &corner : corners) {
-        std::vector<CellResult> results;
-        for (const auto &cell : cells) {
-            if (cell.tap) {
-                results.push_back(CellResult{cell, {}, {}, {}});
-                continue;
+    std::vector<fs::path> files;
+    auto remove_partials = [&]() {
+        for (const auto &file : files)
+            fs::remove(file.string() + ".partial");
+    };
+    try {
+        for (const auto &corner : corners) {
+            std::vector<CellResult> results;
+            for (const auto &cell : cells) {
+                if (cell.tap) {
+                    results.push_back(CellResult{cell, {}, {}, {}});
+                    continue;
+                }
+                for (const auto &job : jobs)
+                    if (job.corner.name == corner.name && job.plan.cell.name == cell.name)
+                        results.push_back(job.result);
             }
-            for (const auto &job : jobs)
-                if (job.corner.name == corner.name && job.plan.cell.name == cell.name)
-                    results.push_back(job.result);
+            std::string name = options.library + "__" + corner.name;
+            files.push_back(fs::path(options.out) / (name + ".lib"));
+            std::string text = liberty_text(name, corner, grid, results);
+            std::ofstream out(files.back().string() + ".partial");
+            out << text;
+            if (!out.flush())
+                throw CharacteriseError(files.back().string() + ".partial: cannot be written");
         }
-        std::string name = options.library + "__" + corner.name;
-        fs::path file = fs::path(options.out) / (name + ".lib");
-        std::string text = liberty_text(name, corner, grid, results);
-        std::ofstream(file.string() + ".partial") << text;
+    } catch (...) {
+        remove_partials();
+        throw;
+    }
+    if (watch.pending()) {
+        remove_partials();
+        std::cerr << "avid lib: interrupted; no Liberty written\n";
+        return 130;
+    }
+    for (const auto &file : files) {
         fs::rename(file.string() + ".partial", file);
         std::cout << "wrote " << file.string() << "\n";
     }

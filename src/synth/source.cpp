@@ -251,6 +251,8 @@ CellSource read_cell_source(const std::string &path) {
                 fail(path, where, "not a function in Liberty's form, such as \"!(A&B)\"");
             if (!std::count(c.pins.begin(), c.pins.end(), std::string(output.str())))
                 fail(path, where, "not a pin of the cell");
+            if (std::count(kSupplies.begin(), kSupplies.end(), std::string(output.str())))
+                fail(path, where, std::string(output.str()) + " is a supply, which takes no function");
             try {
                 Function function = Function::parse(*text);
                 for (const auto &input : function.inputs())

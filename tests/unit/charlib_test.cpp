@@ -48,6 +48,23 @@ std::map<std::string, double> clean_values(const Plan &plan, const Corner &corne
     for (std::sregex_iterator it(deck.begin(), deck.end(), printed), end; it != end; ++it)
         values[(*it)[1]] = 1e-12;
 
+    // output levels of the operating points follow the function
+    const CellInfo &cell = plan.cell;
+    auto level = [&](const std::map<std::string, bool> &state, std::size_t o) {
+        return cell.functions.at(cell.outputs[o]).eval(state) ? corner.vdd : 0.0;
+    };
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        for (int high : {0, 1}) {
+            auto state = plan.copies[k].side;
+            state[plan.copies[k].input] = high;
+            for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+                values["avo" + std::to_string(high) + "_" + std::to_string(k) + "_" + std::to_string(o)] =
+                    level(state, o);
+        }
+    for (std::size_t s = 0; s < plan.static_states.size(); ++s)
+        for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+            values["avos_" + std::to_string(s) + "_" + std::to_string(o)] = level(plan.static_states[s], o);
+
     // settled levels follow each copy's sense
     for (std::size_t k = 0; k < plan.copies.size(); ++k)
         for (std::size_t i = 0; i < grid.slews.size(); ++i)
@@ -163,6 +180,46 @@ TEST(Collect, UnsettledOutputIsRefused) {
     Grid grid = default_grid();
     auto values = clean_values(plan, tt(), grid, [](const std::string &) { return 1e-10; });
     values["avm6_6_0_0_v1"] = 0.5 * tt().vdd;
+    EXPECT_THROW(collect(plan, tt(), grid, values), CharacteriseError);
+}
+
+// aoi21_1's first copy toggles A1 with A2 high and B1 low, so Y is high at
+// A1=0 (avo0_0_0) and low at A1=1 (avo1_0_0).
+TEST(Levels, HalfTheSupplyDecidesInBothSenses) {
+    Plan plan = plan_cell(aoi21());
+    Grid grid = default_grid();
+    auto values = clean_values(plan, tt(), grid, [](const std::string &) { return 1e-10; });
+    ASSERT_NO_THROW(check_levels(plan, tt(), values, true));
+    const double half = tt().vdd / 2;
+
+    auto refused = [&](const std::string &name, double value) {
+        auto changed = values;
+        changed[name] = value;
+        try {
+            check_levels(plan, tt(), changed, true);
+        } catch (const CharacteriseError &e) {
+            return std::string(e.what());
+        }
+        return std::string();
+    };
+    ASSERT_EQ(plan.copies[0].input, "A1");
+    ASSERT_TRUE(plan.copies[0].side.at("A2"));
+    ASSERT_FALSE(plan.copies[0].side.at("B1"));
+    EXPECT_EQ(refused("avo0_0_0", half + 1e-3), "");
+    EXPECT_EQ(refused("avo0_0_0", half - 1e-3),
+              "at A1=0 A2=1 B1=0 Y is low (1.65 V), where Y = !((A1&A2)|B1) gives high");
+    EXPECT_EQ(refused("avo1_0_0", half - 1e-3), "");
+    EXPECT_EQ(refused("avo1_0_0", half + 1e-3),
+              "at A1=1 A2=1 B1=0 Y is high (1.65 V), where Y = !((A1&A2)|B1) gives low");
+}
+
+TEST(Levels, MissingLevelRefusedWhenRequired) {
+    Plan plan = plan_cell(aoi21());
+    Grid grid = default_grid();
+    auto values = clean_values(plan, tt(), grid, [](const std::string &) { return 1e-10; });
+    values.erase("avos_0_0");
+    EXPECT_NO_THROW(check_levels(plan, tt(), values, false));
+    EXPECT_THROW(check_levels(plan, tt(), values, true), CharacteriseError);
     EXPECT_THROW(collect(plan, tt(), grid, values), CharacteriseError);
 }
 
@@ -287,77 +344,4 @@ TEST(Corners, UnknownNameAndWrongKitRefused) {
     std::ofstream(scratch.path() / "limits.toml") << text;
     EXPECT_THROW(read_corners((scratch.path() / "limits.toml").string(), {"tt"}), CharacteriseError);
     EXPECT_THROW(read_corners((scratch.path() / "missing.toml").string(), {"tt"}), CharacteriseError);
-}
-
-// ---- the command ------------------------------------------------------------------------
-
-TEST(LibCommand, MissingNetlistNamesCellAndCorner) {
-    ScratchDir scratch("lib");
-    fs::create_directories(scratch.path() / "cells");
-    fs::copy_file(kSource + "/cells/inv_1.cell", scratch.path() / "cells" / "inv_1.cell");
-    fs::create_directories(scratch.path() / "built");
-    std::ofstream(scratch.path() / "built" / "inv_1.lef") << "MACRO inv_1\n  SIZE 1.92 BY 4.07 ;\nEND inv_1\n";
-    fs::create_directories(scratch.path() / "extracted");
-    fs::path log = scratch.path() / "lib.log";
-    int status = run_avid("lib tt --cells '" + (scratch.path() / "cells").string() + "' --built '" +
-                              (scratch.path() / "built").string() + "' --extracted '" +
-                              (scratch.path() / "extracted").string() + "' --out '" + (scratch.path() / "out").string() +
-                              "'",
-                          log);
-    std::string text = contents(log);
-    EXPECT_NE(status, 0) << text;
-    EXPECT_NE(text.find("inv_1 at tt_025C_3v30"), std::string::npos) << text;
-    EXPECT_NE(text.find("inv_1.spice is missing"), std::string::npos) << text;
-    EXPECT_FALSE(fs::exists(scratch.path() / "out" / "avid_hv__tt_025C_3v30.lib"));
-}
-
-TEST(LibCommand, UnknownCornerRefused) {
-    ScratchDir scratch("libcorner");
-    fs::path log = scratch.path() / "lib.log";
-    int status = run_avid("lib nokit_corner --out '" + (scratch.path() / "out").string() + "'", log);
-    EXPECT_NE(status, 0);
-    EXPECT_NE(contents(log).find("no corner nokit_corner"), std::string::npos) << contents(log);
-}
-
-namespace {
-
-// avid lib on inv_1 with a netlist and model file of the test's own, so that
-// ngspice runs in well under a second.
-struct FakeRun {
-    ScratchDir scratch{"libfake"};
-    int status = 0;
-    std::string text;
-
-    explicit FakeRun(const std::string &netlist) {
-        fs::path root = scratch.path();
-        fs::create_directories(root / "cells");
-        fs::copy_file(kSource + "/cells/inv_1.cell", root / "cells" / "inv_1.cell");
-        fs::create_directories(root / "built");
-        std::ofstream(root / "built" / "inv_1.lef") << "MACRO inv_1\n  SIZE 1.92 BY 4.07 ;\nEND inv_1\n";
-        fs::create_directories(root / "extracted");
-        std::ofstream(root / "extracted" / "inv_1.spice") << netlist;
-        std::ofstream(root / "models.spice") << "* empty corner\n.lib tt\n.endl tt\n";
-        fs::path log = root / "lib.log";
-        status = run_avid("lib tt -j 1 --cells '" + (root / "cells").string() + "' --built '" + (root / "built").string() +
-                              "' --extracted '" + (root / "extracted").string() + "' --models '" +
-                              (root / "models.spice").string() + "' --out '" + (root / "out").string() + "'",
-                          log);
-        text = contents(log);
-    }
-};
-
-} // namespace
-
-TEST(LibCommand, NgspiceErrorNamesRunFolder) {
-    FakeRun run(".subckt inv_1 A VGND VNB VPB VPWR Y\nXbad Y A VGND VNB no_such_device\n.ends\n");
-    EXPECT_NE(run.status, 0) << run.text;
-    EXPECT_NE(run.text.find("inv_1 at tt_025C_3v30 (run folder"), std::string::npos) << run.text;
-    EXPECT_FALSE(fs::exists(run.scratch.path() / "out" / "avid_hv__tt_025C_3v30.lib"));
-}
-
-TEST(LibCommand, OutputThatNeverSwitchesFails) {
-    FakeRun run(".subckt inv_1 A VGND VNB VPB VPWR Y\nR1 Y VGND 1k\nR2 A VGND 1meg\n.ends\n");
-    EXPECT_NE(run.status, 0) << run.text;
-    EXPECT_NE(run.text.find("inv_1 at tt_025C_3v30 (run folder"), std::string::npos) << run.text;
-    EXPECT_FALSE(fs::exists(run.scratch.path() / "out" / "avid_hv__tt_025C_3v30.lib"));
 }

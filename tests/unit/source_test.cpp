@@ -80,7 +80,8 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"function_garbled", "function.Y: function \"!(A&\": missing operand"},
         Refusal{"function_not_pin", "function.Z: not a pin of the cell"},
         Refusal{"function_supply", "function.Y: VPWR is a supply or an output"},
-        Refusal{"function_output", "function.Y: Y is a supply or an output"}),
+        Refusal{"function_output", "function.Y: Y is a supply or an output"},
+        Refusal{"function_on_supply", "function.VPWR: VPWR is a supply, which takes no function"}),
     [](const ::testing::TestParamInfo<Refusal> &info) { return info.param.cell; });
 
 TEST(RefusedSource, EscapedNameWritesNothingBesideTheOutputFolder) {

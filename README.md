@@ -112,7 +112,11 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 `avid lib tt ss` characterises every logic cell of cells/ at the corners of signoff/avid_hv.limits.toml named by process, and writes build/lib/avid_hv__tt_025C_3v30.lib and build/lib/avid_hv__ss_100C_3v00.lib. It simulates the netlists that `signoff extract signoff/avid_hv.toml` writes to build/extracted, with the kit's models from libs.tech/combined under $PDK_ROOT, because sign-off simulates that same netlist again and another extraction would differ from it by more than the 5 % that the arcs check allows. `make lib` runs both commands.
 
-One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores (`-j N` overrides it), largest decks first, and prints each run as it finishes. If any run fails, or a corner name is not in the limits file, no Liberty file is written, and the message names the cell, corner and run folder. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 189 s for the eight runs at commit 721dfd2 (425 s in an earlier run of the same job), against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
+One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores, largest decks first, and prints each run as it finishes. `-j N` sets the count (1 to 1024), and the pool never holds more workers than there are runs. A corner named twice, by process or by full name (`tt tt_025C_3v30`), runs once. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 189 s for the eight runs at commit 721dfd2 (425 s in an earlier run of the same job), against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
+
+Before any run starts, the ports of each netlist's .subckt must be the cell's pins in the order of its .cell file, because the deck connects them by position, and --models must name a file. After each run the output levels at the two operating points are compared with the function of each output in every input state the deck holds. A level on the other side of half the supply is refused with the cell, the input state, the level simulated and the level that the function gives (for example `at A=0 Y is high (3.30 V), where Y = A gives low`). ngspice's own error line is quoted when it prints one.
+
+A corner name that is not in the limits file is refused. The message of a failed run names the cell, corner and run folder. A failed or interrupted run writes no Liberty file and leaves the Liberty files of an earlier run in the output folder as they were. Every corner is first written beside its final name (with .partial appended) and renamed only when all corners are complete, and a failure removes those partial files. The run folders under build/lib/work stay for inspection, so the failing deck and its ngspice.log can be read. SIGINT (Ctrl-C), SIGTERM, SIGHUP and SIGQUIT stop every ngspice process at once, because each runs in a process group of its own that avid stops itself, and no further run starts. avid then prints "interrupted" and exits with status 130. The Liberty files themselves are the targets of `make lib`, without a stamp, so make runs `avid lib` again after any failure.
 
 The Liberty files follow the conventions listed below.
 
