@@ -654,14 +654,23 @@ the last column says so.
        half the supply from the function is refused with the input state.
        Liberty files are written aside and renamed only when every corner is
        complete, so a failed run keeps the earlier files, and ``make lib``
-       has the Liberty files as targets instead of a stamp. ngspice runs in
-       a process group of its own, and SIGINT, SIGTERM, SIGHUP or SIGQUIT
-       stops every run and exits with status 130. The .cell reader refuses
-       a function on VGND, VNB, VPB or VPWR.
+       has the Liberty files as targets instead of a stamp. On SIGINT,
+       SIGTERM, SIGHUP or SIGQUIT, which a thread of its own takes, avid
+       stops every ngspice child by its id, starts no further run and exits
+       with status 130. The kernel stops a child whose worker ends without
+       waiting for it (PR_SET_PDEATHSIG). The .cell reader refuses a
+       function on VGND, VNB, VPB or VPWR. A reviewer's pass over the first
+       version found that the interrupt tests passed with the stop taken
+       out (the slow deck ended within the wait), that a signal while the
+       Liberty files were written was lost, and that the port reader
+       refused SPICE that ngspice takes (case, params:, inline comments).
+       Each was fixed and has a test.
      - tests/unit/lib_command_test.cpp (behavioural cells on an empty model
        file), tests/unit/charlib_test.cpp (Levels), the case
        tests/cases/refused/function_on_supply.cell and
-       tests/unit/test_make_lib.sh, in ``make unit``. Against the former
+       tests/unit/test_make_lib.sh (10 cases, make's exact status and
+       whether avid ran), in ``make unit``. With the stop of ngspice taken
+       out, the test of SIGINT to avid alone fails within 5 s. Against the former
        code, 16 of these tests failed when run, the tests of subckt_ports and
        check_levels (three) could not be compiled because neither function
        existed, and the case of a Liberty file removed by hand in

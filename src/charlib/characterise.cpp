@@ -138,24 +138,33 @@ std::vector<std::string> subckt_ports(const std::string &netlist, const std::str
     if (!in)
         throw CharacteriseError(netlist + ": cannot be read");
 
-    // continuation lines joined first
+    // Comment and blank lines go first, as in ngspice, so that a
+    // continuation line after them joins the line before.
     std::vector<std::string> lines;
     for (std::string line; std::getline(in, line);) {
         if (!line.empty() && line.back() == '\r')
             line.pop_back();
-        if (!line.empty() && line[0] == '+' && !lines.empty())
-            lines.back() += " " + line.substr(1);
+        line = line.substr(0, line.find(';'));
+        if (auto dollar = line.find(" $"); dollar != std::string::npos)
+            line.erase(dollar);
+        auto first = line.find_first_not_of(" \t");
+        if (first == std::string::npos || line[first] == '*')
+            continue;
+        if (line[first] == '+' && !lines.empty())
+            lines.back() += " " + line.substr(first + 1);
         else
             lines.push_back(line);
     }
+
+    // names are not case-sensitive in SPICE
     for (const auto &line : lines) {
         std::istringstream words(line);
         std::string head, name;
         words >> head >> name;
-        if (lower(head) != ".subckt" || name != cell)
+        if (lower(head) != ".subckt" || lower(name) != lower(cell))
             continue;
         std::vector<std::string> ports;
-        for (std::string word; words >> word && word.find('=') == std::string::npos;)
+        for (std::string word; words >> word && word.find('=') == std::string::npos && lower(word) != "params:";)
             ports.push_back(word);
         return ports;
     }

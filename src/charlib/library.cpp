@@ -7,11 +7,13 @@
 #include <pthread.h>
 #include <sched.h>
 #include <signal.h>
-#include <spawn.h>
+#include <sys/prctl.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cerrno>
 #include <chrono>
 #include <cstdlib>
@@ -84,6 +86,16 @@ std::string joined(const std::vector<std::string> &words) {
     return text;
 }
 
+// equal lists of SPICE names, whose case does not count
+bool same_names(const std::vector<std::string> &left, const std::vector<std::string> &right) {
+    auto lower = [](std::string text) {
+        std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+        return text;
+    };
+    return std::equal(left.begin(), left.end(), right.begin(), right.end(),
+                      [&](const std::string &a, const std::string &b) { return lower(a) == lower(b); });
+}
+
 // Cores this process may run on, which taskset or a container can make
 // fewer than the machine has.
 int usable_cores() {
@@ -103,43 +115,59 @@ struct Job {
 };
 
 // ---- ngspice children ---------------------------------------------------------------
-// Each ngspice run is a child in its own process group, so that a Ctrl-C at
-// the terminal reaches avid alone and avid stops every run itself.
+// Each ngspice run is a child in avid's own process group, so that a Ctrl-C
+// at the terminal reaches it as well, and it is stopped by the kernel when
+// the worker that started it ends without waiting for it.
+
+// The path of a program on PATH, found before any child starts.
+std::string find_program(const std::string &name) {
+    const char *path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    for (std::string folder; std::getline(folders, folder, ':');) {
+        fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
+        if (access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate))
+            return candidate.string();
+    }
+    throw CharacteriseError(name + " is not on PATH");
+}
 
 class Children {
   public:
+    Children() : program_(find_program("ngspice")) {}
+
     // Starts ngspice in folder unless the run was interrupted; -1 then.
     pid_t start(const fs::path &folder) {
         std::lock_guard<std::mutex> lock(mutex_);
         if (interrupted_)
             return -1;
 
-        posix_spawn_file_actions_t actions;
-        posix_spawn_file_actions_init(&actions);
-        posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
-        posix_spawn_file_actions_addopen(&actions, 1, "ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        posix_spawn_file_actions_adddup2(&actions, 1, 2);
-        posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-
-        // avid blocks the stop signals in its own threads; ngspice gets them back
-        posix_spawnattr_t attributes;
-        posix_spawnattr_init(&attributes);
-        sigset_t none, stops;
+        // The child makes system calls only, because other threads of avid
+        // may hold the allocator's locks at the fork.
+        const std::string directory = folder.string();
+        const char *argv[] = {program_.c_str(), "-b", "deck.sp", nullptr};
+        sigset_t none;
         sigemptyset(&none);
-        stop_signals(stops);
-        posix_spawnattr_setsigmask(&attributes, &none);
-        posix_spawnattr_setsigdefault(&attributes, &stops);
-        posix_spawnattr_setpgroup(&attributes, 0);
-        posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF | POSIX_SPAWN_SETPGROUP);
-
-        char program[] = "ngspice", batch[] = "-b", deck[] = "deck.sp";
-        char *argv[] = {program, batch, deck, nullptr};
-        pid_t pid = -1;
-        int failed = posix_spawnp(&pid, program, &actions, &attributes, argv, environ);
-        posix_spawn_file_actions_destroy(&actions);
-        posix_spawnattr_destroy(&attributes);
-        if (failed)
-            throw CharacteriseError(std::string("ngspice cannot be started: ") + std::strerror(failed));
+        const pid_t parent = getpid();
+        pid_t pid = fork();
+        if (pid == 0) {
+            prctl(PR_SET_PDEATHSIG, SIGKILL);
+            if (getppid() != parent)
+                _exit(125);
+            sigprocmask(SIG_SETMASK, &none, nullptr);
+            if (chdir(directory.c_str()) != 0)
+                _exit(126);
+            int log = open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+            int input = open("/dev/null", O_RDONLY);
+            if (log < 0 || input < 0)
+                _exit(126);
+            dup2(input, 0);
+            dup2(log, 1);
+            dup2(log, 2);
+            execve(argv[0], const_cast<char *const *>(argv), environ);
+            _exit(127);
+        }
+        if (pid < 0)
+            throw CharacteriseError(std::string("ngspice cannot be started: ") + std::strerror(errno));
         running_.insert(pid);
         return pid;
     }
@@ -181,13 +209,14 @@ class Children {
     }
 
   private:
+    const std::string program_;
     std::mutex mutex_;
     std::set<pid_t> running_;
     bool interrupted_ = false;
 };
 
-// Waits for a stop signal on a thread of its own while the runs go on. The
-// stop signals are blocked in every other thread of avid.
+// Takes the stop signals on a thread of its own while the runs go on. They
+// are blocked in every other thread of avid until the watch ends.
 class StopWatch {
   public:
     explicit StopWatch(Children &children) {
@@ -195,39 +224,58 @@ class StopWatch {
         Children::stop_signals(set);
         sigaddset(&set, SIGUSR1);
         pthread_sigmask(SIG_BLOCK, &set, &saved_);
-        watcher_ = std::thread([this, set, &children]() {
-            int signal = 0;
-            sigwait(&set, &signal);
-            if (signal != SIGUSR1) {
-                received_ = signal;
-                children.interrupt();
-            }
-        });
+        try {
+            watcher_ = std::thread([this, set, &children]() {
+                for (;;) {
+                    int signal = 0;
+                    if (sigwait(&set, &signal) != 0)
+                        continue;
+                    if (signal == SIGUSR1) {
+                        if (finishing_)
+                            return;
+                        continue;
+                    }
+                    received_ = signal;
+                    children.interrupt();
+                }
+            });
+        } catch (...) {
+            pthread_sigmask(SIG_SETMASK, &saved_, nullptr);
+            throw;
+        }
     }
 
-    // SIGUSR1 ends the watcher when the runs are over.
     ~StopWatch() {
-        if (watcher_.joinable()) {
-            pthread_kill(watcher_.native_handle(), SIGUSR1);
-            watcher_.join();
-        }
+        end_watcher();
         pthread_sigmask(SIG_SETMASK, &saved_, nullptr);
     }
 
-    // Takes a stop signal that came after the watcher ended and is still
-    // blocked, if there is one.
-    bool pending() const {
+    // Ends the watch and takes any stop signal that came after the watcher
+    // ended. True when a stop signal came at any time.
+    bool finish() {
+        end_watcher();
         sigset_t stops;
         Children::stop_signals(stops);
         timespec now{0, 0};
-        return sigtimedwait(&stops, nullptr, &now) > 0;
+        for (int signal; (signal = sigtimedwait(&stops, nullptr, &now)) > 0;)
+            received_ = signal;
+        return received_ != 0;
     }
 
     int received() const { return received_; }
 
   private:
+    void end_watcher() {
+        if (!watcher_.joinable())
+            return;
+        finishing_ = true;
+        pthread_kill(watcher_.native_handle(), SIGUSR1);
+        watcher_.join();
+    }
+
     sigset_t saved_;
     std::thread watcher_;
+    std::atomic<bool> finishing_{false};
     std::atomic<int> received_{0};
 };
 
@@ -303,7 +351,7 @@ int run_library(const LibraryOptions &options) {
                 throw CharacteriseError(cell.name + " at " + corner.name + ": " + netlist.string() +
                                         " is missing (run signoff extract first)");
             std::vector<std::string> ports = subckt_ports(netlist.string(), cell.name);
-            if (ports != cell.pins)
+            if (!same_names(ports, cell.pins))
                 throw CharacteriseError(netlist.string() + ": the ports of .subckt " + cell.name + " (" +
                                         joined(ports) + ") are not the cell's pins in their order (" +
                                         joined(cell.pins) + ")");
@@ -326,9 +374,9 @@ int run_library(const LibraryOptions &options) {
     auto worker = [&]() {
         for (std::size_t k; !children.interrupted() && (k = next++) < jobs.size();) {
             Job &job = jobs[k];
-            DeckPaths own = paths;
-            own.netlist = fs::absolute(fs::path(options.extracted) / (job.plan.cell.name + ".spice")).string();
             try {
+                DeckPaths own = paths;
+                own.netlist = fs::absolute(fs::path(options.extracted) / (job.plan.cell.name + ".spice")).string();
                 run_job(job, grid, own, children);
             } catch (const std::exception &e) {
                 job.error = e.what();
@@ -346,17 +394,17 @@ int run_library(const LibraryOptions &options) {
     try {
         for (int w = 0; w < workers; ++w)
             threads.emplace_back(worker);
-    } catch (const std::system_error &e) {
+    } catch (...) {
         children.interrupt();
         for (auto &thread : threads)
             thread.join();
-        throw CharacteriseError("cannot start " + std::to_string(workers) + " workers (" + e.what() +
-                                "); give a smaller -j");
+        throw CharacteriseError("cannot start " + std::to_string(workers) + " workers; give a smaller -j");
     }
     for (auto &thread : threads)
         thread.join();
 
     if (children.interrupted()) {
+        watch.finish();
         std::cerr << "avid lib: interrupted by signal " << watch.received() << "; every ngspice run stopped, "
                   << "no Liberty written\n";
         return 130;
@@ -405,15 +453,32 @@ int run_library(const LibraryOptions &options) {
         remove_partials();
         throw;
     }
-    if (watch.pending()) {
+    // Only a file can be replaced, so anything else at a Liberty path is
+    // refused before the first rename.
+    for (const auto &file : files)
+        if (fs::exists(file) && !fs::is_regular_file(file)) {
+            remove_partials();
+            throw CharacteriseError(file.string() + ": not a file, so no Liberty file was written");
+        }
+    if (watch.finish()) {
         remove_partials();
-        std::cerr << "avid lib: interrupted; no Liberty written\n";
+        std::cerr << "avid lib: interrupted by signal " << watch.received() << "; no Liberty written\n";
         return 130;
     }
-    for (const auto &file : files) {
-        fs::rename(file.string() + ".partial", file);
-        std::cout << "wrote " << file.string() << "\n";
+    for (std::size_t f = 0; f < files.size(); ++f) {
+        std::error_code error;
+        fs::rename(files[f].string() + ".partial", files[f], error);
+        if (error) {
+            remove_partials();
+            std::string written;
+            for (std::size_t g = 0; g < f; ++g)
+                written += " " + files[g].string();
+            throw CharacteriseError(files[f].string() + ": cannot be replaced (" + error.message() + ")" +
+                                    (written.empty() ? "" : "; already replaced:" + written));
+        }
     }
+    for (const auto &file : files)
+        std::cout << "wrote " << file.string() << "\n";
     double total = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::cout << "avid lib: " << jobs.size() << " runs on " << workers << " workers in " << static_cast<int>(total)
               << " s\n";

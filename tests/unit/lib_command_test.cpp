@@ -41,13 +41,13 @@ const std::string kNand = ".subckt nand2_1 A B VGND VNB VPB VPWR Y\n"
                           ".ends\n";
 
 // inv_1 with a ladder of RC sections on its output, so that each ngspice
-// run lasts long enough to be interrupted.
+// run lasts minutes, far longer than the test waits for avid to stop.
 std::string slow_inverter() {
     std::ostringstream text;
     text << ".subckt inv_1 A VGND VNB VPB VPWR Y\n"
          << "B1 n VGND V = V(VPWR,VGND)/(1+exp(20*(V(A,VGND)-V(VPWR,VGND)/2)))\n"
          << "R1 n Y 10k\n";
-    for (int section = 0; section < 3000; ++section)
+    for (int section = 0; section < 30000; ++section)
         text << "Rl" << section << " " << (section ? "l" + std::to_string(section - 1) : "Y") << " l" << section
              << " 1\nCl" << section << " l" << section << " VGND 1f\n";
     text << ".ends\n";
@@ -178,11 +178,39 @@ TEST(LibCommand, NetlistWithoutTheCellRefused) {
 
 TEST(SubcktPorts, ContinuationLinesAndCase) {
     ScratchDir scratch("ports");
-    std::ofstream(scratch.path() / "a.spice") << "* x\n.SUBCKT inv_1 A VGND\n+ VNB VPB\n+VPWR Y\nR1 A Y 1\n.ends\n";
-    std::vector<std::string> want = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    EXPECT_EQ(subckt_ports((scratch.path() / "a.spice").string(), "inv_1"), want);
-    EXPECT_THROW(subckt_ports((scratch.path() / "a.spice").string(), "nand2_1"), CharacteriseError);
+    const std::vector<std::string> want = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    auto ports = [&](const std::string &text, const std::string &cell = "inv_1") {
+        std::ofstream(scratch.path() / "a.spice") << text;
+        return subckt_ports((scratch.path() / "a.spice").string(), cell);
+    };
+    EXPECT_EQ(ports("* x\n.SUBCKT inv_1 A VGND\n+ VNB VPB\n+VPWR Y\nR1 A Y 1\n.ends\n"), want);
+    EXPECT_EQ(ports(".subckt INV_1 A VGND VNB\n* comment\n\n+ VPB VPWR Y\n.ends\n"), want);
+    EXPECT_EQ(ports(".subckt inv_1 A VGND VNB VPB VPWR Y params: w=1 ; inline\n.ends\n"), want);
+    EXPECT_EQ(ports(".subckt inv_1 A VGND VNB VPB VPWR Y $ inline\n.ends\n"), want);
+    EXPECT_EQ(ports(".subckt inv_1 A VGND VNB VPB VPWR Y l=0.5\n.ends\n"), want);
+    EXPECT_THROW(ports(".subckt inv_1 A Y\n.ends\n", "nand2_1"), CharacteriseError);
     EXPECT_THROW(subckt_ports((scratch.path() / "missing.spice").string(), "inv_1"), CharacteriseError);
+}
+
+TEST(LibCommand, PortNamesInAnotherCaseAccepted) {
+    LibTree tree;
+    tree.cell("inv_1", replaced(kInverter, "inv_1 A VGND VNB VPB VPWR Y", "INV_1 a vgnd vnb vpb vpwr y"));
+    Outcome run = tree.lib("tt -j 1");
+    EXPECT_EQ(run.status, 0) << run.log;
+}
+
+TEST(LibCommand, LibertyPathThatIsAFolderRefusedBeforeAnyRename) {
+    LibTree tree;
+    tree.cell("inv_1", kInverter);
+    const std::string earlier = "/* an earlier run's Liberty */\n";
+    std::ofstream(tree.liberty("tt_025C_3v30")) << earlier;
+    fs::create_directories(tree.liberty("ss_100C_3v00"));
+    Outcome run = tree.lib("tt ss -j 2");
+    EXPECT_NE(run.status, 0) << run.log;
+    EXPECT_SAYS(run, "avid_hv__ss_100C_3v00.lib: not a file");
+    EXPECT_EQ(contents(tree.liberty("tt_025C_3v30")), earlier);
+    for (const auto &entry : fs::directory_iterator(tree.root / "out"))
+        EXPECT_NE(entry.path().extension(), ".partial") << entry.path();
 }
 
 // ---- corners -----------------------------------------------------------------------
@@ -358,10 +386,40 @@ std::set<pid_t> descendants(pid_t root) {
     return all;
 }
 
-bool alive(pid_t pid) {
+// A process as first seen, its start time (field 22 of its stat line)
+// telling it apart from a later process that reuses the id.
+struct Seen {
+    pid_t pid;
+    std::string start;
+};
+
+std::vector<std::string> stat_fields(pid_t pid) {
     std::string stat = contents("/proc/" + std::to_string(pid) + "/stat");
     auto close = stat.rfind(')');
-    return close != std::string::npos && close + 2 < stat.size() && stat[close + 2] != 'Z';
+    std::vector<std::string> fields;
+    if (close == std::string::npos)
+        return fields;
+    std::istringstream rest(stat.substr(close + 1));
+    fields = {"pid", "comm"};
+    for (std::string field; rest >> field;)
+        fields.push_back(field);
+    return fields;
+}
+
+Seen seen(pid_t pid) {
+    auto fields = stat_fields(pid);
+    return {pid, fields.size() > 21 ? fields[21] : ""};
+}
+
+// the same process, not a zombie
+bool alive(const Seen &process) {
+    auto fields = stat_fields(process.pid);
+    return fields.size() > 21 && fields[21] == process.start && fields[2] != "Z";
+}
+
+void stop(const Seen &process) {
+    if (alive(process))
+        kill(process.pid, SIGKILL);
 }
 
 // avid lib started in its own process group, its output in log
@@ -399,55 +457,55 @@ void interrupt_test(Target target) {
     ASSERT_GT(avid, 0);
 
     // the first ngspice run, polled at most 400 times
-    std::set<pid_t> running;
+    std::vector<Seen> running;
     for (int poll = 0; poll < 400 && running.empty(); ++poll) {
         std::this_thread::sleep_for(std::chrono::milliseconds(50));
         for (pid_t pid : descendants(avid))
             if (contents("/proc/" + std::to_string(pid) + "/comm").rfind("ngspice", 0) == 0)
-                running.insert(pid);
+                running.push_back(seen(pid));
     }
-    EXPECT_FALSE(running.empty()) << "no ngspice run seen: " << contents(log);
+    bool started = !running.empty();
 
     kill(target == Target::Process ? avid : -avid, SIGINT);
 
-    // avid's exit, polled at most 600 times
+    // avid's exit, polled at most 100 times (5 s, against minutes a run)
     int raw = 0;
     pid_t ended = 0;
-    for (int poll = 0; poll < 600 && ended == 0; ++poll) {
+    for (int poll = 0; poll < 100 && ended == 0; ++poll) {
         std::this_thread::sleep_for(std::chrono::milliseconds(50));
         ended = waitpid(avid, &raw, WNOHANG);
     }
     if (ended == 0) {
         for (pid_t pid : descendants(avid))
             kill(pid, SIGKILL);
-        kill(-avid, SIGKILL);
         kill(avid, SIGKILL);
         waitpid(avid, &raw, 0);
-        for (pid_t pid : running)
-            kill(pid, SIGKILL);
-        FAIL() << "avid did not stop after SIGINT: " << contents(log);
+        for (const Seen &process : running)
+            stop(process);
+        FAIL() << "avid did not stop within 5 s of SIGINT: " << contents(log);
     }
+    ASSERT_TRUE(started) << "no ngspice run seen: " << contents(log);
 
     std::string text = contents(log);
-    EXPECT_FALSE(WIFEXITED(raw) && WEXITSTATUS(raw) == 0) << text;
+    EXPECT_TRUE(WIFEXITED(raw) && WEXITSTATUS(raw) == 130) << "status " << raw << ": " << text;
     EXPECT_NE(text.find("interrupted"), std::string::npos) << text;
     EXPECT_EQ(text.find(" done,"), std::string::npos) << "a run went on: " << text;
     EXPECT_FALSE(fs::exists(tree.liberty("tt_025C_3v30")));
     EXPECT_FALSE(fs::exists(tree.liberty("ss_100C_3v00")));
 
     // reparented children are reaped by init, polled at most 100 times
-    std::set<pid_t> left = running;
+    std::vector<Seen> left = running;
     for (int poll = 0; poll < 100 && !left.empty(); ++poll) {
         std::this_thread::sleep_for(std::chrono::milliseconds(20));
-        std::set<pid_t> still;
-        for (pid_t pid : left)
-            if (alive(pid))
-                still.insert(pid);
+        std::vector<Seen> still;
+        for (const Seen &process : left)
+            if (alive(process))
+                still.push_back(process);
         left = still;
     }
-    for (pid_t pid : left) {
-        ADD_FAILURE() << "ngspice " << pid << " left running";
-        kill(pid, SIGKILL);
+    for (const Seen &process : left) {
+        ADD_FAILURE() << "ngspice " << process.pid << " left running";
+        stop(process);
     }
 }
 

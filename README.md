@@ -116,7 +116,7 @@ One ngspice process serves one cell at one corner, in its own run folder build/l
 
 Before any run starts, the ports of each netlist's .subckt must be the cell's pins in the order of its .cell file, because the deck connects them by position, and --models must name a file. After each run the output levels at the two operating points are compared with the function of each output in every input state the deck holds. A level on the other side of half the supply is refused with the cell, the input state, the level simulated and the level that the function gives (for example `at A=0 Y is high (3.30 V), where Y = A gives low`). ngspice's own error line is quoted when it prints one.
 
-A corner name that is not in the limits file is refused. The message of a failed run names the cell, corner and run folder. A failed or interrupted run writes no Liberty file and leaves the Liberty files of an earlier run in the output folder as they were. Every corner is first written beside its final name (with .partial appended) and renamed only when all corners are complete, and a failure removes those partial files. The run folders under build/lib/work stay for inspection, so the failing deck and its ngspice.log can be read. SIGINT (Ctrl-C), SIGTERM, SIGHUP and SIGQUIT stop every ngspice process at once, because each runs in a process group of its own that avid stops itself, and no further run starts. avid then prints "interrupted" and exits with status 130. The Liberty files themselves are the targets of `make lib`, without a stamp, so make runs `avid lib` again after any failure.
+A corner name that is not in the limits file is refused. The message of a failed run names the cell, corner and run folder. A failed or interrupted run writes no Liberty file and leaves the Liberty files of an earlier run in the output folder as they were. Every corner is first written beside its final name (with .partial appended) and renamed only when all corners are complete, and a failure removes those partial files. A Liberty path that holds a folder or anything else but a file is refused before the first rename. The run folders under build/lib/work stay for inspection, so the failing deck and its ngspice.log can be read. SIGINT (Ctrl-C), SIGTERM, SIGHUP and SIGQUIT make avid stop every ngspice process that it started, by its process id, and start no further run. avid then prints "interrupted" and exits with status 130. ngspice runs in avid's process group, so a Ctrl-C at the terminal reaches it as well, and the kernel stops it when avid is killed outright (SIGKILL) or crashes. The Liberty files themselves are the targets of `make lib`, without a stamp, so make runs `avid lib` again after any failure.
 
 The Liberty files follow the conventions listed below.
 
