@@ -673,5 +673,5 @@ the last column says so.
        out, the test of SIGINT to avid alone fails within 5 s. Against the former
        code, 16 of these tests failed when run, the tests of subckt_ports and
        check_levels (three) could not be compiled because neither function
-       existed, and the case of a Liberty file removed by hand in
+       existed, and the case of a Liberty file removed outside make in
        test_make_lib.sh failed against the former Makefile.

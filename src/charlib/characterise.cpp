@@ -171,6 +171,21 @@ std::vector<std::string> subckt_ports(const std::string &netlist, const std::str
     throw CharacteriseError(netlist + ": no .subckt " + cell);
 }
 
+void check_ports(const std::string &netlist, const CellInfo &cell) {
+    std::vector<std::string> ports = subckt_ports(netlist, cell.name);
+    auto same = [](const std::string &a, const std::string &b) { return lower(a) == lower(b); };
+    if (std::equal(ports.begin(), ports.end(), cell.pins.begin(), cell.pins.end(), same))
+        return;
+    auto words = [](const std::vector<std::string> &names) {
+        std::string text;
+        for (const auto &name : names)
+            text += (text.empty() ? "" : " ") + name;
+        return text;
+    };
+    throw CharacteriseError(netlist + ": the ports of .subckt " + cell.name + " (" + words(ports) +
+                            ") are not the cell's pins in their order (" + words(cell.pins) + ")");
+}
+
 // ---- arcs ---------------------------------------------------------------------
 
 Plan plan_cell(const CellInfo &cell) {

@@ -61,6 +61,11 @@ Plan plan_cell(const CellInfo &cell);
 // subcircuit is refused.
 std::vector<std::string> subckt_ports(const std::string &netlist, const std::string &cell);
 
+// Refuses a netlist whose .subckt ports are not the cell's pins in their
+// order, because the deck connects them by position. Case does not count,
+// as in SPICE.
+void check_ports(const std::string &netlist, const CellInfo &cell);
+
 // ---- table grid -------------------------------------------------------------
 
 struct Grid {

@@ -13,7 +13,6 @@
 
 #include <algorithm>
 #include <atomic>
-#include <cctype>
 #include <cerrno>
 #include <chrono>
 #include <cstdlib>
@@ -77,23 +76,6 @@ CellInfo cell_info(const CellSource &source, const fs::path &built) {
             cell.inputs.push_back(pin);
     }
     return cell;
-}
-
-std::string joined(const std::vector<std::string> &words) {
-    std::string text;
-    for (const auto &word : words)
-        text += (text.empty() ? "" : " ") + word;
-    return text;
-}
-
-// equal lists of SPICE names, whose case does not count
-bool same_names(const std::vector<std::string> &left, const std::vector<std::string> &right) {
-    auto lower = [](std::string text) {
-        std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-        return text;
-    };
-    return std::equal(left.begin(), left.end(), right.begin(), right.end(),
-                      [&](const std::string &a, const std::string &b) { return lower(a) == lower(b); });
 }
 
 // Cores this process may run on, which taskset or a container can make
@@ -350,11 +332,7 @@ int run_library(const LibraryOptions &options) {
             if (!fs::exists(netlist))
                 throw CharacteriseError(cell.name + " at " + corner.name + ": " + netlist.string() +
                                         " is missing (run signoff extract first)");
-            std::vector<std::string> ports = subckt_ports(netlist.string(), cell.name);
-            if (!same_names(ports, cell.pins))
-                throw CharacteriseError(netlist.string() + ": the ports of .subckt " + cell.name + " (" +
-                                        joined(ports) + ") are not the cell's pins in their order (" +
-                                        joined(cell.pins) + ")");
+            check_ports(netlist.string(), cell);
             Job job{plan_cell(cell), corner, fs::path(options.out) / "work" / corner.name / cell.name, {}, {}, 0};
             job.cost = static_cast<double>(fs::file_size(netlist)) *
                        static_cast<double>(job.plan.copies.size() + job.plan.static_states.size());

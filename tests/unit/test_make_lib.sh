@@ -66,7 +66,7 @@ expect 0 no "make lib is then up to date" -q lib
 expect 0 no "and runs nothing" lib
 
 rm "$scratch/$tt"
-expect 1 no "a Liberty file removed by hand is written again" -q lib
+expect 1 no "a Liberty file removed outside make is written again" -q lib
 
 stand_in "echo tt > $tt; echo ss > $ss"
 touch -d '1 hour ago' "$scratch/$tt" "$scratch/$ss"
