@@ -96,6 +96,18 @@ struct LibTree {
         return {status, contents(log)};
     }
 
+    // A run that must fail, with each part in its output and no Liberty
+    // file, whole or partial, left in the output folder.
+    void refused(const Outcome &run, std::initializer_list<std::string> parts) const {
+        EXPECT_NE(run.status, 0) << run.log;
+        for (const auto &part : parts)
+            EXPECT_NE(run.log.find(part), std::string::npos) << part << " in: " << run.log;
+        for (const auto &entry : fs::directory_iterator(root / "out")) {
+            auto extension = entry.path().extension();
+            EXPECT_TRUE(extension != ".lib" && extension != ".partial") << entry.path();
+        }
+    }
+
     fs::path liberty(const std::string &corner = "tt_025C_3v30") const {
         return root / "out" / ("avid_hv__" + corner + ".lib");
     }
@@ -119,10 +131,7 @@ TEST(LibCommand, MissingNetlistNamesCellAndCorner) {
     tree.cell("inv_1", kInverter);
     fs::remove(tree.root / "extracted" / "inv_1.spice");
     Outcome run = tree.lib("tt");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "inv_1 at tt_025C_3v30");
-    EXPECT_SAYS(run, "inv_1.spice is missing");
-    EXPECT_FALSE(fs::exists(tree.liberty()));
+    tree.refused(run, {"inv_1 at tt_025C_3v30", "inv_1.spice is missing"});
 }
 
 TEST(LibCommand, UnknownCornerRefused) {
@@ -150,10 +159,7 @@ TEST(LibCommand, NetlistPortsInAnotherOrderRefused) {
     LibTree tree;
     tree.cell("nand2_1", replaced(kNand, "nand2_1 A B", "nand2_1 B A"));
     Outcome run = tree.lib("tt -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "extracted/nand2_1.spice");
-    EXPECT_SAYS(run, "B A VGND VNB VPB VPWR Y");
-    EXPECT_SAYS(run, "A B VGND VNB VPB VPWR Y");
+    tree.refused(run, {"extracted/nand2_1.spice", "B A VGND VNB VPB VPWR Y", "A B VGND VNB VPB VPWR Y"});
     EXPECT_EQ(run.log.find("1 of 1"), std::string::npos) << "ngspice ran: " << run.log;
     EXPECT_FALSE(fs::exists(tree.liberty()));
 }
@@ -162,18 +168,14 @@ TEST(LibCommand, InputAndOutputSwappedRefused) {
     LibTree tree;
     tree.cell("inv_1", replaced(kInverter, "inv_1 A VGND VNB VPB VPWR Y", "inv_1 Y VGND VNB VPB VPWR A"));
     Outcome run = tree.lib("tt -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "Y VGND VNB VPB VPWR A");
-    EXPECT_SAYS(run, "A VGND VNB VPB VPWR Y");
-    EXPECT_FALSE(fs::exists(tree.liberty()));
+    tree.refused(run, {"Y VGND VNB VPB VPWR A", "A VGND VNB VPB VPWR Y"});
 }
 
 TEST(LibCommand, NetlistWithoutTheCellRefused) {
     LibTree tree;
     tree.cell("inv_1", replaced(kInverter, ".subckt inv_1", ".subckt inv_2"));
     Outcome run = tree.lib("tt -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "no .subckt inv_1");
+    tree.refused(run, {"no .subckt inv_1"});
 }
 
 TEST(SubcktPorts, ContinuationLinesAndCase) {
@@ -246,9 +248,7 @@ TEST(LibCommand, WorkersPastTheLimitRefused) {
     tree.cell("inv_1", kInverter);
     for (const char *jobs : {"100000", "1025", "99999999999", "0", "-3", "2x"}) {
         Outcome run = tree.lib(std::string("tt -j ") + jobs);
-        EXPECT_NE(run.status, 0) << jobs << ": " << run.log;
-        EXPECT_SAYS(run, std::string("-j ") + jobs);
-        EXPECT_SAYS(run, "legal range: 1 to 1024");
+        tree.refused(run, {std::string("-j ") + jobs, "legal range: 1 to 1024"});
         EXPECT_EQ(run.log.find("stoi"), std::string::npos) << run.log;
         EXPECT_FALSE(fs::exists(tree.root / "out" / "work")) << jobs << " started a run";
     }
@@ -288,18 +288,14 @@ TEST(LibCommand, FailedCornerWritesNoCorner) {
     tree.cell("inv_1", kInverter);
     std::ofstream(tree.root / "models.spice") << "* tt only\n.lib tt\n.endl tt\n";
     Outcome run = tree.lib("tt ss -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_FALSE(fs::exists(tree.liberty("tt_025C_3v30")));
-    EXPECT_FALSE(fs::exists(tree.liberty("ss_100C_3v00")));
+    tree.refused(run, {});
 }
 
 TEST(LibCommand, NgspiceErrorNamesRunFolder) {
     LibTree tree;
     tree.cell("inv_1", ".subckt inv_1 A VGND VNB VPB VPWR Y\nXbad Y A VGND VNB no_such_device\n.ends\n");
     Outcome run = tree.lib("tt -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "inv_1 at tt_025C_3v30 (run folder");
-    EXPECT_FALSE(fs::exists(tree.liberty()));
+    tree.refused(run, {"inv_1 at tt_025C_3v30 (run folder"});
 }
 
 // ---- model file --------------------------------------------------------------------------
@@ -309,8 +305,7 @@ TEST(LibCommand, ModelsFolderRefused) {
     tree.cell("inv_1", kInverter);
     fs::create_directories(tree.root / "models");
     Outcome run = tree.lib("tt -j 1", "extracted", "models");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "models: a folder, not a model file");
+    tree.refused(run, {"models: a folder, not a model file"});
     EXPECT_FALSE(fs::exists(tree.root / "out" / "work")) << run.log;
 }
 
@@ -319,8 +314,7 @@ TEST(LibCommand, NgspiceOwnErrorLineQuoted) {
     tree.cell("inv_1", kInverter);
     std::ofstream(tree.root / "models.spice") << "* ss only\n.lib ss\n.endl ss\n";
     Outcome run = tree.lib("tt -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "section definition tt not found");
+    tree.refused(run, {"section definition tt not found"});
 }
 
 // ---- functions against the transistors -----------------------------------------------------
@@ -335,10 +329,7 @@ TEST(LibCommand, FunctionTheCellDoesNotDoIsNamed) {
         LibTree tree;
         tree.cell(c.cell, c.netlist, c.function);
         Outcome run = tree.lib("tt -j 1");
-        EXPECT_NE(run.status, 0) << run.log;
-        EXPECT_SAYS(run, c.cell + " at tt_025C_3v30");
-        EXPECT_SAYS(run, c.says);
-        EXPECT_FALSE(fs::exists(tree.liberty()));
+        tree.refused(run, {c.cell + " at tt_025C_3v30", c.says});
     }
 }
 
@@ -346,10 +337,8 @@ TEST(LibCommand, OutputThatNeverSwitchesFails) {
     LibTree tree;
     tree.cell("inv_1", ".subckt inv_1 A VGND VNB VPB VPWR Y\nR1 Y VGND 1k\nR2 A VGND 1meg\n.ends\n");
     Outcome run = tree.lib("tt -j 1");
-    EXPECT_NE(run.status, 0) << run.log;
-    EXPECT_SAYS(run, "inv_1 at tt_025C_3v30 (run folder");
-    EXPECT_SAYS(run, "at A=0 Y is low (0.00 V), where Y = !A gives high");
-    EXPECT_FALSE(fs::exists(tree.liberty()));
+    tree.refused(run,
+                 {"inv_1 at tt_025C_3v30 (run folder", "at A=0 Y is low (0.00 V), where Y = !A gives high"});
 }
 
 // ---- interrupts ----------------------------------------------------------------------------
