@@ -17,7 +17,7 @@ BLOCK    := build/block
 
 TOOL_SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(wildcard tests/unit/*.cpp tests/unit/*.h)
-TECH         := $(wildcard tech/*.toml)
+TECH         := $(filter-out tech/cut_exceptions.toml,$(wildcard tech/*.toml))
 SITE_LEF     := tech/avid_hv_site.lef
 CELL_SOURCES := $(wildcard cells/*.cell cells/*.cdl)
 CELL_GDS     := $(CELLS:%=build/cells/%.gds)
@@ -50,7 +50,7 @@ TIMED = @start=$$(date +%s);
 TIME  = status=$$?; echo "==== time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all deps tool cells cases extract lib verilog views block test unit block-test checks signoff \
-        signoff-cases model-bench fa1-scaling clean
+        signoff-cases cutcheck relaxed-drc damaged signoff-damaged model-bench fa1-scaling clean
 
 all: cells
 
@@ -111,6 +111,37 @@ $(ROW_PAIR_GDS) $(ROW_PAIR_CDL) build/cases/rowpairs.txt &: tests/cases/rowpairs
 	$(TIMED) $(KLAYOUT_PYTHON) tests/cases/rowpairs/rowpairs.py --cells build/cells --tap tap \
 	    --logic $(filter-out tap,$(CELLS)) --out build/cases; \
 	  $(call TIME,row pairs)
+
+# ---- own checks ------------------------------------------------------------------
+# The cut count and the relaxed deck read every built cell, every layout case
+# and the row pairs, in which every logic cell stands between taps in rows
+# flipped about both rails.
+
+OWN_LAYOUTS := $(CELL_GDS) $(CASE_GDS) $(ROW_PAIR_GDS)
+
+cutcheck: $(OWN_LAYOUTS) scripts/cutcount.py tech/cut_exceptions.toml $(TECH)
+	@mkdir -p build/reports
+	$(TIMED) $(KLAYOUT_PYTHON) scripts/cutcount.py --report build/reports/cutcount.txt $(OWN_LAYOUTS); \
+	  $(call TIME,cutcheck)
+
+relaxed-drc: $(OWN_LAYOUTS) decks/relaxed.drc scripts/relaxed_drc.py $(TECH)
+	@mkdir -p build/reports
+	$(TIMED) $(KLAYOUT_PYTHON) scripts/relaxed_drc.py --report build/reports/relaxed.txt --work build/relaxed \
+	    $(OWN_LAYOUTS); \
+	  $(call TIME,relaxed-drc)
+
+# copies of two cells, each with one deliberate fault that only an own check sees
+DAMAGED := build/damaged/inv_1.gds build/damaged/nand2_1.gds
+
+damaged: $(DAMAGED)
+
+build/damaged/inv_1.gds: build/cells/inv_1.gds tests/faults/remove_cut.py
+	@mkdir -p build/damaged
+	python3 tests/faults/remove_cut.py $< --out $@
+
+build/damaged/nand2_1.gds: build/cells/nand2_1.gds tests/faults/kit_spacing.py tech/rules.toml
+	@mkdir -p build/damaged
+	python3 tests/faults/kit_spacing.py $< --out $@
 
 # ---- characterisation and Verilog ----------------------------------------------
 
@@ -208,10 +239,11 @@ fa1-scaling: $(AVID) scripts/model_bench.sh $(CASE_FILES)
 # clone build them first.
 
 # figures.txt holds the DEF's wire and vias to the router's own summary
-test: unit block-test checks signoff-cases signoff $(BLOCK)/figures.txt
+test: unit block-test checks cutcheck relaxed-drc signoff-cases signoff-damaged signoff $(BLOCK)/figures.txt
 
 UNIT_INPUTS := $(UNIT) $(AVID) $(DEPS) $(wildcard tests/unit/*.py) $(wildcard scripts/*.py) flow/adder4/stream.py \
-               $(CASE_FILES) $(CELL_SOURCES) $(TECH) $(LIMITS) build/cells/tap.gds $(TECH_LEF)
+               $(CASE_FILES) $(CELL_SOURCES) $(TECH) $(LIMITS) build/cells/tap.gds $(TECH_LEF) \
+               build/cells/inv_1.gds tech/cut_exceptions.toml $(wildcard decks/*)
 
 unit: $(UNIT_INPUTS)
 	$(TIMED) ctest --test-dir build/cmake --output-on-failure -j$(JOBS) && \
@@ -222,6 +254,9 @@ unit: $(UNIT_INPUTS)
 	  python3 tests/unit/test_block_figures.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_stream.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_rowpairs.py && \
+	  $(KLAYOUT_PYTHON) tests/unit/test_cutcount.py && \
+	  $(KLAYOUT_PYTHON) tests/unit/test_make_relaxed.py && \
+	  $(KLAYOUT_PYTHON) tests/unit/test_relaxed_deck.py && \
 	  bash tests/unit/test_make_lib.sh; \
 	  $(call TIME,unit tests)
 
@@ -264,7 +299,9 @@ checks: $(CHECK_INPUTS)
 # every file that signoff/avid_hv.toml names
 SIGNOFF_INPUTS := signoff/avid_hv.toml $(LIMITS) signoff/pending $(CELL_GDS) $(CELL_LEF) $(CELL_SOURCES) \
                   $(SITE_LEF) $(VERILOG) $(LIB) $(EXTRACTED) $(wildcard views/*/*) tests/faults/aoi21_pin_swap.py \
-                  tests/faults/fa1_select_cut.py benches/tap.sp $(BLOCK)/adder4.odb $(BLOCK)/adder4.gds $(KIT_MODELS)
+                  tests/faults/fa1_select_cut.py benches/tap.sp $(BLOCK)/adder4.odb $(BLOCK)/adder4.gds $(KIT_MODELS) \
+                  tests/faults/remove_cut.py tests/faults/kit_spacing.py $(OWN_LAYOUTS) scripts/cutcount.py \
+                  tech/cut_exceptions.toml decks/relaxed.drc scripts/relaxed_drc.py
 
 signoff: $(SIGNOFF_INPUTS)
 	$(TIMED) signoff run signoff/avid_hv.toml; \
@@ -279,6 +316,14 @@ signoff-cases: $(SIGNOFF_CASE_INPUTS)
 	$(TIMED) signoff run signoff/cases.toml --only drc,lvs,abutment,faults; \
 	  $(call TIME,signoff cases)
 
+# the damaged copies through the kit's checks, which must still pass them
+SIGNOFF_DAMAGED_INPUTS := signoff/damaged.toml $(LIMITS) signoff/pending $(DAMAGED) build/cells/tap.gds \
+                          cells/inv_1.cdl cells/nand2_1.cdl cells/tap.cdl $(CELL_LEF) $(SITE_LEF)
+
+signoff-damaged: $(SIGNOFF_DAMAGED_INPUTS)
+	$(TIMED) signoff run signoff/damaged.toml --only drc,lvs; \
+	  $(call TIME,signoff damaged)
+
 clean:
 	rm -rf build/cmake build/cells build/cases build/signoff build/extracted build/lib build/verilog build/figures \
-	  build/block build/block_tb
+	  build/block build/block_tb build/reports build/relaxed build/damaged

@@ -8,12 +8,13 @@ design is carried here as a row. Rows R1 to R14 come from the design review
 made before any cell was drawn, rows C1 to C6 from a second reading after the
 first cells and from review passes over the changes that followed, rows C7 and
 C8 from runs of ``avid cell`` on bad input, rows C9 to C18 from building the
-full cell model and fa_1, rows C19 to C22 from characterisation, rows D2 and D5
+full cell model and fa_1, rows C19 to C22 from characterisation, rows D1, D2 and D5
 from the review of the plan for the block and the own checks, rows C23 to C27
 from building the routed block, and rows C28 on from a review of the routed
 block, which placed its cells from a global placement and ran ``make`` and
-``make test`` on a fresh clone, and row C32 from runs of ``avid lib`` on bad
-input. Severity is graded as blocker (every cell
+``make test`` on a fresh clone, row C32 from runs of ``avid lib`` on bad
+input, and rows C33 to C35 from building the cut-count checker and the
+relaxed deck. Severity is graded as blocker (every cell
 fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -103,8 +104,10 @@ the last column says so.
        tech/cut_exceptions.toml lists it with a reason.
      - Unit test (ctest) of cut placement at w = 0.42 um (two cuts side by
        side) and 0.75 um (two cuts across) against positions worked out from
-       tech/rules.toml. Not built yet: the cut-count checker, its one-cut case
-       at w = 0.42 um, and the damaged-copy fault.
+       tech/rules.toml. tests/unit/test_cutcount.py: a one-cut contact at
+       w = 0.42 um is listed and the two-cut one passes. Fault missing_cut in
+       signoff run signoff/avid_hv.toml: one of two licons removed from inv_1,
+       and ``make cutcheck`` prints "fewer than two cuts".
    * - R6
      - One mcon per site is fewer than the rail holds (five fit on a
        four-site rail, four are drawn), so a checker that counts the fit flags
@@ -114,11 +117,14 @@ the last column says so.
      - The li1 rail is 0.21 um wide (rails.li1_width). Rail mcons stay one
        per site at rails.mcon_left = 0.155 um on the site grid, because an
        array at its own pitch puts the flipped row's mcons off the shared
-       positions and fails abutment (ct.1_b, ct.2, mcon.2). The checker will
-       count a rail's fit on the site grid.
+       positions and fails abutment (ct.1_b, ct.2, mcon.2). The checker
+       counts a rail's fit on the site grid, one mcon window a site of each
+       cell boundary that the rail runs along.
      - signoff run signoff/avid_hv.toml in CI, abutment passed for inv_1 and
-       tap. Not built yet: the cut-count checker, run clean on the whole
-       library before the fault is planted.
+       tap. ``make cutcheck`` passes every cell, case and row pair with no
+       exception, before the fault is planted. tests/unit/test_cutcount.py:
+       a rail with one mcon a site passes and one with an mcon missing is
+       listed.
    * - R7
      - A FET primitive on its own fails Magic's full rules, with an nwell
        that holds no n-tap (nwell.4) and no tap within the latch-up distance
@@ -219,7 +225,9 @@ the last column says so.
      - minor
      - Every case is drawn as its own cell in one layout, and each deck runs
        once.
-     - Not built yet: the relaxed deck and its cases.
+     - tests/unit/test_relaxed_deck.py: 239 cases of the 68 rules in one
+       layout. The kit's KLayout deck took 8.4 s and the relaxed deck 3.7 s,
+       and the whole test 19 s on 8 cores.
    * - C1
      - Taps offset by one to three sites in adjacent rows that share a rail
        break hvntm.2 (corners 0.48 um apart), touch at a corner (hvntm and
@@ -473,6 +481,20 @@ the last column says so.
      - minor
      - The test puts the key before the table.
      - FullModel.UnsatCoreNamesThePin.
+   * - D1
+     - A fit taken from cut size, spacing and enclosures alone lists fa_1's
+       gate pads whose li1 runs along the gate over the n diffusion. The
+       overlap seems to hold several cuts, two are drawn, and only those off
+       the diffusion are legal.
+     - major
+     - The fit is counted where a cut may stand: licon.11 from a gate for
+       diffusion cuts, licon.14, licon.9 and npc.4 plus licon.15 for poly
+       cuts, and the one-direction enclosures on two opposite sides. While the
+       checker was built, a packing by rows alone counted inv_1's gate pad as
+       one cut, so the fit is the best of packings by rows and by columns from
+       each corner.
+     - tests/unit/test_cutcount.py: a gate pad along a gate over diffusion
+       with its two legal cuts passes. ``make cutcheck`` passes fa_1.
    * - D2
      - A rule of "no point more than 15 um from a tap" admits tap, fa_1,
        inv_1, tap (61 sites). Magic measures LU.2 and LU.3 from the tap's
@@ -675,3 +697,41 @@ the last column says so.
        check_levels (three) could not be compiled because neither function
        existed, and the case of a Liberty file removed outside make in
        test_make_lib.sh failed against the former Makefile.
+   * - C33
+     - Three spacings of the table span two enclosures whose drawn values add
+       up to more than the spacing's own kit value plus margin:
+       hvdifftap.15b (0.39 um against hvntm.3 plus hvntm.6a, 0.41 um),
+       hvdifftap.20+17 (0.78 um against hvdifftap.17 plus hvdifftap.20,
+       0.80 um) and difftap.3 (0.29 um against psd.5a plus psd.7, 0.295 um,
+       the least of any pair of diffusion and tap). The relaxed deck's test
+       could draw no layout that passes at their drawn values, and 11 of its
+       13 tests failed.
+     - minor
+     - A row may name the rows it spans in sum_of, and its drawn value is
+       the larger of kit plus margin and their sum, in ``avid`` and in the
+       deck's generator alike. The three rows name them. No cell changed,
+       because the cells already kept the sums.
+     - tests/unit/tech_test.cpp (RealRules.SumOfRowsWhereLarger, SumOf, and
+       five refused sum_of rows); tests/unit/test_relaxed_deck.py passes;
+       every cell's GDS, LEF, CDL and report byte for byte as before.
+   * - C34
+     - The row of hvdifftap.22 named diffusion only, while the periphery
+       rule holds hvi's enclosure of diffusion and tap, so the relaxed deck
+       held a tap only to lie inside hvi.
+     - minor
+     - The row names the derived layer difftap (diff or tap). The tap's p-tap
+       keeps 0.36 um inside hvi.
+     - ``make relaxed-drc`` on the tap and the row pairs. The test matrix
+       draws this rule with diffusion only, so a tap at the limit has no
+       case.
+   * - C35
+     - KLayout exits with status 0 when its DRC deck cannot write the report,
+       and reads a relative report path from the layout's folder, so a
+       runner that trusts the status reads an old report or none.
+     - major
+     - scripts/relaxed_drc.py passes full paths, fails on an ERROR line of
+       KLayout's output and on a missing or unreadable report, and fails on
+       a rule of the table that the report does not carry.
+     - tests/unit/test_make_relaxed.py: a deck that writes its report
+       elsewhere, a garbled report, a deck with a Ruby error and a table row
+       that the deck does not check each exit with status 2.

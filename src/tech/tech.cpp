@@ -144,9 +144,38 @@ Rules Rules::load(const std::string &path) {
                                                " value (legal range: the larger of the sources)");
         }
 
+        if (auto *parts = (*row)["sum_of"].as_array()) {
+            for (auto &part : *parts) {
+                auto part_name = part.value<std::string>();
+                if (!part_name)
+                    fail(path, where + ".sum_of", "not a list of rule names (legal: two or more rule names)");
+                r.sum_of.push_back(*part_name);
+            }
+            if (r.sum_of.size() < 2)
+                fail(path, where + ".sum_of", "fewer than two rows (legal: two or more rule names)");
+        } else if ((*row)["sum_of"]) {
+            fail(path, where + ".sum_of", "not a list of rule names (legal: two or more rule names)");
+        }
+
         if (rules.rules_.count(r.name))
             fail(path, where, "listed twice");
         rules.rules_[r.name] = r;
+    }
+
+    // A sum_of row adds drawn lengths, so its rows must be plain lengths.
+    for (const auto &[name, rule] : rules.rules_) {
+        for (const auto &part : rule.sum_of) {
+            auto it = rules.rules_.find(part);
+            if (it == rules.rules_.end())
+                fail(path, "rule " + name + ".sum_of", "names " + part + ", which is not a row of the table (legal: "
+                                                       "names of rows of the table)");
+            if (it->second.kind == "area" || !it->second.sum_of.empty() || part == name)
+                fail(path, "rule " + name + ".sum_of", "names " + part +
+                                                       " (legal: rows of other names, not area rules, with no "
+                                                       "sum_of of their own)");
+        }
+        if (!rule.sum_of.empty() && rule.kind == "area")
+            fail(path, "rule " + name + ".sum_of", "on an area rule (legal: lengths only)");
     }
 
     for (const auto &name : required_rules())
@@ -167,7 +196,11 @@ Coord Rules::drawn(const std::string &name) const {
     const Rule &r = rule(name);
     if (r.kind == "area")
         fail(path_, "rule " + name, "is an area rule");
-    return from_um(r.kit + r.margin);
+    Coord value = from_um(r.kit + r.margin);
+    Coord sum = 0;
+    for (const auto &part : r.sum_of)
+        sum += drawn(part);
+    return std::max(value, sum);
 }
 
 double Rules::area(const std::string &name) const { return rule(name).kit + rule(name).margin; }

@@ -25,6 +25,7 @@ struct Rule {
     std::string kind;      // width spacing enclosure extension size length area
     double kit = 0;        // um, or um^2 for area
     double margin = 0;
+    std::vector<std::string> sum_of;   // rows whose drawn values, added, may set a larger drawn value
     std::string source;
 };
 
@@ -32,7 +33,8 @@ class Rules {
   public:
     static Rules load(const std::string &path);
 
-    // Drawn minimum (kit + margin) on the grid; area rules are read with area().
+    // Drawn minimum (kit + margin, or the sum of the sum_of rows where that is
+    // larger) on the grid; area rules are read with area().
     Coord drawn(const std::string &name) const;
     double area(const std::string &name) const;
     const Rule &rule(const std::string &name) const;

@@ -148,6 +148,30 @@ TEST_F(RealRules, DrawnIsKitPlusMargin) {
     EXPECT_EQ(rules.drawn("hvdifftap.15a"), 64);
 }
 
+// The larger of kit + margin and the sum of the sum_of rows, in both orders
+TEST_F(RealRules, SumOfRowsWhereLarger) {
+    EXPECT_EQ(rules.drawn("hvdifftap.15b"), rules.drawn("hvntm.3") + rules.drawn("hvntm.6a"));
+    EXPECT_EQ(rules.drawn("hvdifftap.15b"), from_um(0.41));
+    EXPECT_EQ(rules.drawn("hvdifftap.20+17"), from_um(0.80));
+    EXPECT_EQ(rules.drawn("difftap.3"), from_um(0.295));
+}
+
+TEST(SumOf, KitPlusMarginWhereLarger) {
+    ScratchDir scratch("sum_of_smaller");
+    auto dir = broken_tech(scratch.path(), "rules.toml",
+                           [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "kit", "0.40"); });
+    Tech tech = Tech::load(dir.string());
+    EXPECT_EQ(tech.rules.drawn("hvdifftap.15b"), from_um(0.42));
+}
+
+TEST(SumOf, OneStepAboveKitPlusMargin) {
+    ScratchDir scratch("sum_of_step");
+    auto dir = broken_tech(scratch.path(), "rules.toml",
+                           [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "kit", "0.385"); });
+    Tech tech = Tech::load(dir.string());
+    EXPECT_EQ(tech.rules.drawn("hvdifftap.15b"), from_um(0.41));
+}
+
 TEST_F(RealRules, AreaAndUnknownRows) {
     EXPECT_DOUBLE_EQ(rules.area("li.6"), 0.0561);
     EXPECT_THROW(rules.drawn("li.6"), TechError);
@@ -260,6 +284,21 @@ INSTANTIATE_TEST_SUITE_P(
         BadTech{"negative_margin", "rules.toml",
                 [](const std::string &t) { return edit_rule(t, "poly.2", "margin", "-0.02"); }, "poly.2.margin",
                 "0.02"},
+        BadTech{"sum_of_unknown_row", "rules.toml",
+                [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "sum_of", "[\"hvntm.3\", \"hvntm.99\"]"); },
+                "hvdifftap.15b.sum_of", "hvntm.99"},
+        BadTech{"sum_of_one_row", "rules.toml",
+                [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "sum_of", "[\"hvntm.3\"]"); },
+                "hvdifftap.15b.sum_of", "two or more"},
+        BadTech{"sum_of_not_names", "rules.toml",
+                [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "sum_of", "0.41"); },
+                "hvdifftap.15b.sum_of", "rule names"},
+        BadTech{"sum_of_area_row", "rules.toml",
+                [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "sum_of", "[\"hvntm.3\", \"li.6\"]"); },
+                "hvdifftap.15b.sum_of", "area"},
+        BadTech{"sum_of_nested", "rules.toml",
+                [](const std::string &t) { return edit_rule(t, "hvdifftap.15b", "sum_of", "[\"hvntm.3\", \"difftap.3\"]"); },
+                "hvdifftap.15b.sum_of", "difftap.3"},
         BadTech{"rules_kit_nokit", "rules.toml",
                 [](const std::string &t) { return replace_once(t, "kit = \"sky130\"", "kit = \"nokit\""); }, "kit",
                 "sky130"},

@@ -57,7 +57,7 @@ make test     # builds what the tests read, then unit and block tests, own check
 
 `make` installs the Debian packages it needs (apt-get, so it runs as root) and, into build/venv, the pinned z3-solver wheel, whose headers and library `avid` is built against, and liberty-parser for the Verilog writer. It then builds `avid` and draws every cell of cells/ into build/cells.
 
-`make test` makes the targets unit, block-test, checks, signoff-cases and signoff, and the block's figures. Each target lists every file that its recipe reads as a prerequisite, so make first builds what is missing or out of date: the unit tests, the extracted netlists and both Liberty files (section 4), the Verilog models, the routed adder block (section 5) and the layout test cases. This holds on a fresh clone and under `make -j`. The targets then run the unit tests, the block tests, `make checks`, `signoff run signoff/cases.toml` on the layout cases (section 6), and `signoff run signoff/avid_hv.toml`. Every step prints its wall time on a line that begins with "==== time". `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
+`make test` makes the targets unit, block-test, checks, cutcheck, relaxed-drc, signoff-cases, signoff-damaged and signoff, and the block's figures. Each target lists every file that its recipe reads as a prerequisite, so make first builds what is missing or out of date: the unit tests, the extracted netlists and both Liberty files (section 4), the Verilog models, the routed adder block (section 5) and the layout test cases. This holds on a fresh clone and under `make -j`. The targets then run the unit tests, the block tests, `make checks`, the cut-count checker and the relaxed deck (section 7), `signoff run signoff/cases.toml` on the layout cases (section 6), `signoff run signoff/damaged.toml` on the damaged copies (section 7.3), and `signoff run signoff/avid_hv.toml`. Every step prints its wall time on a line that begins with "==== time". `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
 
 The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails. On a clean clone at commit 721dfd2, on 2 cores (`taskset -c 0,1`) with an empty HOME, the whole job took 647 s, of which `signoff run signoff/cases.toml` took 167 s (most of it the row pairs of section 6) and `signoff run signoff/avid_hv.toml` 27 s.
 
@@ -269,19 +269,78 @@ A second configuration, signoff/cases.toml, runs drc, lvs, abutment and faults o
 
 The cases rowpairs_vgnd and rowpairs_vpwr put the library's cells in pairs of rows that face each other across VGND (lower row flipped) and across VPWR (upper row flipped). tests/cases/rowpairs/rowpairs.py builds them from the built cells' GDS and writes a schematic of the placed cells, with every instance's signal pins on nets of their own and the rails joined, as a block joins them. Each cell stands between taps, and for every ordered pair of logic cells the upper row is placed at every offset at which an edge of one row's cell or taps comes within three sites of an edge of the other's. The narrower cell is repeated along its row, so one row pair holds several offsets. For cells up to aoi21_1 this covers every offset, and for two fa_1 it covers the offsets near their ends. Taps face every cell and every tap at every offset in these rows. rowpairs_table holds the two rows of the block in which the fault was first seen (inv_1, inv_1, tap, aoi21_1, tap below and inv_1, tap, aoi21_1, inv_1, tap above), with the upper row moved from 6 sites left to 6 sites right. The script writes the list of placements to build/cases/rowpairs.txt, so that a marker can be traced to its cells. On the cells with the former 4-site tap, signoff's drc failed rowpairs_vgnd with 48 and rowpairs_table with 5 markers of hvntm.1 from Magic, and rowpairs_vpwr passed. Row cells placed mirrored about the y axis are not among the cases, because the block flow places every cell in its row's orientation.
 
-The faults of signoff/avid_hv.toml damage a copy of the built GDS, and lvs must fail. One swaps the A1 and B1 labels of aoi21_1 (tests/faults/aoi21_pin_swap.py). The other removes the licons that tie one CIN column of fa_1's muxes to li1, so that the mux's select gates float (tests/faults/fa1_select_cut.py).
+Two faults of signoff/avid_hv.toml damage a copy of the built GDS so that lvs must fail, and two more fail the own checks (section 7.3). One of the first two swaps the A1 and B1 labels of aoi21_1 (tests/faults/aoi21_pin_swap.py). The other removes the licons that tie one CIN column of fa_1's muxes to li1, so that the mux's select gates float (tests/faults/fa1_select_cut.py).
 
-## 7. Layout of the repository
+## 7. Own checks
+
+The library holds two rules that neither the kit's decks nor LVS can see: every connection has two cuts wherever a second one fits, and every spacing and enclosure keeps the drawn value of tech/rules.toml (the kit's value plus the margin). Two checks of the project hold the layouts to them. `make cutcheck` and `make relaxed-drc` run them on every built cell, every layout case of section 6 and the row pairs, in which every logic cell stands between taps in rows flipped about VGND and about VPWR. Each writes its report to build/reports and fails `make test` on any finding.
+
+### 7.1 Cut count
+
+scripts/cutcount.py reads a GDS with KLayout's Python module and finds every connection between two conductors through a cut. A connection is one piece of the overlap of the two conductors that holds a cut. The source and drain of a transistor are separate conductors, because the gate is taken out of the diffusion. The layer pairs and the rules that set where a cut may stand are listed below, each at its drawn value.
+
+| Lower | Cut | Upper | Where a cut may stand |
+|---|---|---|---|
+| diff | licon | li1 | licon.5a and licon.5c inside the diffusion, licon.11 from every gate, licon.4 and li.5 inside li1 |
+| tap | licon | li1 | licon.6 and licon.7 inside the tap, licon.4 and li.5 inside li1 |
+| poly | licon | li1 | licon.8 and licon.8a inside the poly, licon.14 from diffusion, licon.9 from psdm, npc.4 plus licon.15 from every gate, licon.4 and li.5 inside li1 |
+| li1 | mcon | met1 | ct.4 inside li1, met1.4 and met1.5 inside met1 |
+| met1 | via | met2 | via.4a and via.5a inside met1, m2.4 and m2.5 inside met2 |
+
+A one-direction enclosure (sides = "opposite" in the table) must hold on two opposite sides of each cut in either direction, so on a strip it holds along the strip's length. The fit is the number of cuts of the drawn size and spacing that the region holds. It is exact for a rectangle, and for any other region it is the best of eight greedy packings from the corners, which is a lower bound. fa_1's gate pads, whose li1 runs along the gate over the n diffusion, therefore fit only the cuts off the diffusion. A rail, an li1 and met1 connection along the top or bottom edge of a cell boundary, is counted on the site grid of the template, one mcon window a site, because mcons off that grid would collide with those of the flipped row.
+
+The checker lists every connection with fewer cuts than its fit and every connection with fewer than two cuts, with the cell, the layer pair, the net, the place, the drawn count and the fit. A connection that tech/cut_exceptions.toml names with a written reason is reported and passes, and an entry that matches no listed connection fails. The exit status is 1 for a listed connection and 2 for a missing, unreadable or empty GDS, a cut on a layer pair that the checker does not know, or a malformed table. The library needs no exception, and the file holds none.
+
+On this commit `make cutcheck` found every connection of the library's cells and cases drawn with its full fit and none with fewer than two cuts (`cutcount: PASS, 54569 connections in 14 layouts`, most of them in the row pairs).
+
+Magic's own device generator, run by tests/cases/magic/pfet_g5v0d10v5.tcl for pfet_g5v0d10v5 at w = 0.42 um, l = 0.5 um and nf = 3 with its other defaults, gives the result below. tests/unit/test_cutcount.py runs it on every `make unit`.
+
+| Connection | Count | Drawn cuts | Fit | Listed as |
+|---|---|---|---|---|
+| diff/li1, source and drain | 4 | 1 | 0 | fewer than two cuts |
+| poly/li1, gate contacts | 6 | 1 | 0 | fewer than two cuts |
+| li1/met1 | 10 | 1 | 0 | fewer than two cuts |
+| tap/li1, guard ring | 1 | 28 | 0 | not listed |
+
+Magic places each source and drain contact, one licon, in a slot of 0.29 um between two gates, with the licon 0.06 um from each gate and li1 no wider than the cut. At the drawn values a cut needs 0.32 um there (licon.11 of 0.075 um on both sides), so the fit is 0, and with the kit's values it is 1. The library's FETs at w = 0.42 um widen the slot to 0.68 um, so two cuts stand side by side.
+
+### 7.2 Relaxed deck
+
+decks/relaxed.drc is a KLayout DRC deck, written by decks/make_relaxed.py from tech/rules.toml and tech/layers.toml and committed with its generator. It checks every row of the table at its drawn value, on the drawn layers and on the layers derived from them (ndiff, pdiff, ntap, ptap, gate, poly and diffusion licons). That includes the thick-oxide rules that the kit's decks check with thin-oxide values or not at all: hvdifftap.18, hvdifftap.20, hvdifftap.22, hvntm.3, hvntm.5, hvntm.6a and licon.15. Distances are measured euclidian, as in the kit's KLayout deck. An enclosure also reports an inner shape that lies outside the outer layer where the library needs it inside (diffusion and tap in hvi, p diffusion and n-tap in nwell, n diffusion in hvntm, every cut in both its conductors and every poly licon in npc). Three spacings span two enclosures and name them in sum_of, so they are drawn at the sum. Their values are listed below.
+
+| Rule | Kit + margin (um) | Sum of | Drawn (um) |
+|---|---|---|---|
+| hvdifftap.15b, n diffusion to p-tap | 0.39 | hvntm.3 + hvntm.6a | 0.41 |
+| hvdifftap.20+17, p diffusion to p-tap | 0.78 | hvdifftap.17 + hvdifftap.20 | 0.80 |
+| difftap.3, diffusion to tap | 0.29 | psd.5a + psd.7 | 0.295 |
+
+scripts/relaxed_drc.py runs the deck once for each layout, on a worker for each core, and lists each finding with its layout, rule and place. It fails with exit status 2 on a missing deck or layout, a KLayout run that fails or writes no report, and a rule of the table that the report does not carry. On this commit `make relaxed-drc` found nothing on the library (`relaxed: PASS, 14 layouts`).
+
+tests/unit/test_relaxed_deck.py draws every rule of the table in one layout, one case a cell (tests/cases/relaxed/matrix.py, 239 cases). Spacings, enclosures and extensions are drawn at the kit value, one 5 nm step below the drawn value, at the drawn value and one step above, and widths, sizes and areas one step below the drawn value and at it. The kit's KLayout deck (sky130A_mr.drc under PDK_ROOT) and the relaxed deck run once each over the layout. The kit's deck passes every case at or above the kit value, and the relaxed deck finds the rule in the kit and below cases and nothing in the drawn and above cases. tests/unit/test_make_relaxed.py holds the generator and the runner to their refusals and compares the committed deck with the generator's output.
+
+### 7.3 Damaged copies
+
+Two faults of signoff/avid_hv.toml damage a copy of a built cell and run an own check, which must fail with the words given. Each script's first lines say that it is a deliberate test bug.
+
+| Fault | Script | Damage | Command | Words |
+|---|---|---|---|---|
+| missing_cut | tests/faults/remove_cut.py | the upper licon of inv_1's first two-cut diffusion contact removed | make cutcheck | fewer than two cuts |
+| kit_spacing | tests/faults/kit_spacing.py | nand2_1's A pad moved 0.02 um towards Y, so li.3 is 0.17 um, the kit value | make relaxed-drc | li.3 |
+
+`make damaged` writes the two copies to build/damaged, and `signoff run signoff/damaged.toml --only drc,lvs` in `make test` judges them with the kit's checks. Both pass drc and lvs there, so the kit's decks and LVS accept layouts that the own checks refuse.
+
+## 8. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | src | the `avid` tool: geometry, tech readers, device generators, cell model, views |
-| tech | template.toml, rules.toml, layers.toml and the SITE LEF |
+| tech | template.toml, rules.toml, layers.toml, cut_exceptions.toml and the SITE LEF |
 | cells | NAME.cdl (hand-written schematic) and NAME.cell (layout source) |
 | views | committed LEF, CDL, Liberty and Verilog views |
 | flow | the adder block: RTL, Yosys script, OpenROAD and OpenSTA Tcl, SDC and the GDS streaming script |
 | signoff | sign-off configuration, locked limits and the pending list |
 | benches | ngspice benches: the tap bench and the fa_1 schematic design run |
-| scripts | dependency installer, Verilog writer, the project's own checks and the block's figures |
+| scripts | dependency installer, Verilog writer, the cut-count checker, the relaxed deck's runner, the other own checks and the block's figures |
+| decks | the relaxed deck and its generator |
 | tests | unit tests, the block's bench, row and limit tests, their input cases and the planted faults |
 | doc | design review table, model scaling record and the fa_1 design run |
