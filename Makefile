@@ -119,14 +119,17 @@ $(ROW_PAIR_GDS) $(ROW_PAIR_CDL) build/cases/rowpairs.txt &: tests/cases/rowpairs
 
 OWN_LAYOUTS := $(CELL_GDS) $(CASE_GDS) $(ROW_PAIR_GDS)
 
-cutcheck: $(OWN_LAYOUTS) scripts/cutcount.py tech/cut_exceptions.toml $(TECH)
+cutcheck: $(OWN_LAYOUTS) scripts/cutcount.py scripts/rule_table.py tech/cut_exceptions.toml $(TECH)
 	@mkdir -p build/reports
 	$(TIMED) $(KLAYOUT_PYTHON) scripts/cutcount.py --report build/reports/cutcount.txt $(OWN_LAYOUTS); \
 	  $(call TIME,cutcheck)
 
-relaxed-drc: $(OWN_LAYOUTS) decks/relaxed.drc scripts/relaxed_drc.py $(TECH)
+# The deck is committed, so a deck older than the table is refused first.
+relaxed-drc: $(OWN_LAYOUTS) decks/relaxed.drc decks/make_relaxed.py scripts/relaxed_drc.py scripts/rule_table.py \
+             $(TECH)
 	@mkdir -p build/reports
-	$(TIMED) $(KLAYOUT_PYTHON) scripts/relaxed_drc.py --report build/reports/relaxed.txt --work build/relaxed \
+	$(TIMED) $(KLAYOUT_PYTHON) decks/make_relaxed.py --check && \
+	  $(KLAYOUT_PYTHON) scripts/relaxed_drc.py --report build/reports/relaxed.txt --work build/relaxed \
 	    $(OWN_LAYOUTS); \
 	  $(call TIME,relaxed-drc)
 
@@ -137,11 +140,11 @@ damaged: $(DAMAGED)
 
 build/damaged/inv_1.gds: build/cells/inv_1.gds tests/faults/remove_cut.py
 	@mkdir -p build/damaged
-	python3 tests/faults/remove_cut.py $< --out $@
+	$(KLAYOUT_PYTHON) tests/faults/remove_cut.py $< --out $@
 
-build/damaged/nand2_1.gds: build/cells/nand2_1.gds tests/faults/kit_spacing.py tech/rules.toml
+build/damaged/nand2_1.gds: build/cells/nand2_1.gds tests/faults/kit_spacing.py scripts/rule_table.py tech/rules.toml
 	@mkdir -p build/damaged
-	python3 tests/faults/kit_spacing.py $< --out $@
+	$(KLAYOUT_PYTHON) tests/faults/kit_spacing.py $< --out $@
 
 # ---- characterisation and Verilog ----------------------------------------------
 
@@ -254,6 +257,7 @@ unit: $(UNIT_INPUTS)
 	  python3 tests/unit/test_block_figures.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_stream.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_rowpairs.py && \
+	  python3 tests/unit/test_rule_table.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_cutcount.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_make_relaxed.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_relaxed_deck.py && \
@@ -301,7 +305,8 @@ SIGNOFF_INPUTS := signoff/avid_hv.toml $(LIMITS) signoff/pending $(CELL_GDS) $(C
                   $(SITE_LEF) $(VERILOG) $(LIB) $(EXTRACTED) $(wildcard views/*/*) tests/faults/aoi21_pin_swap.py \
                   tests/faults/fa1_select_cut.py benches/tap.sp $(BLOCK)/adder4.odb $(BLOCK)/adder4.gds $(KIT_MODELS) \
                   tests/faults/remove_cut.py tests/faults/kit_spacing.py $(OWN_LAYOUTS) scripts/cutcount.py \
-                  tech/cut_exceptions.toml decks/relaxed.drc scripts/relaxed_drc.py
+                  tech/cut_exceptions.toml decks/relaxed.drc decks/make_relaxed.py scripts/relaxed_drc.py \
+                  scripts/rule_table.py
 
 signoff: $(SIGNOFF_INPUTS)
 	$(TIMED) signoff run signoff/avid_hv.toml; \

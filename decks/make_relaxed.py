@@ -2,16 +2,23 @@
 # ==============================================================================
 # make_relaxed.py   drawn-value DRC deck from the rule table
 # ==============================================================================
-# Exit status 1 means a row of the table was refused and no deck was written.
 
 import argparse
 import decimal
+import itertools
 import pathlib
 import re
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+sys.path.insert(0, str(ROOT / "scripts"))
+try:
+    import rule_table
+except ImportError as error:
+    print(f"make_relaxed: rule_table.py cannot be imported from {ROOT / 'scripts'}: {error}", file=sys.stderr)
+    sys.exit(1)
 
 DBU      = decimal.Decimal("0.001")
 DBU_AREA = DBU * DBU
@@ -65,6 +72,42 @@ INSIDE = {
 # are not findings.
 DEVICE_PAIRS = {frozenset(("poly", "diff"))}
 
+# ---- gate edges --------------------------------------------------------------
+# An edge where poly and diff end together has neither layer past it, and goes
+# to the layer whose own gate edges meet it at a corner: a poly end flush with
+# the diffusion is an end, a diffusion ending at the poly side is a side. An
+# edge that no gate edge meets at a corner counts for both.
+
+GATE_EDGES = {
+    "gate_corners": (("gate",), ["gate.corners(as_boxes)"]),
+    "gate_flush":   (("gate", "diff", "poly"), ["gate.edges.outside_part(diff).outside_part(poly)"]),
+    "gate_sides":   (("gate", "diff", "poly", "gate_flush", "gate_corners"),
+                     ["gate.edges.inside_part(diff)",
+                      "gate_flush.interacting(gate_corners.interacting(gate.edges.inside_part(poly)))",
+                      "gate_flush.not_interacting(gate_corners.interacting(gate.edges.inside_part(diff)))"]),
+    "gate_ends":    (("gate", "diff", "poly", "gate_flush", "gate_corners"),
+                     ["gate.edges.inside_part(poly)",
+                      "gate_flush.interacting(gate_corners.interacting(gate.edges.inside_part(diff)))",
+                      "gate_flush.not_interacting(gate_corners.interacting(gate.edges.inside_part(poly)))"]),
+}
+
+# gate edges past which the first layer must go on, keyed by (outer, inner)
+REACH = {("diff", "poly"): "gate_sides", ("poly", "diff"): "gate_ends"}
+
+
+def reach(kind, layers):
+    """gate edges that an extension row measures past, or a length row between"""
+    outer, inner = layers if kind == "extension" else reversed(layers)
+    return REACH.get((outer, inner))
+
+# A gate corner inside diff is a poly end or bend over the diffusion, and one
+# inside poly a diffusion end under the gate. Neither has the diffusion on two
+# sides of the gate, so they go with the diffusion's extension row.
+ENDS = {
+    ("diff", "poly"): (("gate_corners", "diff", "poly"), "(gate_corners.inside(diff) | gate_corners.inside(poly))",
+                       "poly ends over diff or diff ends under poly"),
+}
+
 
 class TableError(Exception):
     pass
@@ -86,7 +129,7 @@ def load_layers(path):
     if not isinstance(drawing, dict) or not drawing:
         raise TableError(f"{path}: no [drawing] layers")
     for name, pair in drawing.items():
-        if not LAYER.match(name) or name in DERIVED:
+        if not LAYER.match(name) or name in DERIVED or name in GATE_EDGES:
             raise TableError(f"{path}: layer name {name!r} cannot be used")
         if (not isinstance(pair, list) or len(pair) != 2
                 or not all(isinstance(item, int) and item >= 0 for item in pair)):
@@ -119,14 +162,20 @@ def check_rule(index, row, drawing, seen):
     for layer in layers:
         if not isinstance(layer, str) or (layer not in drawing and layer not in DERIVED):
             raise TableError(f"{label}: unknown layer {layer!r}")
+    if kind in ("extension", "length") and layers[0] == layers[1]:
+        raise TableError(f"{label}: kind {kind} needs two different layers")
+    if kind in ("extension", "length") and reach(kind, layers) is None:
+        raise TableError(f"{label}: kind {kind} is only known on the gate layers diff and poly")
     reads = set(layers)
     if kind == "enclosure" and tuple(layers) in INSIDE:
         reads |= set(INSIDE[tuple(layers)][0])
+    if kind in ("extension", "length"):
+        reads.add(reach(kind, layers))
+    if kind == "extension" and tuple(layers) in ENDS:
+        reads |= set(ENDS[tuple(layers)][0])
     for layer in expand(reads):
-        if layer not in DERIVED and layer not in drawing:
+        if layer not in DERIVED and layer not in GATE_EDGES and layer not in drawing:
             raise TableError(f"{label}: layer {layer} is not in the layer table")
-    if kind in ("extension", "length") and layers[0] == layers[1]:
-        raise TableError(f"{label}: kind {kind} needs two different layers")
 
     for field in ("kit", "margin"):
         if isinstance(row[field], bool) or not isinstance(row[field], (decimal.Decimal, int)):
@@ -143,33 +192,7 @@ def check_rule(index, row, drawing, seen):
     sides = row.get("sides")
     if sides is not None and (kind != "enclosure" or sides != "opposite"):
         raise TableError(f"{label}: sides = {sides!r} is only known as \"opposite\" on an enclosure")
-
-    parts = row.get("sum_of")
-    if parts is not None:
-        if (not isinstance(parts, list) or len(parts) < 2
-                or not all(isinstance(part, str) for part in parts)):
-            raise TableError(f"{label}: sum_of is not a list of two or more rule names")
-        if kind == "area":
-            raise TableError(f"{label}: sum_of on an area rule")
     return drawn
-
-
-def add_sums(rules):
-    """A sum_of row is drawn at the sum of its rows where that is larger."""
-    by_name = {rule["name"]: rule for rule in rules}
-    for rule in rules:
-        parts = rule.get("sum_of")
-        if parts is None:
-            continue
-        for part in parts:
-            other = by_name.get(part)
-            if other is None or part == rule["name"] or other["kind"] == "area" or "sum_of" in other:
-                raise TableError(f"rule {rule['name']}: sum_of names {part}, which is no plain length "
-                                 "row of the table")
-        total = sum(by_name[part]["drawn"] for part in parts)
-        if total > rule["drawn"]:
-            rule["drawn"] = total
-            rule["note"] = f"({' + '.join(parts)}, above kit {number(rule['kit'])} + margin {number(rule['margin'])})"
 
 
 def load_rules(path, drawing):
@@ -181,12 +204,27 @@ def load_rules(path, drawing):
     rows = table.get("rule")
     if not isinstance(rows, list) or not rows:
         raise TableError(f"{path}: no [[rule]] rows")
-    rules, seen = [], set()
+    own = {}
     for index, row in enumerate(rows):
-        drawn = check_rule(index, row, drawing, seen)
-        seen.add(row["name"])
-        rules.append(dict(row, drawn=drawn, note=f"(kit {number(row['kit'])} + margin {number(row['margin'])})"))
-    add_sums(rules)
+        drawn = check_rule(index, row, drawing, own)
+        own[row["name"]] = drawn
+
+    # drawn values and sum_of rows as every other tool reads them
+    try:
+        table = rule_table.load(path)
+    except rule_table.RuleTableError as error:
+        raise TableError(str(error))
+    rules = []
+    for row in rows:
+        name = row["name"]
+        if row["kind"] == "area":
+            drawn = rule_table.area_um2(table, name)
+        else:
+            drawn = decimal.Decimal(rule_table.drawn_nm(table, name)) * DBU
+        note = f"(kit {number(row['kit'])} + margin {number(row['margin'])})"
+        if drawn > own[name]:
+            note = f"({' + '.join(row['sum_of'])}, above kit {number(row['kit'])} + margin {number(row['margin'])})"
+        rules.append(dict(row, drawn=drawn, note=note))
     return rules
 
 
@@ -263,14 +301,20 @@ def checks(rule):
 
     elif kind == "extension":
         outer, inner = layers
-        lines.append(output(f"{common(outer, inner)}.edges.inside_part({outer}).extended_out({value})"
-                            f".not({outer})", name,
+        edges = reach(kind, layers)
+        needs.add(edges)
+        lines.append(output(f"{edges}.extended_out({value}).not({outer})", name,
                             f"{outer} extension past {inner} below {value} um {note}"))
+        if (outer, inner) in ENDS:
+            reads, expression, text = ENDS[(outer, inner)]
+            needs.update(reads)
+            lines.append(output(expression, f"{name} end", text))
 
     elif kind == "length":
         across, under = layers
-        lines.append(output(f"{common(across, under)}.edges.inside_part({under})"
-                            f".width({value}, projection)", name,
+        edges = reach(kind, layers)
+        needs.add(edges)
+        lines.append(output(f"{edges}.width({value}, projection)", name,
                             f"{across} length over {under} below {value} um {note}"))
 
     return lines, needs
@@ -293,9 +337,10 @@ def expand(names):
     def visit(name):
         if name in order:
             return
-        if name in DERIVED:
-            for source in DERIVED[name][0]:
-                visit(source)
+        for table in (DERIVED, GATE_EDGES):
+            if name in table:
+                for source in table[name][0]:
+                    visit(source)
         order.append(name)
 
     for name in sorted(names):
@@ -331,7 +376,7 @@ def rule_lines(rules):
 def deck(rules, drawing, rules_path, layers_path):
     checks_text, needs = rule_lines(rules)
     order = expand(needs)
-    width = max(len(name) for name in order)
+    width = max(len(name) for name in order if name not in GATE_EDGES)
 
     text = [
         "# " + "=" * 78,
@@ -360,6 +405,12 @@ def deck(rules, drawing, rules_path, layers_path):
     for name in DERIVED:
         if name in order:
             text.append(f"{name:<{width}} = {DERIVED[name][1]}")
+    edges = [name for name in GATE_EDGES if name in order]
+    if edges:
+        text += ["", "# ---- gate edges " + "-" * 62, ""]
+        width = max(len(name) for name in edges)
+        for name in edges:
+            text.append(f"{name:<{width}} = " + f" |\n{'':<{width}}   ".join(GATE_EDGES[name][1]))
     text += ["", "# ---- rules " + "-" * 67, ""]
     text += checks_text
     return "\n".join(text) + "\n"
@@ -373,22 +424,52 @@ def display(path):
         return str(path)
 
 
+def first_difference(old, new):
+    """line number and the two texts of the first line that differs"""
+    pairs = itertools.zip_longest(old.split("\n"), new.split("\n"))
+    for number, (was, wanted) in enumerate(pairs, 1):
+        if was != wanted:
+            return number, was, wanted
+    return None
+
+
+def check(out, text):
+    try:
+        committed = out.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"make_relaxed: deck {display(out)} cannot be read: {error}", file=sys.stderr)
+        return 1
+    difference = first_difference(committed, text)
+    if difference is None:
+        print(f"make_relaxed: {display(out)} is current")
+        return 0
+    number, was, wanted = difference
+    print(f"make_relaxed: {display(out)} is stale from line {number}, which reads "
+          f"{'the end of the file' if was is None else repr(was)} where the table gives "
+          f"{'the end of the file' if wanted is None else repr(wanted)}; "
+          f"run decks/make_relaxed.py and commit the deck", file=sys.stderr)
+    return 1
+
+
 def main():
     parser = argparse.ArgumentParser(description="Writes the KLayout deck of the drawn rule table.")
     parser.add_argument("--rules", default=str(ROOT / "tech" / "rules.toml"))
     parser.add_argument("--layers", default=str(ROOT / "tech" / "layers.toml"))
     parser.add_argument("--out", default=str(ROOT / "decks" / "relaxed.drc"))
+    parser.add_argument("--check", action="store_true", help="compare the deck at --out and write nothing")
     arguments = parser.parse_args()
 
     try:
         drawing = load_layers(arguments.layers)
         rules = load_rules(arguments.rules, drawing)
     except TableError as error:
-        print(f"make_relaxed: {error}; no deck written", file=sys.stderr)
+        print(f"make_relaxed: {error}; no deck {'checked' if arguments.check else 'written'}", file=sys.stderr)
         return 1
 
     text = deck(rules, drawing, display(arguments.rules), display(arguments.layers))
     out = pathlib.Path(arguments.out)
+    if arguments.check:
+        return check(out, text)
     partial = out.with_name(out.name + ".partial")
     partial.write_text(text)
     partial.replace(out)

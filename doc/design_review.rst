@@ -13,8 +13,8 @@ from the review of the plan for the block and the own checks, rows C23 to C27
 from building the routed block, and rows C28 on from a review of the routed
 block, which placed its cells from a global placement and ran ``make`` and
 ``make test`` on a fresh clone, row C32 from runs of ``avid lib`` on bad
-input, and rows C33 to C35 from building the cut-count checker and the
-relaxed deck. Severity is graded as blocker (every cell
+input, rows C33 to C35 from building the cut-count checker and the
+relaxed deck, and rows C36 to C40 from a review pass over them. Severity is graded as blocker (every cell
 fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -225,9 +225,9 @@ the last column says so.
      - minor
      - Every case is drawn as its own cell in one layout, and each deck runs
        once.
-     - tests/unit/test_relaxed_deck.py: 239 cases of the 68 rules in one
-       layout. The kit's KLayout deck took 8.4 s and the relaxed deck 3.7 s,
-       and the whole test 19 s on 8 cores.
+     - tests/unit/test_relaxed_deck.py: 255 cases of the 68 rules in one
+       layout. The kit's KLayout deck took 7.1 s and the relaxed deck 3.7 s,
+       and the whole test 17 s on 8 cores.
    * - C1
      - Taps offset by one to three sites in adjacent rows that share a rail
        break hvntm.2 (corners 0.48 um apart), touch at a corner (hvntm and
@@ -721,9 +721,10 @@ the last column says so.
      - minor
      - The row names the derived layer difftap (diff or tap). The tap's p-tap
        keeps 0.36 um inside hvi.
-     - ``make relaxed-drc`` on the tap and the row pairs. The test matrix
-       draws this rule with diffusion only, so a tap at the limit has no
-       case.
+     - ``make relaxed-drc`` on the tap and the row pairs.
+       tests/unit/test_relaxed_deck.py draws the rule once with diffusion and
+       once with a p-tap. A deck made from the former row finds nothing in the
+       p-tap's kit and below cases, so the test fails with it.
    * - C35
      - KLayout exits with status 0 when its DRC deck cannot write the report,
        and reads a relative report path from the layout's folder, so a
@@ -735,3 +736,66 @@ the last column says so.
      - tests/unit/test_make_relaxed.py: a deck that writes its report
        elsewhere, a garbled report, a deck with a Ruby error and a table row
        that the deck does not check each exit with status 2.
+   * - C36
+     - The cut-count fit kept cuts apart and away from gates and diffusion
+       by square distances, while licon.2, ct.2, via.2, licon.11, licon.14
+       and licon.9 are Euclidean. Three mcons staggered in a 0.89 by 0.62 um
+       overlap, and a third licon 0.226 um diagonally from a diffusion corner
+       on a poly pad, are legal in both decks, yet the fit was 2, so the
+       same shapes with two cuts passed.
+     - major
+     - Keep-outs are grown by the grid squares that touch the circle, and
+       the packing keeps Euclidean spacing between cut boxes, with rows
+       filled from both ends as a further order. The fit stays a lower
+       bound. On the library every fit and count is as before.
+     - tests/unit/test_cutcount.py: the staggered overlap and the diagonal
+       pad, each with two cuts listed and with three passing, and one 5 nm
+       step closer where the fit drops.
+   * - C37
+     - The relaxed deck measured poly.7, poly.8 and hvpoly.13 on gate edges
+       strictly inside the other layer, so poly ending flush with the
+       diffusion, poly ending inside the diffusion and a diffusion ending at
+       a 0.30 um gate passed it (and the kit's KLayout deck).
+     - major
+     - poly.7 is measured from the gate's side edges and poly.8 from its end
+       edges, flush edges included, hvpoly.13 between the side edges, and a
+       second check of poly.7 reports a gate corner inside the diffusion or
+       the poly.
+     - tests/unit/test_make_relaxed.py: the three layouts and three more
+       (diffusion ending under the poly, a diffusion step at the poly side,
+       poly exactly over the diffusion), each with its finding; the matrix
+       cases of the three rules unchanged.
+   * - C38
+     - A GDS whose shapes are on no layer that a check reads (diff, li1 and
+       licon on datatype 0), or an empty top cell, passed both own checks
+       with nothing checked.
+     - major
+     - Both refuse such a layout with exit status 2 and name it.
+     - tests/unit/test_cutcount.py: the datatype-0 layout.
+       tests/unit/test_make_relaxed.py: the datatype-0 layout, an empty top
+       cell and a layout with a label only.
+   * - C39
+     - A rail's drawn count took every mcon on it, so a three-site rail with
+       an mcon off the site grid in place of one on it passed with drawn 3
+       and fit 3.
+     - major
+     - The drawn count is the number of site windows that hold an mcon, and
+       an mcon on a rail outside every window is listed.
+     - tests/unit/test_cutcount.py: that rail is listed, the rail with one
+       mcon a site passes.
+   * - C40
+     - The words of the kit_spacing fault, "li.3", were also in the runner's
+       error for a deck that lacks the rule, so the fault passed with li.3
+       gone from the deck. A deck left stale after a change of the table
+       passed ``make relaxed-drc``. The cut-count checker read kit plus
+       margin and ignored sum_of, and five scripts each worked out drawn
+       values of their own.
+     - minor
+     - The fault matches "li1 spacing below 0.19 um", which only a finding
+       prints. ``make relaxed-drc`` first runs ``decks/make_relaxed.py
+       --check``. scripts/rule_table.py gives the drawn values to the
+       checker, the generator, the matrix, the fault and their tests.
+     - tests/unit/test_make_relaxed.py (a deck without li.3 does not print
+       the words; --check fails on a table with one margin changed);
+       tests/unit/test_rule_table.py; tests/unit/test_cutcount.py (a sum_of
+       on licon.11 widens the keep-out).

@@ -2,9 +2,6 @@
 # ==============================================================================
 # cutcount.py       cut count of every connection in a layout
 # ==============================================================================
-# Run with the Python that has KLayout's module ($PYTHON_EXE). Exit status 1
-# means a connection was listed or an exception matched none, 2 that an input
-# could not be read or a cut joins a layer pair that is not checked.
 
 import argparse
 import bisect
@@ -18,6 +15,13 @@ try:
     import klayout.db as db
 except ImportError as error:
     print(f"cutcount: klayout.db cannot be imported by {sys.executable}: {error}")
+    sys.exit(2)
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+try:
+    import rule_table
+except ImportError as error:
+    print(f"cutcount: rule_table.py cannot be imported from {pathlib.Path(__file__).parent}: {error}")
     sys.exit(2)
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
@@ -61,8 +65,8 @@ CUT_UPPERS   = {"licon": "li1", "mcon": "met1", "via": "met2"}
 OTHER_CUTS   = {"via2": "met2/met3", "via3": "met3/met4", "via4": "met4/met5"}
 CONDUCTOR_NAMES = {"diffsd": "diff"}
 
-DRAWING = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2",
-           "via2", "via3", "via4", "psdm", "boundary")
+READ    = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "via3", "via4")
+DRAWING = READ + ("psdm", "boundary")
 
 # Well labels name the tap or diffusion they sit on. The cells also place them
 # on the rails as body pin markers, where they would rename the supply.
@@ -109,31 +113,21 @@ def used_rules():
 
 
 def read_rules(path):
-    table = read_toml(path, "rule table")
-    entries = table.get("rule")
-    if not isinstance(entries, list) or not entries:
-        raise InputError(f"{path}: no [[rule]] entries")
-
-    found = {}
-    for entry in entries:
-        name = entry.get("name") if isinstance(entry, dict) else None
-        if not isinstance(name, str) or not name:
-            raise InputError(f"{path}: a [[rule]] without a name")
-        if name in found:
-            raise InputError(f"{path}: rule {name} is given twice")
-        found[name] = entry
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no rule table file")
+    try:
+        rows = rule_table.load(path)
+    except rule_table.RuleTableError as error:
+        raise InputError(f"rule table cannot be read: {error}")
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: rule table cannot be read: {error}")
 
     values = {}
     for name, sides in used_rules().items():
-        entry = found.get(name)
+        entry = rows.get(name)
         if entry is None:
             raise InputError(f"{path}: no rule {name}")
-        kit, margin = entry.get("kit"), entry.get("margin")
-        if not is_number(kit) or not is_number(margin):
-            raise InputError(f"{path}: rule {name} has no numeric kit and margin")
-        drawn = to_nm(kit + margin)
-        if drawn < 0:
-            raise InputError(f"{path}: rule {name} draws {kit + margin} um")
         marked = entry.get("sides", "all")
         if marked not in ("all", "opposite"):
             raise InputError(f"{path}: rule {name} has sides = {marked!r}")
@@ -141,7 +135,10 @@ def read_rules(path):
             raise InputError(f'{path}: rule {name} is read as a one-direction rule and needs sides = "opposite"')
         if marked != sides:
             raise InputError(f"{path}: rule {name} is read as an every-side rule and needs no sides entry")
-        values[name] = drawn
+        try:
+            values[name] = rule_table.drawn_nm(rows, name)
+        except rule_table.RuleTableError as error:
+            raise InputError(f"{path}: {error}")
 
     for pair in PAIRS.values():
         if values[pair.size] <= 0 or values[pair.size] % GRID_NM or values[pair.space] % GRID_NM:
@@ -271,6 +268,8 @@ class Layout:
         self.regions = {}
         for name in DRAWING:
             self.regions[name] = self.flat(layers["drawing", name]).merged()
+        if all(self.regions[name].is_empty() for name in READ):
+            raise InputError(f"{path}: no shapes on any conductor or cut layer in top cell {self.name}")
         self.regions["gate"] = self.regions["poly"] & self.regions["diff"]
         self.regions["diffsd"] = self.regions["diff"] - self.regions["gate"]
 
@@ -331,6 +330,12 @@ def place(box):
 # Positions are worked out on a doubled grid, where the half cut of an odd
 # size stays whole. A grid point p (lower-left corner of a cut) is kept as the
 # square [2p, 2p + 2 grid), so that a cut that fits exactly still leaves area.
+#
+# The fit is a lower bound of the most cuts that a connection can hold, in a
+# rectangle too. It is the best of the grid count and of greedy packings, each
+# a placement that keeps every rule, and a staggered array can hold more.
+# Enclosures are kept square, which is stricter than a Euclidean rule at an
+# inner corner of the layer.
 
 class Fit:
     def __init__(self, rules, template):
@@ -339,12 +344,47 @@ class Fit:
         self.mcon_left = template["mcon_left"]
         self.double = db.ICplxTrans(2.0)
         self.known = {}
+        self.discs = {}
         self.reach = {}
+        self.widths = {}
         for name, pair in PAIRS.items():
             farthest = [rules[every] for _, every, _ in pair.enclosures]
             farthest += [rules[opposite] for _, _, opposite in pair.enclosures if opposite]
             farthest += [sum(rules[rule] for rule in added) for _, added in pair.keepouts]
             self.reach[name] = max(farthest) + 2 * GRID_NM
+            pitch = (rules[pair.size] + rules[pair.space]) // GRID_NM
+            self.widths[name] = (self.blocked(rules[pair.size], rules[pair.space]), [pitch - 1] * pitch)
+
+    @staticmethod
+    def blocked(cut, space):
+        """Half widths in grid steps of the positions that one cut blocks, by row offset"""
+        widths = []
+        while True:
+            along = max(0, len(widths) * GRID_NM - cut)
+            if along >= space:
+                return widths
+            across = 0
+            while max(0, (across + 1) * GRID_NM - cut) ** 2 + along ** 2 < space ** 2:
+                across += 1
+            widths.append(across)
+
+    def disc(self, distance):
+        """Grid squares that come within distance of the origin, as one polygon"""
+        if distance not in self.discs:
+            step = 2 * GRID_NM
+            reach = -(-distance // GRID_NM)
+            rows = db.Region()
+            for row in range(-reach - 1, reach + 1):
+                near = GRID_NM * (row if row >= 0 else -row - 1)
+                if near >= distance:
+                    continue
+                across = 0
+                while (GRID_NM * (across + 1)) ** 2 + near ** 2 < distance ** 2:
+                    across += 1
+                rows.insert(db.Box(-step * (across + 1), step * row, step * (across + 1), step * (row + 1)))
+            polygons = list(rows.merged().each())
+            self.discs[distance] = polygons[0] if polygons else None
+        return self.discs[distance]
 
     def locus(self, name, piece, local):
         pair = PAIRS[name]
@@ -368,12 +408,84 @@ class Fit:
             else:
                 found &= inside(region, side, side)
 
-        # Keep-outs are grown square, so a cut diagonal to a corner is refused
+        # Keep-outs are Euclidean. They grow by the grid squares that touch the
+        # circle, which contain it, so no position closer than the rule is kept.
+        # On shapes with grid corners and right angles this is exact, and
+        # elsewhere it refuses a little more, which keeps the fit a lower bound.
         for layer, added in pair.keepouts:
-            distance = sum(self.rules[rule] for rule in added)
-            found -= local[layer].transformed(self.double).sized(2 * distance + shrink, 2 * distance + shrink, 2)
+            grown = local[layer].transformed(self.double).sized(shrink, shrink, 2)
+            disc = self.disc(sum(self.rules[rule] for rule in added))
+            found -= grown.minkowski_sum(disc) if disc else grown
 
         return found.moved(GRID_NM - cut, GRID_NM - cut)
+
+    @staticmethod
+    def lines(region):
+        """Grid positions of a locus as {row: [(first, last)]}, in grid steps"""
+        step = 2 * GRID_NM
+        found = collections.defaultdict(list)
+        for piece in region.decompose_trapezoids_to_region().each():
+            # the rectangle inside a slanted trapezoid
+            box = piece.bbox()
+            bottom = [point.x for point in piece.each_point_hull() if point.y == box.bottom]
+            top = [point.x for point in piece.each_point_hull() if point.y == box.top]
+            first = -(-max(min(bottom), min(top)) // step)
+            last = min(max(bottom), max(top)) // step - 1
+            if first > last:
+                continue
+            for row in range(-(-box.bottom // step), box.top // step):
+                found[row].append((first, last))
+
+        for row, spans in found.items():
+            spans.sort()
+            joined = [spans[0]]
+            for first, last in spans[1:]:
+                if first <= joined[-1][1] + 1:
+                    joined[-1] = (joined[-1][0], max(joined[-1][1], last))
+                else:
+                    joined.append((first, last))
+            found[row] = joined
+        return found
+
+    @staticmethod
+    def packed(lines, widths, spread):
+        """Cuts placed row by row at the first position that every placed cut
+        leaves, taken from the left or, to spread a row, from both ends in turn"""
+
+        def free(spans, blocks):
+            cleared = -math.inf
+            index = 0
+            for first, last in spans:
+                column = max(first, cleared)
+                while index < len(blocks) and blocks[index][0] <= column:
+                    cleared = max(cleared, blocks[index][1] + 1)
+                    column = max(column, cleared)
+                    index += 1
+                if column <= last:
+                    return column
+            return None
+
+        placed = []
+        start = 0
+        for row in sorted(lines):
+            while start < len(placed) and row - placed[start][1] >= len(widths):
+                start += 1
+            ahead = sorted((column - widths[row - other], column + widths[row - other])
+                           for column, other in placed[start:])
+            behind = sorted((-high, -low) for low, high in ahead)
+            spans = lines[row]
+            mirrored = [(-last, -first) for first, last in reversed(spans)]
+            backward = False
+            while True:
+                column = free(mirrored, behind) if backward else free(spans, ahead)
+                if column is None:
+                    break
+                column = -column if backward else column
+                placed.append((column, row))
+                bisect.insort(ahead, (column - widths[0], column + widths[0]))
+                bisect.insort(behind, (-column - widths[0], -column + widths[0]))
+                backward = spread and not backward
+        return placed
 
     def count(self, name, locus):
         pair = PAIRS[name]
@@ -381,47 +493,52 @@ class Fit:
         if locus.is_empty():
             return 0
 
+        # grid count
+        best = 0
         if locus.is_box():
             box = locus.bbox()
-            width = (box.width() - 2 * GRID_NM) // 2 + cut
-            height = (box.height() - 2 * GRID_NM) // 2 + cut
-            return ((width + space) // (cut + space)) * ((height + space) // (cut + space))
+            width = (box.width() - 2 * GRID_NM) // 2
+            height = (box.height() - 2 * GRID_NM) // 2
+            best = ((width + cut + space) // (cut + space)) * ((height + cut + space) // (cut + space))
+            # a strip no wider than one cut holds a single line of cuts, as the grid count has them
+            if min(width, height) <= cut:
+                return best
 
-        # Greedy packing from each corner, by rows and by columns, is a lower
-        # bound on the true fit
-        pitch = 2 * (cut + space)
-        best = 0
-        for orientation in (db.Trans.R0, db.Trans.M90, db.Trans.M0, db.Trans.R180, db.Trans.M45,
-                            db.Trans.R90, db.Trans.R270, db.Trans.M135):
-            left = locus.transformed(db.Trans(orientation))
-            placed = 0
-            while not left.is_empty():
-                y, x = min((point.y, point.x) for polygon in left.each() for point in polygon.each_point_hull())
-                left -= db.Region(db.Box(x - pitch + 2 * GRID_NM, y - pitch + 2 * GRID_NM, x + pitch, y + pitch))
-                placed += 1
-            best = max(best, placed)
+        # Greedy packings from each corner, by rows and by columns. Each keeps
+        # the spacing Euclidean with rows filled from one end or from both ends
+        # in turn, or square as in the grid count, which can do better on an
+        # odd shape because Euclidean rows start at uneven heights.
+        euclidean, square = self.widths[name]
+        for lines in (self.lines(locus), self.lines(locus.transformed(db.Trans.M45))):
+            for rows in (1, -1):
+                for columns in (1, -1):
+                    turned = {rows * row: sorted((min(columns * first, columns * last),
+                                                  max(columns * first, columns * last)) for first, last in spans)
+                              for row, spans in lines.items()}
+                    for widths, spread in ((euclidean, False), (euclidean, True), (square, False)):
+                        best = max(best, len(self.packed(turned, widths, spread)))
         return best
 
     def sites(self, locus, boxes):
-        """Rail mcon windows of every site along the rail that the locus holds."""
+        """Rail mcon windows of every site along the rail, and those that the locus holds"""
         windows = set()
         for box in boxes:
             for site in range(box.width() // self.site):
                 windows.add(box.left + site * self.site + self.mcon_left)
         if locus.is_empty() or not windows:
-            return 0
+            return windows, set()
         frame = locus.bbox()
         strips = db.Region()
         for x in windows:
             strips.insert(db.Box(2 * x, frame.bottom, 2 * x + 2 * GRID_NM, frame.top))
-        return len({polygon.bbox().left for polygon in (locus & strips).each()})
+        return windows, {polygon.bbox().left // 2 for polygon in (locus & strips).each()}
 
 
 # ==============================================================================
 # Check of one layout
 # ==============================================================================
 
-Connection = collections.namedtuple("Connection", "layout cell pair polygon cuts fit rail net")
+Connection = collections.namedtuple("Connection", "layout cell pair polygon cuts fit rail stray net")
 
 
 class Check:
@@ -564,12 +681,12 @@ class Check:
         name_of = self.nets(links)
         connections = []
         for name, polygon, boxes, node in found:
-            fit, rail = self.measure(name, polygon)
             connections.append(Connection(self.layout.path, self.layout.name, name, polygon,
-                                          len(boxes), fit, rail, name_of(node)))
+                                          *self.measure(name, polygon, boxes), name_of(node)))
         return connections
 
-    def measure(self, name, polygon):
+    def measure(self, name, polygon, boxes):
+        """Drawn cuts, fit, rail or not, and rail mcons off the site grid"""
         pair = PAIRS[name]
         window = polygon.bbox().enlarged(self.fit.reach[name], self.fit.reach[name])
         local = {}
@@ -580,7 +697,7 @@ class Check:
         if name == "li1/met1":
             along = self.rail_boxes(polygon)
             if along:
-                return self.fit.sites(self.fit.locus(name, polygon, local), along), True
+                return self.rail(polygon, boxes, local, along)
 
         # rows repeat a few cells, so equal surroundings are counted once
         origin = db.Vector(-polygon.bbox().left, -polygon.bbox().bottom)
@@ -590,7 +707,15 @@ class Check:
         key = tuple(key)
         if key not in self.fit.known:
             self.fit.known[key] = self.fit.count(name, self.fit.locus(name, polygon, local))
-        return self.fit.known[key], False
+        return len(boxes), self.fit.known[key], False, []
+
+    def rail(self, polygon, boxes, local, along):
+        # a rail counts one mcon in each site window that the fit counts
+        windows, counted = self.fit.sites(self.fit.locus("li1/met1", polygon, local), along)
+        size = self.fit.rules[PAIRS["li1/met1"].size]
+        held = {box.left for box in boxes if box.width() == size}
+        stray = sorted(box.left for box in boxes if box.left not in windows or box.width() != size)
+        return len(counted & held), len(counted), True, stray
 
 
 # ==============================================================================
@@ -603,6 +728,9 @@ def reasons(connection):
         found.append("below fit")
     if connection.cuts < 2:
         found.append("fewer than two cuts")
+    if connection.stray:
+        found.append("rail mcon off the site grid at x = " + ", ".join(f"{um(x):.3f}" for x in connection.stray)
+                     + " um")
     return found
 
 

@@ -2,7 +2,6 @@
 # ==============================================================================
 # relaxed_drc.py    layouts through the drawn-value rule deck
 # ==============================================================================
-# Exit status 1 means a finding, 2 that a layout could not be checked.
 
 import argparse
 import json
@@ -15,7 +14,7 @@ import threading
 import tomllib
 
 try:
-    import klayout.db  # binds the shape classes that a report returns
+    import klayout.db as db
     import klayout.rdb as rdb
 except ImportError as error:
     print(f"relaxed: klayout.rdb cannot be imported by {sys.executable}: {error}")
@@ -34,7 +33,20 @@ class Layout:
         self.done = False
 
 
-# ---- table -------------------------------------------------------------------
+# ---- tables ------------------------------------------------------------------
+
+def drawing_layers(path):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    drawing = table.get("drawing")
+    if not isinstance(drawing, dict) or not drawing:
+        raise ValueError("no [drawing] layers")
+    for name, pair in drawing.items():
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(item, int) and not isinstance(item, bool) and item >= 0 for item in pair)):
+            raise ValueError(f"layer {name} is not [layer, datatype]")
+    return [tuple(pair) for pair in drawing.values()]
+
 
 def rule_names(path):
     with open(path, "rb") as handle:
@@ -52,6 +64,22 @@ def rule_names(path):
 
 
 # ---- one layout --------------------------------------------------------------
+
+def has_drawing(path, drawing):
+    """whether any top cell holds a polygon, box or path on a drawing layer"""
+    source = db.Layout()
+    source.read(str(path))
+    for layer, datatype in drawing:
+        index = source.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for top in source.top_cells():
+            shapes = top.begin_shapes_rec(index)
+            shapes.shape_flags = db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths
+            if not shapes.at_end():
+                return True
+    return False
+
 
 def klayout_run(deck, layout, report):
     if report.exists():
@@ -133,7 +161,8 @@ def read_report(layout, report, rules):
         })
 
 
-def worker(number, work, deck, rules, pending):
+def worker(number, work, deck, rules, drawing, pending):
+    layers, table = drawing
     folder = work / f"worker{number}"
     while True:
         try:
@@ -144,13 +173,26 @@ def worker(number, work, deck, rules, pending):
         try:
             folder.mkdir(parents=True, exist_ok=True)
             if klayout_run(deck, layout, report):
-                read_report(layout, report, rules)
+                # A layout on other layers or datatypes gives an empty report, which
+                # would pass.
+                if has_drawing(layout.path, layers):
+                    read_report(layout, report, rules)
+                else:
+                    layout.errors.append(f"no shape on any [drawing] layer of {table}, so nothing was checked")
         except Exception as error:
             layout.errors.append(f"run failed: {type(error).__name__}: {error}")
         layout.done = True
 
 
 # ---- output ------------------------------------------------------------------
+
+def display(path):
+    path = pathlib.Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
 
 def finding_line(finding):
     x1, y1, x2, y2 = finding["box"]
@@ -179,6 +221,7 @@ def main():
     parser = argparse.ArgumentParser(description="Runs the relaxed deck on layouts and lists its findings.")
     parser.add_argument("--deck", default=str(ROOT / "decks" / "relaxed.drc"))
     parser.add_argument("--rules", default=str(ROOT / "tech" / "rules.toml"))
+    parser.add_argument("--layers", default=str(ROOT / "tech" / "layers.toml"))
     parser.add_argument("--report", help="text copy of the findings and the summary")
     parser.add_argument("--json", help="every finding as {layout, rule, check, box}")
     parser.add_argument("--work", default=str(ROOT / "build" / "relaxed_drc"))
@@ -194,6 +237,11 @@ def main():
         rules = rule_names(arguments.rules)
     except (OSError, tomllib.TOMLDecodeError, ValueError) as error:
         print(f"relaxed: ERROR, rule table {arguments.rules} cannot be read: {error}")
+        return 2
+    try:
+        drawing = (drawing_layers(arguments.layers), display(arguments.layers))
+    except (OSError, tomllib.TOMLDecodeError, ValueError) as error:
+        print(f"relaxed: ERROR, layer table {arguments.layers} cannot be read: {error}")
         return 2
     missing = [path for path in arguments.gds if not pathlib.Path(path).is_file()]
     if missing:
@@ -216,7 +264,7 @@ def main():
     pending = queue.Queue()
     for layout in layouts:
         pending.put(layout)
-    threads = [threading.Thread(target=worker, args=(number, work, deck, rules, pending))
+    threads = [threading.Thread(target=worker, args=(number, work, deck, rules, drawing, pending))
                for number in range(jobs)]
     for thread in threads:
         thread.start()

@@ -9,13 +9,15 @@
 # so the pad's enclosure of them on the far side drops by the same margin to
 # the kit value, and the kit's rules and LVS still pass.
 import argparse
+import decimal
 import pathlib
 import sys
-import tomllib
 
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+import rule_table  # noqa: E402
 
 parser = argparse.ArgumentParser(description="move one li1 pad to the kit spacing")
 parser.add_argument("gds", help="built cell, damaged in place unless --out is given")
@@ -24,10 +26,16 @@ parser.add_argument("--rules", default=str(ROOT / "tech/rules.toml"))
 parser.add_argument("--out", help="write the damaged copy here")
 args = parser.parse_args()
 
-with open(args.rules, "rb") as file:
-    rules = {row["name"]: row for row in tomllib.load(file)["rule"]}
-kit = round(rules["li.3"]["kit"] * 1000)
-drawn = round((rules["li.3"]["kit"] + rules["li.3"]["margin"]) * 1000)
+try:
+    rules = rule_table.load(args.rules)
+    if "li.3" not in rules:
+        raise rule_table.RuleTableError(f"{args.rules}: no rule li.3")
+    drawn = rule_table.drawn_nm(rules, "li.3")
+except rule_table.RuleTableError as error:
+    sys.exit(str(error))
+except UnicodeDecodeError as error:
+    sys.exit(f"{args.rules}: {error}")
+kit = int((decimal.Decimal(rules["li.3"]["kit"]) * 1000).to_integral_value())
 
 layout = db.Layout()
 try:

@@ -2,27 +2,8 @@
 # ==============================================================================
 # test_cutcount.py  cut count checker on drawn layouts, inv_1 and Magic's pFET
 # ==============================================================================
-# Run with the Python that has KLayout's module: $PYTHON_EXE tests/unit/test_cutcount.py
-#
-# The small layouts are drawn at test time in a temporary folder. The inv_1
-# case needs build/cells/inv_1.gds (make cells), and the Magic case needs magic
-# and $PDK_ROOT. A missing one fails its test and is never skipped.
-#
-# Fit of inv_1's left p S/D contact, worked out from the drawn values (kit + margin)
-# of tech/rules.toml and the shapes of build/cells/inv_1.gds:
-#
-#   p diffusion  x 0.495 to 1.710, y 1.950 to 3.450 (w = 1.5)
-#   p gate poly  x 0.800 to 1.300
-#   li1          x 0.455 to 0.825, y 1.960 to 3.345
-#
-#   licon.1 0.17   licon.2 0.19   licon.5a 0.06   licon.5c 0.08 (one direction)
-#   licon.11 0.075   licon.4 0.02   li.5 0.10 (one direction)
-#
-# Across the diffusion the cut must start at 0.495 + 0.06 = 0.555 and end by
-# 0.800 - 0.075 = 0.725, which is exactly one cut, so licon.5c holds along the
-# diffusion instead (2.030 to 3.370). li1 keeps li.5 across (0.555 - 0.455 =
-# 0.10) and licon.4 along (1.980 to 3.325). The cuts then stand from 2.030 to
-# 3.325, 1.295 um, and floor((1.295 + 0.19) / (0.17 + 0.19)) = 4 in one column.
+# A test that needs a built cell, magic or the kit fails when it is missing and
+# is never skipped.
 
 import importlib.util
 import os
@@ -46,8 +27,24 @@ LAYERS = {
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "psdm": (94, 20),
     "boundary": (235, 4), "met1.label": (68, 5),
+    "diff.0": (65, 0), "licon.0": (66, 0), "li1.0": (67, 0),
 }
 
+# Fit of inv_1's left p S/D contact, worked out from the drawn values of the
+# rule table and the shapes of the built cell:
+#
+#   p diffusion  x 0.495 to 1.710, y 1.950 to 3.450 (w = 1.5)
+#   p gate poly  x 0.800 to 1.300
+#   li1          x 0.455 to 0.825, y 1.960 to 3.345
+#
+#   licon.1 0.17   licon.2 0.19   licon.5a 0.06   licon.5c 0.08 (one direction)
+#   licon.11 0.075   licon.4 0.02   li.5 0.10 (one direction)
+#
+# Across the diffusion the cut must start at 0.495 + 0.06 = 0.555 and end by
+# 0.800 - 0.075 = 0.725, which is exactly one cut, so licon.5c holds along the
+# diffusion instead (2.030 to 3.370). li1 keeps li.5 across (0.555 - 0.455 =
+# 0.10) and licon.4 along (1.980 to 3.325). The cuts then stand from 2.030 to
+# 3.325, 1.295 um, and floor((1.295 + 0.19) / (0.17 + 0.19)) = 4 in one column.
 HAND_FIT_INV_1 = 4
 
 
@@ -71,20 +68,22 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def draw(folder, name, shapes, texts=(), mirror=False, flip=False):
-    """Writes NAME.gds from (layer, x0, y0, x1, y1) boxes in um, mirrored in y
-    and flipped in x on request."""
+def draw(folder, name, shapes, texts=(), mirror=False, flip=False, swap=False):
+    """Writes NAME.gds from (layer, x0, y0, x1, y1) boxes in um, mirrored in y,
+    flipped in x and then x and y swapped on request."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     across = -1 if flip else 1
     sign = -1 if mirror else 1
+
+    def point(x, y):
+        return (sign * nm(y), across * nm(x)) if swap else (across * nm(x), sign * nm(y))
+
     for layer, x0, y0, x1, y1 in shapes:
-        left, right = sorted((across * nm(x0), across * nm(x1)))
-        low, high = sorted((sign * nm(y0), sign * nm(y1)))
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(left, low, right, high))
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(db.Point(*point(x0, y0)), db.Point(*point(x1, y1))))
     for layer, text, x, y in texts:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, across * nm(x), sign * nm(y)))
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, *point(x, y)))
     path = pathlib.Path(folder) / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -188,6 +187,30 @@ def rail(cells, mcons, li1_left=0.0):
     return shapes, [("met1.label", "VGND", 0.24, 0.0)]
 
 
+def stagger(height, cuts):
+    """li1 and met1 0.89 um wide, with mcons at the two bottom corners and a
+    third at the top between them, 0.211 um from each at a height of 0.62 um."""
+    shapes = [("li1", 0.0, 0.0, 0.89, height), ("met1", 0.0, 0.0, 0.89, height)]
+    spots = [(0.08, 0.05), (0.64, 0.05), (0.36, round(height - 0.22, 3))]
+    return shapes + [cut("mcon", x, y, 0.17) for x, y in spots[:cuts]]
+
+
+def corner_pad(gap, cuts):
+    """A 1.09 um poly pad whose third licon is gap from a diffusion corner in x
+    and 0.15 um in y."""
+    corner = round(0.99 + gap, 3)
+    shapes = [("poly", 0.0, 0.0, 1.09, 0.31), ("li1", 0.0, -0.03, 1.09, 0.34),
+              ("diff", corner, -0.75, round(corner + 0.7, 3), -0.08)]
+    return shapes + [cut("licon", round(0.10 + 0.36 * number, 3), 0.07, 0.17) for number in range(cuts)]
+
+
+def psdm_pad(psdm_left, cuts):
+    """A 0.31 um poly pad with psdm to its right, psdm_left from x = 0."""
+    shapes = [("poly", 0.0, 0.0, 0.73, 0.31), ("li1", 0.0, -0.03, 0.73, 0.34),
+              ("psdm", psdm_left, -0.5, round(psdm_left + 0.6, 3), 0.8)]
+    return shapes + [cut("licon", round(0.10 + 0.36 * number, 3), 0.07, 0.17) for number in range(cuts)]
+
+
 # ==============================================================================
 # Cases
 # ==============================================================================
@@ -263,6 +286,19 @@ class CutCount(unittest.TestCase):
         self.assertTrue(item.rail)
         self.assertEqual((item.cuts, item.fit, item.net), (2, 2, "VGND"))
 
+    def test_rail_of_three_sites_pass(self):
+        shapes, texts = rail([(0.0, 3, False)], [0.155, 0.635, 1.115])
+        path = draw(self.folder, "rail", shapes, texts)
+        self.assertPasses(path)
+        item = connection_at(path, "li1/met1", 0.7, 0.0)
+        self.assertEqual((item.cuts, item.fit, item.stray), (3, 3, []))
+
+    def test_rail_mcon_between_windows_listed(self):
+        shapes, texts = rail([(0.0, 3, False)], [0.155, 0.535, 1.115])
+        path = draw(self.folder, "rail_off", shapes, texts)
+        self.assertListed(path, "li1/met1  VGND", "drawn   2  rail   3",
+                          "below fit, rail mcon off the site grid at x = 0.535 um")
+
     def test_rail_missing_mcon_listed(self):
         shapes, texts = rail([(0.0, 2, False)], [0.155])
         path = draw(self.folder, "rail", shapes, texts)
@@ -281,6 +317,34 @@ class CutCount(unittest.TestCase):
         item = connection_at(path, "li1/met1", 0.5, 0.0)
         self.assertFalse(item.rail)
         self.assertEqual(item.fit, 2)
+
+    # ---- staggered cuts and diagonal keep-outs ----------------------------------------
+
+    def test_stagger_three_fit_pass(self):
+        for swap in (False, True):
+            path = draw(self.folder, "stagger3", stagger(0.62, 3), swap=swap)
+            self.assertPasses(path)
+            item = connection_at(path, "li1/met1", *((0.31, 0.445) if swap else (0.445, 0.31)))
+            self.assertEqual((item.cuts, item.fit), (3, 3), f"swapped {swap}")
+
+    def test_stagger_two_drawn_listed(self):
+        for swap in (False, True):
+            path = draw(self.folder, "stagger2", stagger(0.62, 2), swap=swap)
+            output = self.assertListed(path, "below fit")
+            self.assertRegex(output, r"(?m)^stagger2 +li1/met1 .* drawn +2 +fit +3 +below fit$", f"swapped {swap}")
+
+    def test_corner_pad_three_fit_pass(self):
+        for mirror, flip in ((False, False), (True, False), (False, True), (True, True)):
+            path = draw(self.folder, "corner3", corner_pad(0.15, 3), mirror=mirror, flip=flip)
+            self.assertPasses(path)
+            item = connection_at(path, "poly/li1", -0.5 if flip else 0.5, -0.15 if mirror else 0.15)
+            self.assertEqual((item.cuts, item.fit), (3, 3), f"mirrored {mirror}, flipped {flip}")
+
+    def test_corner_pad_two_drawn_listed(self):
+        for mirror, flip in ((False, False), (True, True)):
+            path = draw(self.folder, "corner2", corner_pad(0.15, 2), mirror=mirror, flip=flip)
+            output = self.assertListed(path, "below fit")
+            self.assertRegex(output, r"(?m)^corner2 +poly/li1 .* drawn +2 +fit +3 +below fit$")
 
     # ---- gate pad -----------------------------------------------------------------
 
@@ -309,6 +373,13 @@ class CutCount(unittest.TestCase):
     def test_empty_top_cell(self):
         path = draw(self.folder, "empty", [])
         self.assertRefused([path], "empty.gds: no shapes in top cell empty")
+
+    def test_no_conductor_or_cut_shapes(self):
+        path = draw(self.folder, "datatype0", [("diff.0", 0, 0, 1, 1), ("li1.0", 0, 0, 1, 1),
+                                               cut("licon.0", 0.3, 0.3, 0.17)])
+        self.assertRefused([path], "datatype0.gds: no shapes on any conductor or cut layer in top cell datatype0")
+        path = draw(self.folder, "marks", [("psdm", 0, 0, 1, 1), ("boundary", 0, 0, 1, 1)])
+        self.assertRefused([path], "marks.gds: no shapes on any conductor or cut layer in top cell marks")
 
     def test_no_cell(self):
         layout = db.Layout()
@@ -354,16 +425,35 @@ class CutCount(unittest.TestCase):
 
     def test_rules_garbled(self):
         rules = self.folder / "rules.toml"
-        rules.write_text("[[rule]\nname = \n")
         path = draw(self.folder, "slot2", slot(0.68, 2))
+        rules.write_text("[[rule]\nname = \n")
+        self.assertRefused([path], "rule table cannot be read", extra=("--rules", rules))
+        rules.write_bytes(b"\xff\xfe[[rule]]\n")
         self.assertRefused([path], "rule table cannot be read", extra=("--rules", rules))
 
-    def test_rule_values_are_read(self):
+    def rules_with(self, name, old, new):
         rules = self.folder / "rules.toml"
         text = (ROOT / "tech" / "rules.toml").read_text()
-        start = text.index('name   = "licon.11"')
+        start = text.index(f'name   = "{name}"')
         end = text.index("[[rule]]", start)
-        rules.write_text(text[:start] + text[start:end].replace("margin = 0.02", "margin = 0.025") + text[end:])
+        self.assertIn(old, text[start:end])
+        rules.write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
+        return rules
+
+    def test_rule_sum_of_is_read(self):
+        # licon.5a + licon.2 = 0.25 um to the gate leaves room for one cut
+        rules = self.rules_with("licon.11", "margin = 0.02\n", 'margin = 0.02\nsum_of = ["licon.5a", "licon.2"]\n')
+        path = draw(self.folder, "slot2", slot(0.68, 2))
+        self.assertEqual(connection_at(path, "diff/li1", 1.14, 0.21).fit, 2)
+        self.assertEqual(connection_at(path, "diff/li1", 1.14, 0.21, rules).fit, 1)
+
+    def test_rule_sum_of_unknown_row_refused(self):
+        rules = self.rules_with("licon.11", "margin = 0.02\n", 'margin = 0.02\nsum_of = ["licon.5a", "licon.99"]\n')
+        path = draw(self.folder, "slot2", slot(0.68, 2))
+        self.assertRefused([path], "rule table cannot be read", "sum_of names licon.99", extra=("--rules", rules))
+
+    def test_rule_values_are_read(self):
+        rules = self.rules_with("licon.11", "margin = 0.02", "margin = 0.025")
         path = draw(self.folder, "slot2", slot(0.68, 2))
         self.assertEqual(connection_at(path, "diff/li1", 1.14, 0.21, rules).fit, 1)
 
@@ -430,9 +520,9 @@ class CutCount(unittest.TestCase):
     # ---- limits -----------------------------------------------------------------------
     # Each pair is one grid step short of a second cut, then exactly long enough.
 
-    def assertFits(self, name, shapes, pair, x, y, fit):
-        path = draw(self.folder, name, shapes)
-        self.assertEqual(connection_at(path, pair, x, y).fit, fit, name)
+    def assertFits(self, name, shapes, pair, x, y, fit, **options):
+        path = draw(self.folder, name, shapes, **options)
+        self.assertEqual(connection_at(path, pair, x, y).fit, fit, f"{name} {options}")
 
     def test_limit_licon_to_gate(self):
         self.assertFits("slot_short", slot(0.675, 1), "diff/li1", 0.96, 0.21, 1)
@@ -453,6 +543,29 @@ class CutCount(unittest.TestCase):
     def test_limit_poly_licon_to_diff(self):
         self.assertFits("pad_short", poly_pad(0.835, 1), "poly/li1", 0.185, 0.155, 1)
         self.assertFits("pad_exact", poly_pad(0.84, 1), "poly/li1", 0.185, 0.155, 2)
+
+    def test_limit_poly_licon_to_psdm(self):
+        self.assertFits("psdm_short", psdm_pad(0.755, 1), "poly/li1", 0.185, 0.155, 1)
+        self.assertFits("psdm_exact", psdm_pad(0.76, 1), "poly/li1", 0.185, 0.155, 2)
+
+    def test_limit_poly_licon_to_diff_corner(self):
+        # 0.145 and 0.15 um to the corner are 0.2086 and 0.2121 um, across licon.14
+        for mirror, flip in ((False, False), (True, False), (False, True), (True, True)):
+            x, y = -0.5 if flip else 0.5, -0.15 if mirror else 0.15
+            self.assertFits("corner_short", corner_pad(0.145, 1), "poly/li1", x, y, 2, mirror=mirror, flip=flip)
+            self.assertFits("corner_exact", corner_pad(0.15, 1), "poly/li1", x, y, 3, mirror=mirror, flip=flip)
+
+    def test_limit_stagger(self):
+        # 5 nm lower, the third mcon stands 0.2086 um from the other two
+        for swap in (False, True):
+            x, y = (0.3, 0.445) if swap else (0.445, 0.3)
+            self.assertFits("stagger_short", stagger(0.615, 2), "li1/met1", x, y, 2, swap=swap)
+            self.assertFits("stagger_exact", stagger(0.62, 2), "li1/met1", x, y, 3, swap=swap)
+
+    def test_limit_rail_mcon_in_window(self):
+        shapes, texts = rail([(0.0, 3, False)], [0.155, 0.640, 1.115])
+        path = draw(self.folder, "rail_step", shapes, texts)
+        self.assertListed(path, "drawn   2  rail   3", "rail mcon off the site grid at x = 0.640 um")
 
     def test_limit_rail_window(self):
         shapes, _ = rail([(0.0, 2, False)], [0.635], li1_left=0.14)
@@ -476,6 +589,14 @@ class CutCount(unittest.TestCase):
             item = connection_at(path, "li1/met1", -0.4 if mirror else 0.4, -0.4 if mirror else 0.4)
             self.assertEqual((item.cuts, item.fit), (9, 9), f"mirrored {mirror}")
 
+    def test_packing_on_square_pitch(self):
+        # On this li1 and met1 a square array holds nine mcons, and Euclidean
+        # packings, whose rows start at uneven heights, hold eight.
+        shapes = [(layer, *box) for layer in ("li1", "met1")
+                  for box in ((0.01, 0.0, 0.55, 0.62), (0.0, 0.02, 1.03, 1.31))]
+        path = draw(self.folder, "uneven", shapes + [cut("mcon", 0.5, 0.5, 0.17)])
+        self.assertEqual(connection_at(path, "li1/met1", 0.585, 0.585).fit, 9)
+
     # ---- report and working folder ----------------------------------------------------
 
     def test_report_holds_the_same_text(self):
@@ -489,12 +610,19 @@ class CutCount(unittest.TestCase):
         copy = self.folder / "copy"
         (copy / "scripts").mkdir(parents=True)
         shutil.copy(SCRIPT, copy / "scripts")
+        shutil.copy(ROOT / "scripts" / "rule_table.py", copy / "scripts")
         shutil.copytree(ROOT / "tech", copy / "tech")
         (copy / "tech" / "cut_exceptions.toml").write_text("# no entries\n")
         path = draw(self.folder, "slot2", slot(0.68, 2))
         result = subprocess.run([sys.executable, "scripts/cutcount.py", str(path)],
                                 capture_output=True, text=True, cwd=copy)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+        (copy / "scripts" / "rule_table.py").unlink()
+        result = subprocess.run([sys.executable, "scripts/cutcount.py", str(path)],
+                                capture_output=True, text=True, cwd=copy)
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("rule_table.py cannot be imported", result.stdout)
 
     # ---- library and Magic ----------------------------------------------------------
 

@@ -2,18 +2,13 @@
 # ==============================================================================
 # test_make_relaxed.py  relaxed deck generator and runner on small layouts
 # ==============================================================================
-# Run with the Python that has KLayout's module: $PYTHON_EXE tests/unit/test_make_relaxed.py
-#
-# Every layout is drawn at test time in a temporary folder, with its sizes
-# taken from tech/rules.toml, so the cases follow the table. Each spacing and
-# enclosure case is clean except for the one rule it aims at. The probe layout
-# holds one small fault for each second check (outside, overlap, corner).
+# Layouts are drawn at test time with their sizes taken from the rule table.
 
-import decimal
 import importlib.util
 import json
 import math
 import pathlib
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -26,13 +21,16 @@ ROOT      = pathlib.Path(__file__).resolve().parents[2]
 GENERATOR = ROOT / "decks" / "make_relaxed.py"
 DECK      = ROOT / "decks" / "relaxed.drc"
 RUNNER    = ROOT / "scripts" / "relaxed_drc.py"
+TABLES    = ROOT / "scripts" / "rule_table.py"
 RULES     = ROOT / "tech" / "rules.toml"
 LAYERS    = ROOT / "tech" / "layers.toml"
 
+sys.path.insert(0, str(TABLES.parent))
+import rule_table  # noqa: E402
+
 STEP_NM = 5
 
-with open(RULES, "rb") as handle:
-    TABLE = {row["name"]: row for row in tomllib.load(handle, parse_float=decimal.Decimal)["rule"]}
+TABLE = rule_table.load(RULES)
 with open(LAYERS, "rb") as handle:
     GDS_LAYERS = tomllib.load(handle)["drawing"]
 
@@ -42,18 +40,18 @@ with open(LAYERS, "rb") as handle:
 # ==============================================================================
 
 def drawn_nm(name):
-    """kit + margin, or the sum of the sum_of rows where that is larger"""
-    row = TABLE[name]
-    value = int((decimal.Decimal(row["kit"]) + decimal.Decimal(row["margin"])) * 1000)
-    return max(value, sum(drawn_nm(part) for part in row.get("sum_of", [])))
+    return rule_table.drawn_nm(TABLE, name)
 
 
-def write_gds(path, boxes):
+def write_gds(path, boxes, texts=()):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(pathlib.Path(path).stem)
     for layer, x1, y1, x2, y2 in boxes:
-        top.shapes(layout.layer(*GDS_LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
+        pair = GDS_LAYERS[layer] if isinstance(layer, str) else layer
+        top.shapes(layout.layer(*pair)).insert(db.Box(x1, y1, x2, y2))
+    for layer, text, x, y in texts:
+        top.shapes(layout.layer(*GDS_LAYERS[layer])).insert(db.Text(text, x, y))
     layout.write(str(path))
     return pathlib.Path(path)
 
@@ -64,7 +62,7 @@ def generate(out, rules=RULES):
     return result.returncode, result.stdout + result.stderr
 
 
-def check(layouts, work, deck=DECK, rules=RULES):
+def check(layouts, work, deck=DECK, rules=RULES, layers=LAYERS):
     """Runner status, output and findings of one run over the layouts."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -72,7 +70,10 @@ def check(layouts, work, deck=DECK, rules=RULES):
     if found.exists():
         found.unlink()
     command = [sys.executable, str(RUNNER), "--deck", str(deck), "--rules", str(rules),
-               "--work", str(work), "--json", str(found), "--jobs", "2", *map(str, layouts)]
+               "--work", str(work), "--json", str(found), "--jobs", "2"]
+    if layers != LAYERS:
+        command += ["--layers", str(layers)]
+    command += map(str, layouts)
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     findings = json.loads(found.read_text()) if found.exists() else None
     return result.returncode, result.stdout + result.stderr, findings
@@ -169,6 +170,43 @@ def probe_layout(path):
     return write_gds(path, boxes), places
 
 
+# ---- gates ---------------------------------------------------------------------
+# One n-channel gate a layout, in its implants and hvi, with the diffusion from
+# y 0 to GATE_WIDTH_NM.
+
+GATE_WIDTH_NM = 1000
+
+
+def gate_layout(diffs, poly):
+    boxes = [("diff", *box) for box in diffs] + [("poly", *poly)]
+    left = min(box[0] for box in diffs)
+    right = max(box[2] for box in diffs)
+    for layer, margin in (("nsdm", 300), ("hvntm", 400), ("hvi", 600)):
+        boxes.append((layer, left - margin, -margin, right + margin, GATE_WIDTH_NM + margin))
+    return boxes
+
+
+def gate_cases():
+    """layout name to (boxes, categories that the relaxed deck must report)"""
+    side, cap, length = drawn_nm("poly.7"), drawn_nm("poly.8"), drawn_nm("hvpoly.13")
+    width = GATE_WIDTH_NM
+    short = length - 200
+    across = (side, -cap, side + length, width + cap)
+    full = (0, 0, 2 * side + length, width)
+    return {
+        "gate_at_drawn":     (gate_layout([full], across), set()),
+        "poly_flush":        (gate_layout([full], (side, 0, side + length, width)), {"poly.8"}),
+        "poly_short":        (gate_layout([full], (side, -cap, side + length, width - side - 50)), {"poly.7 end"}),
+        "diff_flush":        (gate_layout([(0, 0, side + length, width)], across), {"poly.7"}),
+        "diff_flush_short":  (gate_layout([(0, 0, side + short, width)], (side, -cap, side + short, width + cap)),
+                              {"poly.7", "hvpoly.13"}),
+        "diff_under_gate":   (gate_layout([(0, 0, side + length - 200, width)], across), {"poly.7 end"}),
+        "diff_step_at_gate": (gate_layout([(0, 0, side + length, width),
+                                           (side + length, 0, 2 * side + length, width // 2)], across), {"poly.7"}),
+        "poly_on_diff":      (gate_layout([(0, 0, length, length)], (0, 0, length, length)), {"poly.7", "poly.8"}),
+    }
+
+
 # ==============================================================================
 # Generator
 # ==============================================================================
@@ -259,6 +297,69 @@ class Generator(unittest.TestCase):
         self.assertNotEqual(code, 0, output)
         self.assertFalse(out.exists())
 
+    def test_extension_off_the_gate_refused(self):
+        self.assertRefused(extra_row("test.ext", "extension", ["met1", "mcon"]),
+                           "rule test.ext: kind extension is only known on the gate layers")
+        self.assertRefused(extra_row("test.length", "length", ["li1", "diff"]),
+                           "rule test.length: kind length is only known on the gate layers")
+
+    # ---- stale deck ----------------------------------------------------------
+    # The deck names its table by its path from the project root, so the check
+    # of a changed table runs on a copy of the project's generator, table and
+    # deck in the same places.
+
+    def copy_project(self, rules_text):
+        for source in (GENERATOR, TABLES, LAYERS, DECK):
+            target = self.path / source.relative_to(ROOT)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, target)
+        (self.path / RULES.relative_to(ROOT)).write_text(rules_text)
+        return self.path / GENERATOR.relative_to(ROOT)
+
+    def run_check(self, generator):
+        result = subprocess.run([sys.executable, str(generator), "--check"], capture_output=True, text=True)
+        return result.returncode, result.stdout + result.stderr
+
+    def test_check_passes_committed_deck(self):
+        code, output = self.run_check(GENERATOR)
+        self.assertEqual(code, 0, output)
+        self.assertIn("decks/relaxed.drc is current", output)
+
+    def test_check_passes_copied_project(self):
+        code, output = self.run_check(self.copy_project(RULES.read_text()))
+        self.assertEqual(code, 0, output)
+
+    def test_check_names_first_stale_line(self):
+        text = RULES.read_text()
+        start = text.index('[[rule]]\nname   = "li.3"')
+        end = text.index("[[rule]]", start + 1)
+        row = text[start:end]
+        self.assertIn("margin = 0.02\n", row)
+        changed = text[:start] + row.replace("margin = 0.02\n", "margin = 0.03\n") + text[end:]
+        generator = self.copy_project(changed)
+
+        code, output = self.run_check(generator)
+        self.assertEqual(code, 1, output)
+        lines = DECK.read_text().split("\n")
+        number = next(index for index, line in enumerate(lines, 1) if '.output("li.3", ' in line)
+        self.assertIn(f"stale from line {number}, ", output)
+        self.assertIn(f"{lines[number - 1]!r} where the table gives 'li1.space(0.2, euclidian)", output)
+        self.assertEqual((self.path / "decks" / "relaxed.drc").read_text(), DECK.read_text(),
+                         "--check wrote the deck")
+
+    def test_check_without_deck_fails(self):
+        generator = self.copy_project(RULES.read_text())
+        (self.path / "decks" / "relaxed.drc").unlink()
+        code, output = self.run_check(generator)
+        self.assertEqual(code, 1, output)
+        self.assertIn("cannot be read", output)
+
+    def test_check_of_refused_table_fails(self):
+        generator = self.copy_project(RULES.read_text() + extra_row("test.kind", "diagonal", ["li1"]))
+        code, output = self.run_check(generator)
+        self.assertEqual(code, 1, output)
+        self.assertIn("rule test.kind: unknown kind", output)
+
 
 # ==============================================================================
 # Runner
@@ -340,8 +441,18 @@ class Runner(unittest.TestCase):
         self.assertTrue(lines, output)
         self.assertIn("li.3 at ", lines[0])
         self.assertIn(f"measured {(drawn_nm('li.3') - STEP_NM) / 1000:.3f} um", lines[0])
+        self.assertIn(f"li1 spacing below {drawn_nm('li.3') / 1000:g} um", lines[0])
         for finding in findings:
             self.assertEqual(len(finding["box"]), 4, finding)
+
+    def test_deck_without_rule_prints_no_finding_words(self):
+        deck = self.path / "no_li3.drc"
+        lines = [line for line in DECK.read_text().splitlines() if '.output("li.3", ' not in line]
+        deck.write_text("\n".join(lines) + "\n")
+        code, output, _ = check([self.gds["li3_below"]], self.path / "no_li3", deck=deck)
+        self.assertEqual(code, 2, output)
+        self.assertIn("rule li.3 of the table is not a category of the report", output)
+        self.assertNotIn(f"li1 spacing below {drawn_nm('li.3') / 1000:g} um", output)
 
     def test_single_failing_layout_exits_one(self):
         code, output, _ = check([self.gds["li3_below"]], self.path / "single")
@@ -404,6 +515,29 @@ class Runner(unittest.TestCase):
                 self.assertBroken(result, f"{path}: ERROR, KLayout exited with status")
                 self.assertIn("1 of 2 layouts could not be checked", result[1])
 
+    def test_layout_off_the_drawing_layers_fails(self):
+        datatype_zero = [((GDS_LAYERS[layer][0], 0), *box) for layer, *box in
+                         [("diff", 0, 0, 1000, 1000), ("li1", 0, 0, 1000, 1000), ("licon", 300, 300, 470, 470)]]
+        layouts = {
+            "datatype_zero": write_gds(self.path / "datatype_zero.gds", datatype_zero),
+            "empty":         write_gds(self.path / "empty.gds", []),
+            "labels_only":   write_gds(self.path / "labels_only.gds", [], texts=[("li1", "A", 100, 100)]),
+        }
+        result = check([self.gds["li3_at"], *layouts.values()], self.path / "off_drawing")
+        self.assertBroken(result, "3 of 4 layouts could not be checked")
+        for name, path in layouts.items():
+            with self.subTest(layout=name):
+                self.assertIn(f"{path}: ERROR, no shape on any [drawing] layer of tech/layers.toml", result[1])
+        self.assertNotIn(f"{self.gds['li3_at']}: ERROR", result[1])
+
+    def test_garbled_layer_table_fails(self):
+        layers = self.path / "layers.toml"
+        layers.write_text("[drawing]\nli1 = [67]\n")
+        for table in (layers, self.path / "absent.toml"):
+            with self.subTest(table=table.name):
+                result = check([self.gds["li3_at"]], self.path / f"layers_{table.stem}", layers=table)
+                self.assertBroken(result, f"layer table {table} cannot be read")
+
     def test_deck_with_ruby_error_fails(self):
         # the error comes after every output, so KLayout still writes a report
         deck = self.path / "crash.drc"
@@ -437,6 +571,45 @@ class Runner(unittest.TestCase):
         module.read_report(layout, report, list(TABLE))
         self.assertTrue(layout.errors)
         self.assertIn("cannot be read", layout.errors[0])
+
+
+# ==============================================================================
+# Gates
+# ==============================================================================
+
+class Gates(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.path = pathlib.Path(cls.folder.name)
+        cls.cases = gate_cases()
+        cls.gds = {name: write_gds(cls.path / f"{name}.gds", boxes) for name, (boxes, _) in cls.cases.items()}
+        cls.result = check(list(cls.gds.values()), cls.path / "run")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_run_finds_only_the_broken_gates(self):
+        code, output, findings = self.result
+        self.assertEqual(code, 1, output)
+        self.assertIsNotNone(findings, output)
+
+    def test_each_gate_has_its_findings(self):
+        code, output, findings = self.result
+        for name, (_, expected) in self.cases.items():
+            with self.subTest(layout=name):
+                self.assertEqual(categories(findings, self.gds[name]), expected, output)
+
+    def test_short_gate_at_the_diffusion_end_is_measured(self):
+        _, output, findings = self.result
+        measured = [finding for finding in findings
+                    if finding["layout"] == str(self.gds["diff_flush_short"]) and finding["rule"] == "hvpoly.13"]
+        self.assertEqual(len(measured), 1, output)
+        line = next(line for line in output.splitlines()
+                    if line.startswith(f"{self.gds['diff_flush_short']}: hvpoly.13 at "))
+        self.assertIn(f"measured {(drawn_nm('hvpoly.13') - 200) / 1000:.3f} um", line)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,6 @@
 # ==============================================================================
 # test_relaxed_deck.py  relaxed and kit decks on the rule matrix
 # ==============================================================================
-# Run with the Python that has KLayout's module: $PYTHON_EXE tests/unit/test_relaxed_deck.py
-#
-# The matrix of tests/cases/relaxed/matrix.py is drawn once into
-# build/relaxed_deck_test, and each deck runs once on it: the kit's KLayout
-# deck with its front-end, back-end and grid checks, and the relaxed deck
-# through scripts/relaxed_drc.py. Markers are given to the case whose box
-# holds their centre. A missing deck, runner or report fails the test.
 
 import dataclasses
 import importlib.util
@@ -174,6 +167,7 @@ def run_relaxed_deck(gds, findings, work):
 
 
 # ---- markers to cases -----------------------------------------------------------
+# A marker goes to the one case whose box, widened by REACH, holds its centre.
 
 def assign(markers, cases):
     found = {case.cell: [] for case in cases}

@@ -2,17 +2,7 @@
 # ==============================================================================
 # matrix.py         rule test matrix of the relaxed deck
 # ==============================================================================
-# Run with the Python that has KLayout's module ($PYTHON_EXE):
-#   matrix.py [--rules tech/rules.toml] [--layers tech/layers.toml] OUT.gds
-# Writes OUT.gds (one cell per case under the top cell relaxed_matrix) and
-# OUT.json (cell, rule, step, value and placed box of every case), and exits 1
-# on an unreadable table or a rule that no case draws.
-#
-# Spacings, enclosures, extensions and lengths are drawn at the kit value, one
-# 5 nm step below the drawn value, the drawn value and one step above. Widths,
-# sizes and areas are drawn one step below the drawn value and at it. A rule
-# without margin has no separate kit case, because that case is its drawn case.
-# All numbers below are in nm.
+# All numbers below are in nm, or nm² for areas.
 
 import argparse
 import dataclasses
@@ -27,6 +17,13 @@ except ImportError as error:
     print(f"matrix: klayout.db cannot be imported by {sys.executable}: {error}")
     sys.exit(1)
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[3] / "scripts"))
+try:
+    import rule_table
+except ImportError as error:
+    print(f"matrix: rule_table.py cannot be imported: {error}")
+    sys.exit(1)
+
 ROOT   = pathlib.Path(__file__).resolve().parents[3]
 RULES  = ROOT / "tech" / "rules.toml"
 LAYERS = ROOT / "tech" / "layers.toml"
@@ -38,7 +35,7 @@ GRID     = 5
 GAP      = 10000     # between the boxes of two cases
 COLUMNS  = 16
 
-SCALE       = {False: 1000, True: 1e6}    # um to nm, um² to nm²
+SCALE       = {False: 1000, True: 1000000}    # um to nm, um² to nm²
 FOUR_VALUES = ("spacing", "enclosure", "extension", "length")
 TWO_VALUES  = ("width", "size", "area")
 
@@ -92,6 +89,7 @@ class Case:
     value: float
     kit:   float
     parts: tuple = ()
+    shape: str = ""
     box:   tuple = ()
 
 
@@ -289,6 +287,12 @@ def hvdifftap_22(s, v, drawn):
     s.around("hvi", diff, v, 400, 400, 400)
 
 
+def hvdifftap_22_tap(s, v, drawn):
+    s.own_hvi = True
+    tap = s.ptap(0, 0, 600, LENGTH)
+    s.around("hvi", tap, v, 400, 400, 400)
+
+
 def difftap_3(s, v, drawn):
     # The rule is drawn at psd.5a plus psd.7 (its sum_of), the least that
     # p diffusion and n-tap need. The psdm edge is held at psd.5a, and psd.7
@@ -321,6 +325,11 @@ def poly_2(s, v, drawn):
 def poly_4(s, v, drawn):
     s.ndiff(0, 0, 600, LENGTH)
     s.add("poly", 600 + v, -300, 1100 + v, LENGTH + 300)
+
+
+def poly_4_y(s, v, drawn):
+    s.ndiff(0, 0, LENGTH, 600)
+    s.add("poly", -300, 600 + v, LENGTH + 300, 1100 + v)
 
 
 def poly_7(s, v, drawn):
@@ -416,6 +425,11 @@ def li_3(s, v, drawn):
     s.add("li1", WIRE + v, 0, 2 * WIRE + v, LENGTH)
 
 
+def li_3_y(s, v, drawn):
+    s.add("li1", 0, 0, LENGTH, WIRE)
+    s.add("li1", 0, WIRE + v, LENGTH, 2 * WIRE + v)
+
+
 def li_5(s, v, drawn):
     s.licon(0, 0, li=(v, short_pair(drawn)))
     s.ptap(-TAP_CUT, -TAP_CUT, CUT + TAP_CUT, CUT + TAP_CUT, contact=False)
@@ -459,6 +473,10 @@ def met1_2(s, v, drawn):
 
 def met1_4(s, v, drawn):
     s.mcon(0, 0, met1=(v, 100, 100, 100))
+
+
+def met1_4_y(s, v, drawn):
+    s.mcon(0, 0, met1=(100, v, 100, 100))
 
 
 def met1_5(s, v, drawn):
@@ -661,6 +679,23 @@ DRAW = {
     "hvntm.6a":        hvntm_6a,
 }
 
+# ---- further drawings -----------------------------------------------------------
+# A rule whose layers hold more than one kind of shape is drawn once more for
+# each further kind, and a few rules once more along y.
+
+MORE = {
+    "hvdifftap.22": [("tap", hvdifftap_22_tap)],
+    "li.3":         [("y", li_3_y)],
+    "poly.4":       [("y", poly_4_y)],
+    "met1.4":       [("y", met1_4_y)],
+}
+
+
+def drawing(case):
+    if not case.shape:
+        return DRAW[case.rule]
+    return dict(MORE[case.rule])[case.shape]
+
 
 # ==============================================================================
 # Plan
@@ -668,16 +703,12 @@ DRAW = {
 
 def read_table(path):
     try:
-        table = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MatrixError(f"{path}: {error}")
-    rules = table.get("rule")
-    if not isinstance(rules, list) or not rules:
-        raise MatrixError(f"{path}: no [[rule]] rows")
+        rules = list(rule_table.load(path).values())
+    except rule_table.RuleTableError as error:
+        raise MatrixError(str(error))
     for rule in rules:
-        for key in ("name", "kind", "layers", "kit", "margin"):
-            if key not in rule:
-                raise MatrixError(f"{path}: rule {rule.get('name', '?')} has no {key}")
+        if "layers" not in rule:
+            raise MatrixError(f"{path}: rule {rule['name']} has no layers")
     return rules
 
 
@@ -697,16 +728,17 @@ def cell_name(rule, step):
 
 
 def drawn_value(rule, by_name):
-    """drawn value in nm or nm², the larger of kit + margin and the sum of
-    the sum_of rows"""
-    scale = SCALE[rule["kind"] == "area"]
-    value = round((rule["kit"] + rule["margin"]) * scale)
-    parts = [by_name[name] for name in rule.get("sum_of", ()) if name in by_name]
-    if len(parts) != len(rule.get("sum_of", ())):
-        raise MatrixError(f"{rule['name']}: sum_of names a row that is not in the table")
-    return max(value, sum(round((part["kit"] + part["margin"]) * scale) for part in parts))
+    """drawn value in nm or nm²"""
+    missing = [name for name in rule.get("sum_of", ()) if name not in by_name]
+    if missing:
+        raise MatrixError(f"{rule['name']}: sum_of names {', '.join(missing)}, which is not in the table")
+    if rule["kind"] == "area":
+        return round(rule_table.area_um2(by_name, rule["name"]) * SCALE[True])
+    return rule_table.drawn_nm(by_name, rule["name"])
 
 
+# A rule without margin has no kit case of its own, because its kit case is
+# its drawn case.
 def steps(rule, drawn):
     """(step, value in nm or nm²) of every case of one rule"""
     kind = rule["kind"]
@@ -734,9 +766,11 @@ def plan(rules):
             missing.append(rule["name"])
             continue
         scale = SCALE[rule["kind"] == "area"]
-        for step, value in steps(rule, drawn_value(rule, by_name)):
-            cases.append(Case(cell_name(rule["name"], step), rule["name"], rule["kind"],
-                              step, value / scale, rule["kit"], tuple(rule.get("sum_of", ()))))
+        for shape in ["", *(name for name, _ in MORE.get(rule["name"], []))]:
+            stem = f"{rule['name']}_{shape}" if shape else rule["name"]
+            for step, value in steps(rule, drawn_value(rule, by_name)):
+                cases.append(Case(cell_name(stem, step), rule["name"], rule["kind"], step, value / scale,
+                                  float(rule["kit"]), tuple(rule.get("sum_of", ())), shape))
     names = [case.cell for case in cases]
     if len(names) != len(set(names)):
         raise MatrixError("two cases share a cell name")
@@ -761,7 +795,7 @@ def draw(rules_path, layers_path, out_path):
         rule = by_name[case.rule]
         scale = SCALE[rule["kind"] == "area"]
         sketch = Sketch()
-        DRAW[case.rule](sketch, round(case.value * scale), drawn_value(rule, by_name))
+        drawing(case)(sketch, round(case.value * scale), drawn_value(rule, by_name))
         sketch.finish()
         cell = layout.create_cell(case.cell)
         for layer, box in sketch.shapes:

@@ -287,9 +287,9 @@ scripts/cutcount.py reads a GDS with KLayout's Python module and finds every con
 | li1 | mcon | met1 | ct.4 inside li1, met1.4 and met1.5 inside met1 |
 | met1 | via | met2 | via.4a and via.5a inside met1, m2.4 and m2.5 inside met2 |
 
-A one-direction enclosure (sides = "opposite" in the table) must hold on two opposite sides of each cut in either direction, so on a strip it holds along the strip's length. The fit is the number of cuts of the drawn size and spacing that the region holds. It is exact for a rectangle, and for any other region it is the best of eight greedy packings from the corners, which is a lower bound. fa_1's gate pads, whose li1 runs along the gate over the n diffusion, therefore fit only the cuts off the diffusion. A rail, an li1 and met1 connection along the top or bottom edge of a cell boundary, is counted on the site grid of the template, one mcon window a site, because mcons off that grid would collide with those of the flipped row.
+A one-direction enclosure (sides = "opposite" in the table) must hold on two opposite sides of each cut in either direction, so on a strip it holds along the strip's length. The fit is the number of cuts of the drawn size that the region holds with the drawn spacing between them. The spacing between cuts and the keep-outs from gates, diffusion and psdm are measured Euclidean, as the kit's rules are, and the enclosures square. The fit is the best of the grid array and of greedy packings on the 5 nm grid (from every corner, by rows and by columns, and by rows filled from both ends), so it is a lower bound of the true maximum. A gate pad whose li1 runs along the gate over the n diffusion, as in fa_1, is counted only off the diffusion, because licon.14 keeps every poly cut 0.21 um from it. A rail, an li1 and met1 connection along the top or bottom edge of a cell boundary, is counted on the site grid of the template, one mcon window a site, because mcons off that grid would collide with those of the flipped row. Its drawn count is the number of windows that hold an mcon, and an mcon on a rail outside every window is listed.
 
-The checker lists every connection with fewer cuts than its fit and every connection with fewer than two cuts, with the cell, the layer pair, the net, the place, the drawn count and the fit. A connection that tech/cut_exceptions.toml names with a written reason is reported and passes, and an entry that matches no listed connection fails. The exit status is 1 for a listed connection and 2 for a missing, unreadable or empty GDS, a cut on a layer pair that the checker does not know, or a malformed table. The library needs no exception, and the file holds none.
+The checker lists every connection with fewer cuts than its fit and every connection with fewer than two cuts, with the cell, the layer pair, the net, the place, the drawn count and the fit. A connection that tech/cut_exceptions.toml names with a written reason is reported and passes, and an entry that matches no listed connection fails. The exit status is 1 for a listed connection and 2 for a missing, unreadable or empty GDS, a GDS with no shape on any conductor or cut layer, a cut on a layer pair that the checker does not know, or a malformed table. The library needs no exception, and the file holds none.
 
 On this commit `make cutcheck` found every connection of the library's cells and cases drawn with its full fit and none with fewer than two cuts (`cutcount: PASS, 54569 connections in 14 layouts`, most of them in the row pairs).
 
@@ -306,7 +306,7 @@ Magic places each source and drain contact, one licon, in a slot of 0.29 um betw
 
 ### 7.2 Relaxed deck
 
-decks/relaxed.drc is a KLayout DRC deck, written by decks/make_relaxed.py from tech/rules.toml and tech/layers.toml and committed with its generator. It checks every row of the table at its drawn value, on the drawn layers and on the layers derived from them (ndiff, pdiff, ntap, ptap, gate, poly and diffusion licons). That includes the thick-oxide rules that the kit's decks check with thin-oxide values or not at all: hvdifftap.18, hvdifftap.20, hvdifftap.22, hvntm.3, hvntm.5, hvntm.6a and licon.15. Distances are measured euclidian, as in the kit's KLayout deck. An enclosure also reports an inner shape that lies outside the outer layer where the library needs it inside (diffusion and tap in hvi, p diffusion and n-tap in nwell, n diffusion in hvntm, every cut in both its conductors and every poly licon in npc). Three spacings span two enclosures and name them in sum_of, so they are drawn at the sum. Their values are listed below.
+decks/relaxed.drc is a KLayout DRC deck, written by decks/make_relaxed.py from tech/rules.toml and tech/layers.toml and committed with its generator. It checks every row of the table at its drawn value, on the drawn layers and on the layers derived from them (ndiff, pdiff, ntap, ptap, gate, poly and diffusion licons). That includes the thick-oxide rules that the kit's decks check with thin-oxide values or not at all: hvdifftap.18, hvdifftap.20, hvdifftap.22, hvntm.3, hvntm.5, hvntm.6a and licon.15. Distances are measured Euclidean, as in the kit's KLayout deck. An enclosure also reports an inner shape that lies outside the outer layer where the library needs it inside (diffusion and tap in hvi, p diffusion and n-tap in nwell, n diffusion in hvntm, every cut in both its conductors and every poly licon in npc). poly.7 is measured from the gate's side edges, poly.8 from its end edges and hvpoly.13 between its side edges, where an edge on which poly and diffusion end together counts as a side or an end by the gate edges that meet it. A second check of poly.7 reports a gate corner inside the diffusion or the poly, that is, poly ending over the diffusion or diffusion ending under the gate. Three spacings span two enclosures and name them in sum_of, so they are drawn at the sum. Their values are listed below.
 
 | Rule | Kit + margin (um) | Sum of | Drawn (um) |
 |---|---|---|---|
@@ -314,9 +314,9 @@ decks/relaxed.drc is a KLayout DRC deck, written by decks/make_relaxed.py from t
 | hvdifftap.20+17, p diffusion to p-tap | 0.78 | hvdifftap.17 + hvdifftap.20 | 0.80 |
 | difftap.3, diffusion to tap | 0.29 | psd.5a + psd.7 | 0.295 |
 
-scripts/relaxed_drc.py runs the deck once for each layout, on a worker for each core, and lists each finding with its layout, rule and place. It fails with exit status 2 on a missing deck or layout, a KLayout run that fails or writes no report, and a rule of the table that the report does not carry. On this commit `make relaxed-drc` found nothing on the library (`relaxed: PASS, 14 layouts`).
+scripts/relaxed_drc.py runs the deck once for each layout, on a worker for each core, and lists each finding with its layout, rule, place, measured value and the rule's drawn value. It fails with exit status 2 on a missing deck or layout, a layout with no shape on any drawing layer of tech/layers.toml, a KLayout run that fails or writes no report, and a rule of the table that the report does not carry. `make relaxed-drc` first runs `decks/make_relaxed.py --check`, which refuses a committed deck that differs from what the table gives. On this commit `make relaxed-drc` found nothing on the library (`relaxed: PASS, 14 layouts`).
 
-tests/unit/test_relaxed_deck.py draws every rule of the table in one layout, one case a cell (tests/cases/relaxed/matrix.py, 239 cases). Spacings, enclosures and extensions are drawn at the kit value, one 5 nm step below the drawn value, at the drawn value and one step above, and widths, sizes and areas one step below the drawn value and at it. The kit's KLayout deck (sky130A_mr.drc under PDK_ROOT) and the relaxed deck run once each over the layout. The kit's deck passes every case at or above the kit value, and the relaxed deck finds the rule in the kit and below cases and nothing in the drawn and above cases. tests/unit/test_make_relaxed.py holds the generator and the runner to their refusals and compares the committed deck with the generator's output.
+tests/unit/test_relaxed_deck.py draws every rule of the table in one layout, one case a cell (tests/cases/relaxed/matrix.py, 255 cases). hvdifftap.22 is drawn once around diffusion and once around a p-tap, and li.3, poly.4 and met1.4 once along x and once along y.. Spacings, enclosures and extensions are drawn at the kit value, one 5 nm step below the drawn value, at the drawn value and one step above, and widths, sizes and areas one step below the drawn value and at it. The kit's KLayout deck (sky130A_mr.drc under PDK_ROOT) and the relaxed deck run once each over the layout. The kit's deck passes every case at or above the kit value, and the relaxed deck finds the rule in the kit and below cases and nothing in the drawn and above cases. tests/unit/test_make_relaxed.py holds the generator and the runner to their refusals and compares the committed deck with the generator's output.
 
 ### 7.3 Damaged copies
 
