@@ -59,7 +59,7 @@ make test     # builds what the tests read, then unit and block tests, own check
 
 `make test` makes the targets unit, block-test, checks, cutcheck, relaxed-drc, signoff-cases, signoff-damaged and signoff, and the block's figures. Each target lists every file that its recipe reads as a prerequisite, so make first builds what is missing or out of date: the unit tests, the extracted netlists and both Liberty files (section 4), the Verilog models, the routed adder block (section 5) and the layout test cases. This holds on a fresh clone and under `make -j`. The targets then run the unit tests, the block tests, `make checks`, the cut-count checker and the relaxed deck (section 7), `signoff run signoff/cases.toml` on the layout cases (section 6), `signoff run signoff/damaged.toml` on the damaged copies (section 7.3), and `signoff run signoff/avid_hv.toml`. Every step prints its wall time on a line that begins with "==== time". `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
 
-The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails. On a clean clone at commit 721dfd2, on 2 cores (`taskset -c 0,1`) with an empty HOME, the whole job took 647 s, of which `signoff run signoff/cases.toml` took 167 s (most of it the row pairs of section 6) and `signoff run signoff/avid_hv.toml` 27 s.
+The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails. On a clean clone at commit 4086bb2, on 2 cores (`taskset -c 0,1`) with an empty HOME, the whole job took 1154 s. Of that, the unit tests took 214 s, `avid lib` 267 s, `make cutcheck` 35 s, `make relaxed-drc` 46 s, `signoff run signoff/cases.toml` 217 s (most of it the row pairs of section 6) and `signoff run signoff/avid_hv.toml` 156 s, of which the four faults took 119 s.
 
 A single cell is drawn with:
 
@@ -291,7 +291,7 @@ A one-direction enclosure (sides = "opposite" in the table) must hold on two opp
 
 The checker lists every connection with fewer cuts than its fit and every connection with fewer than two cuts, with the cell, the layer pair, the net, the place, the drawn count and the fit. A connection that tech/cut_exceptions.toml names with a written reason is reported and passes, and an entry that matches no listed connection fails. The exit status is 1 for a listed connection and 2 for a missing, unreadable or empty GDS, a GDS with no shape on any conductor or cut layer, a cut on a layer pair that the checker does not know, or a malformed table. The library needs no exception, and the file holds none.
 
-On this commit `make cutcheck` found every connection of the library's cells and cases drawn with its full fit and none with fewer than two cuts (`cutcount: PASS, 54569 connections in 14 layouts`, most of them in the row pairs).
+In the CI run of commit 4086bb2 (section 2), `make cutcheck` found every connection of the library's cells and cases drawn with its full fit and none with fewer than two cuts (`cutcount: PASS, 54569 connections in 14 layouts`, most of them in the row pairs).
 
 Magic's own device generator, run by tests/cases/magic/pfet_g5v0d10v5.tcl for pfet_g5v0d10v5 at w = 0.42 um, l = 0.5 um and nf = 3 with its other defaults, gives the result below. tests/unit/test_cutcount.py runs it on every `make unit`.
 
@@ -314,9 +314,9 @@ decks/relaxed.drc is a KLayout DRC deck, written by decks/make_relaxed.py from t
 | hvdifftap.20+17, p diffusion to p-tap | 0.78 | hvdifftap.17 + hvdifftap.20 | 0.80 |
 | difftap.3, diffusion to tap | 0.29 | psd.5a + psd.7 | 0.295 |
 
-scripts/relaxed_drc.py runs the deck once for each layout, on a worker for each core, and lists each finding with its layout, rule, place, measured value and the rule's drawn value. It fails with exit status 2 on a missing deck or layout, a layout with no shape on any drawing layer of tech/layers.toml, a KLayout run that fails or writes no report, and a rule of the table that the report does not carry. `make relaxed-drc` first runs `decks/make_relaxed.py --check`, which refuses a committed deck that differs from what the table gives. On this commit `make relaxed-drc` found nothing on the library (`relaxed: PASS, 14 layouts`).
+scripts/relaxed_drc.py runs the deck once for each layout, on a worker for each core, and lists each finding with its layout, rule, place, measured value and the rule's drawn value. It fails with exit status 2 on a missing deck or layout, a layout with no shape on any drawing layer of tech/layers.toml, a KLayout run that fails or writes no report, and a rule of the table that the report does not carry. `make relaxed-drc` first runs `decks/make_relaxed.py --check`, which refuses a committed deck that differs from what the table gives. In the CI run of commit 4086bb2, `make relaxed-drc` found nothing on the library (`relaxed: PASS, 14 layouts`).
 
-tests/unit/test_relaxed_deck.py draws every rule of the table in one layout, one case a cell (tests/cases/relaxed/matrix.py, 255 cases). hvdifftap.22 is drawn once around diffusion and once around a p-tap, and li.3, poly.4 and met1.4 once along x and once along y.. Spacings, enclosures and extensions are drawn at the kit value, one 5 nm step below the drawn value, at the drawn value and one step above, and widths, sizes and areas one step below the drawn value and at it. The kit's KLayout deck (sky130A_mr.drc under PDK_ROOT) and the relaxed deck run once each over the layout. The kit's deck passes every case at or above the kit value, and the relaxed deck finds the rule in the kit and below cases and nothing in the drawn and above cases. tests/unit/test_make_relaxed.py holds the generator and the runner to their refusals and compares the committed deck with the generator's output.
+tests/unit/test_relaxed_deck.py draws every rule of the table in one layout, one case a cell (tests/cases/relaxed/matrix.py, 255 cases). hvdifftap.22 is drawn once around diffusion and once around a p-tap, and li.3, poly.4 and met1.4 once along x and once along y. Spacings, enclosures and extensions are drawn at the kit value, one 5 nm step below the drawn value, at the drawn value and one step above, and widths, sizes and areas one step below the drawn value and at it. The kit's KLayout deck (sky130A_mr.drc under PDK_ROOT) and the relaxed deck run once each over the layout. The kit's deck passes every case at or above the kit value, and the relaxed deck finds the rule in the kit and below cases and nothing in the drawn and above cases. tests/unit/test_make_relaxed.py holds the generator and the runner to their refusals and compares the committed deck with the generator's output.
 
 ### 7.3 Damaged copies
 
@@ -325,7 +325,7 @@ Two faults of signoff/avid_hv.toml damage a copy of a built cell and run an own 
 | Fault | Script | Damage | Command | Words |
 |---|---|---|---|---|
 | missing_cut | tests/faults/remove_cut.py | the upper licon of inv_1's first two-cut diffusion contact removed | make cutcheck | fewer than two cuts |
-| kit_spacing | tests/faults/kit_spacing.py | nand2_1's A pad moved 0.02 um towards Y, so li.3 is 0.17 um, the kit value | make relaxed-drc | li.3 |
+| kit_spacing | tests/faults/kit_spacing.py | nand2_1's A pad moved 0.02 um towards Y, so li.3 is 0.17 um, the kit value, and the pad's enclosure of its far licon is 0 (licon.4 at the kit value) | make relaxed-drc | li1 spacing below 0.19 um |
 
 `make damaged` writes the two copies to build/damaged, and `signoff run signoff/damaged.toml --only drc,lvs` in `make test` judges them with the kit's checks. Both pass drc and lvs there, so the kit's decks and LVS accept layouts that the own checks refuse.
 
