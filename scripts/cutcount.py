@@ -120,8 +120,6 @@ def read_rules(path):
         rows = rule_table.load(path)
     except rule_table.RuleTableError as error:
         raise InputError(f"rule table cannot be read: {error}")
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: rule table cannot be read: {error}")
 
     values = {}
     for name, sides in used_rules().items():
