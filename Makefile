@@ -50,7 +50,7 @@ TIMED = @start=$$(date +%s);
 TIME  = status=$$?; echo "==== time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all deps tool cells cases extract lib verilog views block test unit block-test checks signoff \
-        signoff-cases cutcheck relaxed-drc damaged signoff-damaged model-bench fa1-scaling clean
+        signoff-cases cutcheck relaxed-drc damaged signoff-damaged model-bench fa1-scaling table-points clean
 
 all: cells
 
@@ -227,7 +227,7 @@ $(BLOCK)/figures.txt: $(BLOCK)/adder4.def $(BLOCK)/adder4.log scripts/block_figu
 	@cat $@
 
 # ---- model measurements --------------------------------------------------------
-# Benchmarks outside CI; neither gates anything.
+# Benchmarks and a study outside CI; none gates anything.
 
 model-bench: $(AVID) scripts/model_bench.sh $(CELL_SOURCES) $(CASE_FILES)
 	AVID=$(AVID) bash scripts/model_bench.sh cells/*.cell $(foreach c,$(CASES),tests/cases/$(c).cell)
@@ -236,6 +236,18 @@ model-bench: $(AVID) scripts/model_bench.sh $(CELL_SOURCES) $(CASE_FILES)
 fa1-scaling: $(AVID) scripts/model_bench.sh $(CASE_FILES)
 	AVID=$(AVID) bash scripts/model_bench.sh tests/cases/fa1_draft/fa_1_draft.cell
 	cat build/bench/fa_1_draft.report
+
+# every point of every delay and transition table at both corners, printing
+# the figures that fail and the one closest to its bound
+table-points: $(LIB) $(EXTRACTED) $(DEPS) scripts/check_table_points.py scripts/check_figures.py \
+              scripts/liberty_to_verilog.py $(KIT_MODELS)
+	$(TIMED) $(PYTHON) scripts/check_table_points.py --liberty $(TT_LIB) --netlists build/extracted --all \
+	    --failures-only --jobs $(JOBS) --work build/figures/table_points_all_tt; \
+	  tt=$$?; \
+	  $(PYTHON) scripts/check_table_points.py --liberty $(SS_LIB) --netlists build/extracted --all \
+	    --failures-only --jobs $(JOBS) --work build/figures/table_points_all_ss; \
+	  ss=$$?; [ $$tt -eq 0 ] && [ $$ss -eq 0 ]; \
+	  $(call TIME,table points)
 
 # ---- tests --------------------------------------------------------------------
 # Each test names every file that it reads, so that make -j and a fresh
@@ -254,6 +266,7 @@ unit: $(UNIT_INPUTS)
 	  $(PYTHON) tests/unit/test_check_figures.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_tap_tie.py && \
 	  $(PYTHON) tests/unit/test_check_sta_arc.py && \
+	  $(PYTHON) tests/unit/test_check_table_points.py && \
 	  python3 tests/unit/test_block_figures.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_stream.py && \
 	  $(KLAYOUT_PYTHON) tests/unit/test_rowpairs.py && \
@@ -283,6 +296,11 @@ block-test: $(BLOCK_TEST_INPUTS)
 CHECK_INPUTS := $(VERILOG) $(LIB) $(EXTRACTED) $(REPORTS) $(DEPS) build/cells/tap.gds cells/inv_1.cdl \
                 $(wildcard scripts/*.py) $(KIT_MODELS) $(KIT_FETS)
 
+# table points at the sharpest edges and at a slow input into a light load
+TABLE_POINTS := --point inv_1 A Y 0.03 0.001 --point inv_1 A Y 0.03 0.002 \
+                --point inv_1 A Y 0.06 0.001 --point inv_1 A Y 0.06 0.002 \
+                --point aoi21_1 B1 Y 2 0.001
+
 checks: $(CHECK_INPUTS)
 	$(TIMED) $(PYTHON) scripts/check_specify.py --verilog build/verilog $(TT_LIB) && \
 	  $(PYTHON) scripts/check_figures.py capacitance --liberty $(TT_LIB) --cell inv_1 --pin A \
@@ -292,6 +310,10 @@ checks: $(CHECK_INPUTS)
 	  $(KLAYOUT_PYTHON) scripts/tap_tie.py build/cells/tap.gds && \
 	  $(PYTHON) scripts/check_figures.py max-capacitance --liberty $(TT_LIB) && \
 	  $(PYTHON) scripts/check_figures.py max-capacitance --liberty $(SS_LIB) && \
+	  $(PYTHON) scripts/check_table_points.py --liberty $(TT_LIB) --netlists build/extracted $(TABLE_POINTS) \
+	    --jobs $(JOBS) --work build/figures/table_points_tt && \
+	  $(PYTHON) scripts/check_table_points.py --liberty $(SS_LIB) --netlists build/extracted $(TABLE_POINTS) \
+	    --jobs $(JOBS) --work build/figures/table_points_ss && \
 	  $(PYTHON) scripts/check_sta_arc.py --report $(BLOCK)/timing_tt_025C_3v30.rpt \
 	    --section "cin to cout at tt_025C_3v30, nom RC" --instance bit1 --from CIN --to COUT \
 	    --liberty $(TT_LIB) --netlist build/extracted/fa_1.spice --work build/figures/sta_arc_tt && \
