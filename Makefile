@@ -296,10 +296,11 @@ block-test: $(BLOCK_TEST_INPUTS)
 CHECK_INPUTS := $(VERILOG) $(LIB) $(EXTRACTED) $(REPORTS) $(DEPS) build/cells/tap.gds cells/inv_1.cdl \
                 $(wildcard scripts/*.py) $(KIT_MODELS) $(KIT_FETS)
 
-# table points at the sharpest edges and at a slow input into a light load
+# table points at the sharpest edges, at a slow input into a light load and
+# where aoi21_1's pull-up node keeps charge from an earlier edge
 TABLE_POINTS := --point inv_1 A Y 0.03 0.001 --point inv_1 A Y 0.03 0.002 \
                 --point inv_1 A Y 0.06 0.001 --point inv_1 A Y 0.06 0.002 \
-                --point aoi21_1 B1 Y 2 0.001
+                --point aoi21_1 B1 Y 2 0.001 --point aoi21_1 A1 Y 0.25 0.001
 
 checks: $(CHECK_INPUTS)
 	$(TIMED) $(PYTHON) scripts/check_specify.py --verilog build/verilog $(TT_LIB) && \

@@ -14,7 +14,8 @@ from building the routed block, and rows C28 on from a review of the routed
 block, which placed its cells from a global placement and ran ``make`` and
 ``make test`` on a fresh clone, row C32 from runs of ``avid lib`` on bad
 input, rows C33 to C35 from building the cut-count checker and the
-relaxed deck, and rows C36 to C40 from a review pass over them. Severity is graded as blocker (every cell
+relaxed deck, rows C36 to C40 from a review pass over them, and row C41
+from simulating the edges of the Liberty tables again. Severity is graded as blocker (every cell
 fails sign-off, or the order of work cannot proceed),
 major (a check fails, or a rule escapes checking, for some cells or rows) and
 minor (a test, a fault or the order of work is wrong, with no effect on the
@@ -174,9 +175,9 @@ the last column says so.
        exactly 60 min.
      - major
      - One ngspice process serves a cell at a corner with every arc and side
-       state instantiated, with ``num_threads=1`` and a 20 ps maximum step,
-       and a control loop alters ramps and loads in place for the 49 points
-       (row C19). Characterisation of both corners has a budget of 12 min on
+       state instantiated, with ``num_threads=1`` and a 5 ps maximum step
+       (row C41), and a control loop alters ramps and loads in place for the
+       49 points (row C19). Characterisation of both corners has a budget of 12 min on
        2 cores. fa_1 takes 337 to 365 s a corner and every other cell under
        25 s, so the two fa_1 runs set the time on 2 cores. The job pool
        starts the largest decks first.
@@ -799,3 +800,9 @@ the last column says so.
        the words; --check fails on a table with one margin changed);
        tests/unit/test_rule_table.py; tests/unit/test_cutcount.py (a sum_of
        on licon.11 widens the keep-out).
+   * - C41
+     - Fast inv_1 transitions sat 2.8 ps high, aoi21_1 B1 cell_fall held 0
+       against -9.2 ps, and A1 cell_rise ran 5.3 % fast at ss.
+     - major
+     - A 5 ps step, negative delays kept, each edge from the settled state.
+     - scripts/check_table_points.py

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <fstream>
 #include <iomanip>
+#include <limits>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -22,7 +23,7 @@ namespace {
 // its own is told apart from ngspice's chatter.
 const std::string kPrefix = "av";
 
-// The first edge comes after this settled start.
+// Every input edge starts here, after the settled operating point.
 constexpr double kFirstEdge = 0.5;   // ns
 
 std::string number(double value) {
@@ -43,17 +44,25 @@ double settle(double ramp, double load) { return 1.5 + ramp + 80.0 * load; }
 
 double ramp_of(double slew) { return slew / 0.6; }
 
+// Largest time step of every transient, a fifth of the sharpest output edge
+// of the tables (inv_1 falling into 1 fF, about 25 ps).
+constexpr double kStep = 0.005;   // ns
+
 struct Point {
-    double slew, load, ramp, second_edge, stop;
+    double slew, load, ramp, stop;
 };
 
 Point point(const Grid &grid, std::size_t i, std::size_t j) {
-    Point p{grid.slews[i], grid.loads[j], ramp_of(grid.slews[i]), 0, 0};
-    double wait = settle(p.ramp, p.load);
-    p.second_edge = kFirstEdge + p.ramp + wait;
-    p.stop = p.second_edge + p.ramp + wait;
+    Point p{grid.slews[i], grid.loads[j], ramp_of(grid.slews[i]), 0};
+    p.stop = kFirstEdge + p.ramp + settle(p.ramp, p.load);
     return p;
 }
+
+// Each copy is drawn twice, its input rising in one and falling in the
+// other, so that both edges start from the settled state. An edge that
+// followed the other one would find inner nodes still charged by it (the
+// node between aoi21_1's pull-up pfets), and its delay would be optimistic.
+const std::string kFalling = "f";
 
 std::string value_name(std::size_t i, std::size_t j, std::size_t k, std::size_t output, const std::string &what) {
     return kPrefix + "m" + std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(k) + "_" +
@@ -257,19 +266,19 @@ std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, 
     out << ".temp " << number(corner.temperature) << "\n";
     out << "\n";
     const Point first = point(grid, 0, 0);
-    auto ramp_source = [&](const Point &p) {
-        return "0 0 " + number(kFirstEdge) + "n 0 " + number(kFirstEdge + p.ramp) + "n " + number(vdd) + " " +
-               number(p.second_edge) + "n " + number(vdd) + " " + number(p.second_edge + p.ramp) + "n 0";
+    auto ramp_source = [&](const Point &p, bool rising) {
+        const std::string from = rising ? "0" : number(vdd), to = rising ? number(vdd) : "0";
+        return "0 " + from + " " + number(kFirstEdge) + "n " + from + " " + number(kFirstEdge + p.ramp) + "n " + to;
     };
 
     // one copy of the cell a toggling input and side state, with its own
     // supplies so that each copy's energy can be read alone
     auto instance = [&](const std::string &tag, const std::map<std::string, bool> &levels,
-                        const std::string &toggling) {
+                        const std::string &toggling, bool rising) {
         out << "Vp" << tag << " p" << tag << " 0 " << number(vdd) << "\n";
         out << "Vg" << tag << " g" << tag << " 0 0\n";
         if (!toggling.empty())
-            out << "Vin" << tag << " in" << tag << " 0 DC 0 PWL(" << ramp_source(first) << ")\n";
+            out << "Vin" << tag << " in" << tag << " 0 DC 0 PWL(" << ramp_source(first, rising) << ")\n";
         out << "X" << tag;
         for (const auto &pin : cell.pins) {
             if (pin == "VPWR" || pin == "VPB")
@@ -288,10 +297,12 @@ std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, 
             out << "Cl" << tag << "_" << lower(output) << " o" << tag << "_" << lower(output) << " 0 "
                 << number(first.load) << "p\n";
     };
-    for (std::size_t k = 0; k < plan.copies.size(); ++k)
-        instance(std::to_string(k), plan.copies[k].side, plan.copies[k].input);
+    for (std::size_t k = 0; k < plan.copies.size(); ++k) {
+        instance(std::to_string(k), plan.copies[k].side, plan.copies[k].input, true);
+        instance(std::to_string(k) + kFalling, plan.copies[k].side, plan.copies[k].input, false);
+    }
     for (std::size_t s = 0; s < plan.static_states.size(); ++s)
-        instance("s" + std::to_string(s), plan.static_states[s], "");
+        instance("s" + std::to_string(s), plan.static_states[s], "", true);
 
     // ---- control ------------------------------------------------------------------
     out << "\n.control\n";
@@ -333,47 +344,50 @@ std::string deck_text(const Plan &plan, const Corner &corner, const Grid &grid, 
             // Sources and loads are altered in place, because a reset would
             // set up every device of every copy again.
             Point p = point(grid, i, j);
-            for (std::size_t k = 0; k < plan.copies.size(); ++k) {
-                out << "alter @vin" << k << "[pwl] = [ " << ramp_source(p) << " ]\n";
-                for (const auto &output : cell.outputs)
-                    out << "alter cl" << k << "_" << lower(output) << " = " << number(p.load) << "p\n";
-            }
-            out << "tran 10p " << number(p.stop) << "n 0 20p\n";
+            for (std::size_t k = 0; k < plan.copies.size(); ++k)
+                for (bool rising : {true, false}) {
+                    const std::string tag = std::to_string(k) + (rising ? "" : kFalling);
+                    out << "alter @vin" << tag << "[pwl] = [ " << ramp_source(p, rising) << " ]\n";
+                    for (const auto &output : cell.outputs)
+                        out << "alter cl" << tag << "_" << lower(output) << " = " << number(p.load) << "p\n";
+                }
+            out << "tran " << number(kStep) << "n " << number(p.stop) << "n 0 " << number(kStep) << "n\n";
             for (std::size_t k = 0; k < plan.copies.size(); ++k) {
                 const Copy &in = plan.copies[k];
-                const std::string source = "v(in" + std::to_string(k) + ")";
+                const std::string rise_tag = std::to_string(k), fall_tag = rise_tag + kFalling;
                 for (std::size_t o = 0; o < cell.outputs.size(); ++o) {
                     int sense = in.sense.at(cell.outputs[o]);
                     if (!sense)
                         continue;
-                    const std::string signal = "v(o" + std::to_string(k) + "_" + lower(cell.outputs[o]) + ")";
                     const char *leading = sense > 0 ? "RISE" : "FALL", *trailing = sense > 0 ? "FALL" : "RISE";
                     auto meas = [&](const std::string &what, const std::string &body) {
                         out << "meas tran " << value_name(i, j, k, o, what) << " " << body << "\n";
                     };
-                    meas("d1", "TRIG " + source + " VAL=" + number(middle) + " RISE=1 TARG " + signal +
-                                   " VAL=" + number(middle) + " TD=" + number(kFirstEdge) + "n " + leading + "=1");
-                    meas("d2", "TRIG " + source + " VAL=" + number(middle) + " FALL=1 TARG " + signal +
-                                   " VAL=" + number(middle) + " TD=" + number(p.second_edge) + "n " + trailing + "=1");
-                    auto slew = [&](const std::string &what, const char *way, double td) {
-                        double from = std::string(way) == "RISE" ? low : high, to = std::string(way) == "RISE" ? high : low;
-                        meas(what, "TRIG " + signal + " VAL=" + number(from) + " TD=" + number(td) + "n " + way +
-                                       "=1 TARG " + signal + " VAL=" + number(to) + " TD=" + number(td) + "n " +
-                                       way + "=1");
-                    };
-                    slew("s1", leading, kFirstEdge);
-                    slew("s2", trailing, p.second_edge);
-                    meas("v1", "FIND " + signal + " AT=" + number(p.second_edge) + "n");
-                    meas("v2", "FIND " + signal + " AT=" + number(p.stop - 0.01) + "n");
+
+                    // d1, s1 and v1 from the rising input, d2, s2 and v2 from the falling one
+                    for (bool rising : {true, false}) {
+                        const std::string &tag = rising ? rise_tag : fall_tag;
+                        const std::string source = "v(in" + tag + ")";
+                        const std::string signal = "v(o" + tag + "_" + lower(cell.outputs[o]) + ")";
+                        const std::string way = rising ? leading : trailing, edge = rising ? "1" : "2";
+                        const double from = way == "RISE" ? low : high, to = way == "RISE" ? high : low;
+                        meas("d" + edge, "TRIG " + source + " VAL=" + number(middle) + " " + (rising ? "RISE" : "FALL") +
+                                             "=1 TARG " + signal + " VAL=" + number(middle) + " TD=" +
+                                             number(kFirstEdge) + "n " + way + "=1");
+                        meas("s" + edge, "TRIG " + signal + " VAL=" + number(from) + " TD=" + number(kFirstEdge) +
+                                             "n " + way + "=1 TARG " + signal + " VAL=" + number(to) + " TD=" +
+                                             number(kFirstEdge) + "n " + way + "=1");
+                        meas("v" + edge, "FIND " + signal + " AT=" + number(p.stop - 0.01) + "n");
+                    }
                 }
-                auto integral = [&](const std::string &what, const std::string &signal, double from, double to) {
+                auto integral = [&](const std::string &what, const std::string &signal) {
                     out << "meas tran " << instance_name(i, j, k, what) << " INTEG " << signal << " FROM="
-                        << number(from) << "n TO=" << number(to) << "n\n";
+                        << number(kFirstEdge) << "n TO=" << number(p.stop) << "n\n";
                 };
-                integral("e1", "i(vp" + std::to_string(k) + ")", kFirstEdge, p.second_edge);
-                integral("e2", "i(vp" + std::to_string(k) + ")", p.second_edge, p.stop);
-                integral("q1", "i(vin" + std::to_string(k) + ")", kFirstEdge, p.second_edge);
-                integral("q2", "i(vin" + std::to_string(k) + ")", p.second_edge, p.stop);
+                integral("e1", "i(vp" + rise_tag + ")");
+                integral("e2", "i(vp" + fall_tag + ")");
+                integral("q1", "i(vin" + rise_tag + ")");
+                integral("q2", "i(vin" + fall_tag + ")");
             }
         }
     out << ".endc\n.end\n";
@@ -456,7 +470,10 @@ CellResult collect(const Plan &plan, const Corner &corner, const Grid &grid,
     for (const auto &input : cell.inputs)
         for (std::size_t o = 0; o < cell.outputs.size(); ++o) {
             const std::string &output = cell.outputs[o];
-            Arc arc{input, output, "", empty(0), empty(0), empty(0), empty(0), empty(0), empty(0)};
+            // Delays and transitions start below any figure, so that the
+            // slowest side state is kept even where a delay is negative.
+            const double none = -std::numeric_limits<double>::infinity();
+            Arc arc{input, output, "", empty(none), empty(none), empty(none), empty(none), empty(0), empty(0)};
             std::set<int> senses;
             int copies = 0;
             for (std::size_t k = 0; k < plan.copies.size(); ++k) {
@@ -473,14 +490,14 @@ CellResult collect(const Plan &plan, const Corner &corner, const Grid &grid,
                     for (std::size_t j = 0; j < columns; ++j) {
                         Point p = point(grid, i, j);
 
-                        // settled levels before each edge
-                        double before = get(value_name(i, j, k, o, "v1")), after = get(value_name(i, j, k, o, "v2"));
-                        double want_before = sense > 0 ? vdd : 0, want_after = sense > 0 ? 0 : vdd;
-                        if (std::fabs(before - want_before) > 0.1 * vdd || std::fabs(after - want_after) > 0.1 * vdd)
+                        // settled levels after the rising and the falling input
+                        double risen = get(value_name(i, j, k, o, "v1")), fallen = get(value_name(i, j, k, o, "v2"));
+                        double want_risen = sense > 0 ? vdd : 0, want_fallen = sense > 0 ? 0 : vdd;
+                        if (std::fabs(risen - want_risen) > 0.1 * vdd || std::fabs(fallen - want_fallen) > 0.1 * vdd)
                             throw CharacteriseError(output + " of copy " + std::to_string(k) + " did not settle at "
                                                     "slew " + number(p.slew) + " ns, load " + number(p.load) + " pF");
 
-                        // first edge: input rises; second: input falls
+                        // 1: input rises; 2: input falls
                         double d1 = get(value_name(i, j, k, o, "d1")) * 1e9, d2 = get(value_name(i, j, k, o, "d2")) * 1e9;
                         double s1 = get(value_name(i, j, k, o, "s1")) * 1e9, s2 = get(value_name(i, j, k, o, "s2")) * 1e9;
                         double &rise = arc.cell_rise[i][j], &fall = arc.cell_fall[i][j];

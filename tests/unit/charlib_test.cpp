@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <regex>
+#include <sstream>
 #include <string>
 
 #include "charlib/characterise.h"
@@ -126,36 +127,106 @@ TEST(Plan, FullAdderSumIsNonUnate) {
     EXPECT_EQ(senses, (std::set<int>{-1, 1}));
 }
 
+// ---- deck ------------------------------------------------------------------------
+
+// Every input edge starts from the settled operating point: each copy
+// stands twice, its input rising in one and falling in the other.
+TEST(Deck, BothEdgesStartSettled) {
+    Plan plan = plan_cell(aoi21());
+    std::string deck = deck_text(plan, tt(), default_grid(), DeckPaths{"models.spice", "cell.spice"});
+    for (std::size_t k = 0; k < plan.copies.size(); ++k) {
+        std::string tag = std::to_string(k);
+        EXPECT_NE(deck.find("\nVin" + tag + " in" + tag + " 0 DC 0 PWL(0 0 0.5n 0 0.55n 3.3)\n"),
+                  std::string::npos) << tag;
+        EXPECT_NE(deck.find("\nVin" + tag + "f in" + tag + "f 0 DC 0 PWL(0 3.3 0.5n 3.3 0.55n 0)\n"),
+                  std::string::npos) << tag;
+        EXPECT_NE(deck.find("\nalter @vin" + tag + "f[pwl] = [ 0 3.3 0.5n 3.3 3.83333n 0 ]\n"),
+                  std::string::npos) << tag;
+    }
+    EXPECT_NE(deck.find(" TRIG v(in0f) VAL=1.65 FALL=1 TARG v(o0f_y) VAL=1.65 TD=0.5n "), std::string::npos);
+}
+
+// One transient a table point, each with a maximum step of 5 ps.
+TEST(Deck, EveryTransientHasTheFineStep) {
+    Plan plan = plan_cell(aoi21());
+    std::string deck = deck_text(plan, tt(), default_grid(), DeckPaths{"models.spice", "cell.spice"});
+    static const std::regex transient(R"(^tran (\S+) (\S+) 0 (\S+)$)");
+    int count = 0;
+    std::istringstream lines(deck);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("tran ", 0) != 0)
+            continue;
+        std::smatch match;
+        ASSERT_TRUE(std::regex_match(line, match, transient)) << line;
+        EXPECT_EQ(match[1].str(), "0.005n") << line;
+        EXPECT_EQ(match[3].str(), "0.005n") << line;
+        ++count;
+    }
+    EXPECT_EQ(count, 49);
+}
+
 // ---- worst side state -----------------------------------------------------------
+
+namespace {
+
+// The copies of a plan in which the input switches, in plan order.
+std::vector<std::size_t> copies_of(const Plan &plan, const std::string &input) {
+    std::vector<std::size_t> found;
+    for (std::size_t k = 0; k < plan.copies.size(); ++k)
+        if (plan.copies[k].input == input)
+            found.push_back(k);
+    return found;
+}
+
+// A delay for every measure "avmI_J_K_0_dN": the copies listed take the
+// delays given, in their order, and every other copy takes 0.1 ns.
+std::function<double(const std::string &)> by_copy(const std::vector<std::size_t> &copies,
+                                                   const std::vector<double> &delays) {
+    return [copies, delays](const std::string &name) {
+        std::smatch match;
+        std::regex_search(name, match, std::regex(R"(avm\d+_\d+_(\d+)_)"));
+        std::size_t rank = std::find(copies.begin(), copies.end(), std::stoul(match[1])) - copies.begin();
+        return rank < copies.size() ? delays[rank] : 1e-10;
+    };
+}
+
+} // namespace
 
 // B1 of aoi21_1 is measured in three side states; the table must hold the
 // slowest, whichever copy it is.
 TEST(Collect, SlowestSideStateInEitherOrder) {
     Plan plan = plan_cell(aoi21());
     Grid grid = default_grid();
-    std::vector<std::size_t> b1;
-    for (std::size_t k = 0; k < plan.copies.size(); ++k)
-        if (plan.copies[k].input == "B1")
-            b1.push_back(k);
+    std::vector<std::size_t> b1 = copies_of(plan, "B1");
     ASSERT_EQ(b1.size(), 3u);
 
-    for (bool rising : {true, false}) {
-        auto delay = [&](const std::string &name) {
-            // copy index from "avmI_J_K_0_dN"
-            std::smatch match;
-            std::regex_search(name, match, std::regex(R"(avm\d+_\d+_(\d+)_)"));
-            std::size_t k = std::stoul(match[1]);
-            std::size_t rank = std::find(b1.begin(), b1.end(), k) - b1.begin();
-            if (rank >= b1.size())
-                return 1e-10;
-            return (rising ? 1.0 + rank : 3.0 - rank) * 1e-10;
-        };
-        CellResult result = collect(plan, tt(), grid, clean_values(plan, tt(), grid, delay));
+    for (const auto &delays :
+         {std::vector<double>{1e-10, 2e-10, 3e-10}, std::vector<double>{3e-10, 2e-10, 1e-10}}) {
+        CellResult result = collect(plan, tt(), grid, clean_values(plan, tt(), grid, by_copy(b1, delays)));
         for (const auto &arc : result.arcs)
             if (arc.input == "B1") {
-                EXPECT_DOUBLE_EQ(arc.cell_fall[3][3], 0.3) << (rising ? "rising" : "falling") << " order";
-                EXPECT_DOUBLE_EQ(arc.cell_rise[3][3], 0.3) << (rising ? "rising" : "falling") << " order";
+                EXPECT_DOUBLE_EQ(arc.cell_fall[3][3], 0.3) << "first delay " << delays[0];
+                EXPECT_DOUBLE_EQ(arc.cell_rise[3][3], 0.3) << "first delay " << delays[0];
                 EXPECT_EQ(arc.sense, "negative_unate");
+            }
+    }
+}
+
+// A slow input can let the output cross half the supply before the input
+// does; the slowest of three negative delays must be kept, not 0.
+TEST(Collect, NegativeDelayKeptInEitherOrder) {
+    Plan plan = plan_cell(aoi21());
+    Grid grid = default_grid();
+    std::vector<std::size_t> b1 = copies_of(plan, "B1");
+    ASSERT_EQ(b1.size(), 3u);
+
+    for (const auto &delays :
+         {std::vector<double>{-1e-11, -2e-11, -3e-11}, std::vector<double>{-3e-11, -2e-11, -1e-11}}) {
+        CellResult result = collect(plan, tt(), grid, clean_values(plan, tt(), grid, by_copy(b1, delays)));
+        for (const auto &arc : result.arcs)
+            if (arc.input == "B1") {
+                EXPECT_DOUBLE_EQ(arc.cell_fall[0][0], -0.01) << "first delay " << delays[0];
+                EXPECT_DOUBLE_EQ(arc.cell_rise[6][6], -0.01) << "first delay " << delays[0];
             }
     }
 }

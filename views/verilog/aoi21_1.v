@@ -23,9 +23,9 @@ module aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~(B1 | (A1 & A2));
 
     specify
-        (A1 => Y) = (0.299071, 0.253879);
-        (A2 => Y) = (0.322579, 0.243723);
-        (B1 => Y) = (0.30492, 0.166533);
+        (A1 => Y) = (0.304392, 0.253911);
+        (A2 => Y) = (0.328044, 0.243688);
+        (B1 => Y) = (0.304836, 0.16636);
     endspecify
 endmodule
 `endcelldefine

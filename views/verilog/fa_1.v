@@ -25,12 +25,12 @@ module fa_1 (A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM);
     assign SUM  = A ^ B ^ CIN;
 
     specify
-        (A => COUT)   = (0.683411, 0.741853);
-        (B => COUT)   = (0.748947, 0.773503);
-        (CIN => COUT) = (0.273726, 0.2951);
-        (A => SUM)    = (0.70974, 0.718246);
-        (B => SUM)    = (0.758044, 0.799481);
-        (CIN => SUM)  = (0.282033, 0.30792);
+        (A => COUT)   = (0.683031, 0.741733);
+        (B => COUT)   = (0.748702, 0.773525);
+        (CIN => COUT) = (0.273383, 0.295039);
+        (A => SUM)    = (0.709399, 0.718077);
+        (B => SUM)    = (0.757918, 0.799483);
+        (CIN => SUM)  = (0.281762, 0.30787);
     endspecify
 endmodule
 `endcelldefine

@@ -21,7 +21,7 @@ module inv_1 (A, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.188483, 0.154605);
+        (A => Y) = (0.188507, 0.154792);
     endspecify
 endmodule
 `endcelldefine

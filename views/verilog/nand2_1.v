@@ -22,8 +22,8 @@ module nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (0.196322, 0.215678);
-        (B => Y) = (0.205759, 0.200687);
+        (A => Y) = (0.196363, 0.215671);
+        (B => Y) = (0.205759, 0.200611);
     endspecify
 endmodule
 `endcelldefine

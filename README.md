@@ -112,7 +112,7 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 `avid lib tt ss` characterises every logic cell of cells/ at the corners of signoff/avid_hv.limits.toml named by process, and writes build/lib/avid_hv__tt_025C_3v30.lib and build/lib/avid_hv__ss_100C_3v00.lib. It simulates the netlists that `signoff extract signoff/avid_hv.toml` writes to build/extracted, with the kit's models from libs.tech/combined under $PDK_ROOT, because sign-off simulates that same netlist again and another extraction would differ from it by more than the 5 % that the arcs check allows. `make lib` runs both commands.
 
-One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds one copy of the cell for every input and side state in which that input switches an output, and one more for each input state that no such copy reaches, each copy with its own supplies. A control loop alters the input ramps and output loads in place for each point of the table and runs a transient with a maximum step of 20 ps, so the models are loaded once a process. A job pool runs as many processes at once as the process may use cores, largest decks first, and prints each run as it finishes. `-j N` sets the count (1 to 1024), and the pool never holds more workers than there are runs. A corner named twice, by process or by full name (`tt tt_025C_3v30`), runs once. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 189 s for the eight runs at commit 721dfd2 (425 s in an earlier run of the same job), against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
+One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds two copies of the cell for every input and side state in which that input switches an output, one whose input rises and one whose input falls, and one more copy for each input state that no such pair reaches, each copy with its own supplies. Both edges thus start from the settled operating point. An edge that followed the other one in the same copy would find inner nodes still charged by it, such as the node between aoi21_1's A1 and A2 pfets and its B1 pfet, and would come out fast. A control loop alters the input ramps and output loads in place for each point of the table, so the models are loaded once a process, and runs a transient with a maximum step of 5 ps. That step is a fifth of the sharpest output edge of the tables (inv_1 falling into 1 fF, 25 ps at tt). A job pool runs as many processes at once as the process may use cores, largest decks first, and prints each run as it finishes. `-j N` sets the count (1 to 1024), and the pool never holds more workers than there are runs. A corner named twice, by process or by full name (`tt tt_025C_3v30`), runs once. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 189 s for the eight runs at commit 721dfd2 (425 s in an earlier run of the same job), against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
 
 Before any run starts, the ports of each netlist's .subckt must be the cell's pins in the order of its .cell file, because the deck connects them by position, and --models must name a file. After each run the output levels at the two operating points are compared with the function of each output in every input state the deck holds. A level on the other side of half the supply is refused with the cell, the input state, the level simulated and the level that the function gives (for example `at A=0 Y is high (3.30 V), where Y = A gives low`). ngspice's own error line is quoted when it prints one.
 
@@ -125,12 +125,13 @@ The Liberty files follow the conventions listed below.
 | delay | 50 % of the supply at input and output |
 | slew | 20 % to 80 %, from a straight input ramp of slew / 0.6 from rail to rail |
 | tables | 7 by 7, input slew 0.03, 0.06, 0.12, 0.25, 0.5, 1 and 2 ns by output load 0.001, 0.002, 0.005, 0.01, 0.02, 0.05 and 0.1 pF |
-| side states | every state of the other inputs in which the arc switches; the table (with no `when`) holds the slowest at each point |
+| side states | every state of the other inputs in which the arc switches, each edge from the settled operating point; the table (with no `when`) holds the slowest at each point |
+| negative delay | kept as simulated, where a slow input lets the output cross 50 % before the input does (aoi21_1 B1 to Y at 2 ns and 1 fF) |
 | pin capacitance | charge drawn from the input source over each edge, divided by the supply, at 0.25 ns and 0.01 pF |
 | leakage | supply current times supply in every input state, and their mean as cell_leakage_power |
 | internal energy | energy from the supply over each edge, less the load's C V^2 where an output rises, shared among the outputs that switch and averaged over side states |
 
-The slew index runs from the sharpest edge in the library (inv_1 falling into 1 fF, 26 ps at tt) to 2 ns. Every output slew at loads up to 0.05 pF lies inside it at both corners (the slowest is aoi21_1 rising from B1, 1.67 ns at ss), and only the 0.1 pF column of the slowest arcs runs past it, to 3.0 ns at ss. The load index runs from a pin on a short net (1 fF) to 0.1 pF. One input of inv_1, nand2_1 or aoi21_1 is 4.3 to 4.6 fF, fa_1's CIN is 12 fF, and its A and B are 25 and 28 fF, so a net of the adder block with a few pins and its met1 stays within the middle of the range.
+The slew index runs from the sharpest edge in the library (inv_1 falling into 1 fF, 25 ps at tt) to 2 ns. Every output slew at loads up to 0.05 pF lies inside it at both corners (the slowest is aoi21_1 rising from B1, 1.67 ns at ss), and only the 0.1 pF column of the slowest arcs runs past it, to 3.0 ns at ss. The load index runs from a pin on a short net (1 fF) to 0.1 pF. One input of inv_1, nand2_1 or aoi21_1 is 4.3 to 4.6 fF, fa_1's CIN is 12 fF, and its A and B are 25 and 28 fF, so a net of the adder block with a few pins and its met1 stays within the middle of the range.
 
 Each output pin carries max_capacitance, the largest load of the index at which the output slew of every arc to it, rising and falling, stays within the top slew index (2 ns) when the input slew is 2 ns. The library's default_max_transition is that top index, so OpenSTA and OpenROAD hold every net of a block inside the tables. At both corners max_capacitance is 0.05 pF for aoi21_1 and both fa_1 outputs and 0.1 pF for inv_1, and nand2_1 has 0.1 pF at tt and 0.05 pF at ss.
 
@@ -142,32 +143,35 @@ The figures below are from `make lib` (`avid lib tt ss`) on the cells of this co
 
 | Cell | Arc | Input cap (fF) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | Leakage (nW) |
 |---|---|---|---|---|---|---|---|
-| inv_1 | A to Y | 4.43 | 188 | 155 | 154 | 135 | 0.0168 |
-| nand2_1 | A to Y | 4.64 | 196 | 216 | 160 | 198 | 0.0237 |
+| inv_1 | A to Y | 4.44 | 189 | 155 | 153 | 135 | 0.0168 |
+| nand2_1 | A to Y | 4.65 | 196 | 216 | 159 | 198 | 0.0237 |
 | nand2_1 | B to Y | 4.43 | 206 | 201 | 169 | 194 | |
-| aoi21_1 | A1 to Y | 4.57 | 299 | 254 | 278 | 232 | 0.0274 |
-| aoi21_1 | A2 to Y | 4.26 | 323 | 244 | 305 | 230 | |
-| aoi21_1 | B1 to Y | 4.51 | 305 | 167 | 304 | 152 | |
-| fa_1 | CIN to COUT | 12.05 | 274 | 295 | 291 | 225 | 0.421 |
-| fa_1 | CIN to SUM | | 282 | 308 | 301 | 237 | |
-| fa_1 | A to COUT | 24.94 | 683 | 742 | 333 | 263 | |
-| fa_1 | A to SUM | | 710 | 718 | 340 | 279 | |
-| fa_1 | B to COUT | 28.06 | 749 | 774 | 346 | 279 | |
+| aoi21_1 | A1 to Y | 4.60 | 304 | 254 | 277 | 232 | 0.0274 |
+| aoi21_1 | A2 to Y | 4.29 | 328 | 244 | 304 | 230 | |
+| aoi21_1 | B1 to Y | 4.51 | 305 | 166 | 304 | 151 | |
+| fa_1 | CIN to COUT | 12.08 | 273 | 295 | 291 | 223 | 0.421 |
+| fa_1 | CIN to SUM | | 282 | 308 | 300 | 235 | |
+| fa_1 | A to COUT | 24.98 | 683 | 742 | 333 | 263 | |
+| fa_1 | A to SUM | | 709 | 718 | 339 | 278 | |
+| fa_1 | B to COUT | 28.09 | 749 | 774 | 345 | 278 | |
 | fa_1 | B to SUM | | 758 | 799 | 356 | 289 | |
 
-The kit's thick-oxide inverter sky130_fd_sc_hvl__inv_1 at tt_025C_3v30 has an A capacitance of 4.37 fF and a cell_fall of 102 ps at 10 fF. inv_1 has 4.43 fF, and a cell_fall of 101 ps at 10 fF with an input slew of 0.03 ns. The kit's hvl library is not installed on this machine, so its figures were not read again here and the input slew of its 102 ps is not known.
+The kit's thick-oxide inverter sky130_fd_sc_hvl__inv_1 at tt_025C_3v30 has an A capacitance of 4.37 fF and a cell_fall of 102 ps at 10 fF. inv_1 has 4.44 fF, and a cell_fall of 102 ps at 10 fF with an input slew of 0.03 ns. The kit's hvl library is not installed on this machine, so its figures were not read again here and the input slew of its 102 ps is not known.
 
 ### 4.2 Checks of the figures
 
-signoff's logic, liberty and arcs checks simulate the cells again. The figures that it does not simulate are compared by `make checks` with a second calculation, for inv_1 at tt.
+signoff's logic, liberty and arcs checks simulate the cells again. `make checks` compares the figures listed below with a second calculation.
 
 | Figure | Second calculation | Bound | Run |
 |---|---|---|---|
 | specify delays of every model | the Liberty entry that each names (scripts/check_specify.py) | equal to the printed digits | 12 paths in 5 cells equal |
-| inv_1 A capacitance | gate area (n 0.75 by 0.5 um, p 1.5 by 0.5 um) times the oxide capacitance of the models' toxe and epsrox (scripts/check_figures.py) | 1.0 to 1.6 times | 4.43 fF against 3.32 fF, 1.33 times |
+| inv_1 A capacitance | gate area (n 0.75 by 0.5 um, p 1.5 by 0.5 um) times the oxide capacitance of the models' toxe and epsrox (scripts/check_figures.py) | 1.0 to 1.6 times | 4.44 fF against 3.32 fF, 1.34 times |
 | inv_1 leakage with A low | an ngspice operating point of the extracted netlist | within 5 % | 0.02272 nW both |
 | tap well ties | resistance of the licons, mcons and li1 between each tap and its rail, from the kit's Magic extraction values (scripts/tap_tie.py) | 250 mV at 1 mA | VPB 19.6 mV, VNB 207.2 mV |
 | max_capacitance of every output, both corners | the largest load read again from the transition tables by scripts/check_figures.py (max-capacitance), apart from the writer in `avid lib` | equal | 10 pins equal |
+| delay and transition tables at their edges, both corners: inv_1 A to Y at 0.03 and 0.06 ns and 1 and 2 fF, aoi21_1 B1 to Y at 2 ns and 1 fF and A1 to Y at 0.25 ns and 1 fF | ngspice on the extracted netlist at a maximum step of 1 ps and of 0.5 ps, slowest side state (scripts/check_table_points.py) | 5 % or 2 ps, whichever is larger, and 0.2 ps between the two steps | 24 of 24 figures within at each corner, the closest inv_1's fall_transition at 0.06 ns and 1 fF (+0.25 ps at tt) |
+
+scripts/check_table_points.py writes a deck of its own for each point. It holds one copy of the cell for each input edge and side state, with the input a straight ramp that starts from the settled operating point, a load capacitor on every output and VPB and VNB at the rails. The same transient runs at both steps, and the slowest side state of each figure is compared. A figure that moves by more than 0.2 ps between the steps fails as not converged. A missing or garbled measure, an output that does not settle at its rails, and a slew or load that is not a point of the table stop the check with exit status 2. `make table-points` runs it on every point of every table at both corners, outside CI.
 
 The tap has no logic, and sign-off judges it by benches/tap.sp, which drives 1 mA into VPB and into VNB on the extracted netlist. That netlist loses the tie between each well and its rail, so the bench reads an open tie, and the tap_tie check stands in. Both are listed in signoff/pending.
 
@@ -231,11 +235,11 @@ flow/adder4/timing.tcl reads the routed netlist into OpenSTA with the SPEF of it
 
 | Path | tt_025C_3v30, nominal RC | ss_100C_3v00, maximum RC |
 |---|---|---|
-| longest: b[0] through the carries of bits 0 to 2 and SUM of bit 3 to zero | 2.921 ns | 4.194 ns |
-| cin to cout | 1.685 ns | 2.431 ns |
+| longest: b[0] through the carries of bits 0 to 2 and SUM of bit 3 to zero | 2.920 ns | 4.194 ns |
+| cin to cout | 1.684 ns | 2.430 ns |
 | CIN to COUT of bit0, bit1, bit2, bit3 (rising) | 346, 378, 467, 489 ps | 469, 550, 681, 725 ps |
 
-Each bit's carry delay lies above the 274 ps that the Liberty gives at 0.25 ns and 0.01 pF, because each COUT drives the next fa_1's CIN (12 fF) and reaches it with a slew of 0.4 to 0.6 ns at tt. The COUT of bit2 also drives the overflow logic (27.1 fF in all at tt). No net breaks max_transition or max_capacitance at either corner, and the run fails if one does. The closest is bit2/COUT at 0.03 pF against 0.05 pF.
+Each bit's carry delay lies above the 273 ps that the Liberty gives at 0.25 ns and 0.01 pF, because each COUT drives the next fa_1's CIN (12 fF) and reaches it with a slew of 0.4 to 0.6 ns at tt. The COUT of bit2 also drives the overflow logic (27.1 fF in all at tt). No net breaks max_transition or max_capacitance at either corner, and the run fails if one does. The closest is bit2/COUT at 0.03 pF against 0.05 pF.
 
 OpenSTA holds only output pins to the Liberty's default_max_transition, so timing.tcl sets that figure on the design as well, and input ports and cell inputs are checked too. OpenSTA's violation counts leave out any excess under 1 fF, so the run stops on a negative worst slack of either check as well as on a count. It also stops on a SPEF that leaves any driver but VPWR and VGND without parasitics, as a SPEF cut short at a net boundary does.
 
@@ -253,7 +257,7 @@ tests/block/test_limits.sh runs timing.tcl at tt on the routed block with an SDC
 
 Against the former timing.tcl, which relied on the counts alone, the load and the slew past their limits and the cut SPEF all passed.
 
-scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 from each report, with the input slew and load that the report gives, and runs ngspice on the extracted fa_1 in the two side states in which CIN moves COUT (A differs from B). The slowest must lie within 10 % of the report. At tt the report gives 378.1 ps against 371.3 ps from ngspice (+1.8 %), and at ss 550.3 ps against 545.2 ps (+0.9 %).
+scripts/check_sta_arc.py (in `make checks`) takes the CIN to COUT arc of bit1 from each report, with the input slew and load that the report gives, and runs ngspice on the extracted fa_1 in the two side states in which CIN moves COUT (A differs from B). The slowest must lie within 10 % of the report. At tt the report gives 377.9 ps against 371.3 ps from ngspice (+1.8 %), and at ss 550.1 ps against 545.1 ps (+0.9 %).
 
 ### 5.5 Function and sign-off
 
