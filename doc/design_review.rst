@@ -177,14 +177,14 @@ the last column says so.
      - One ngspice process serves a cell at a corner with every arc and side
        state instantiated, with ``num_threads=1`` and a 5 ps maximum step
        (row C41), and a control loop alters ramps and loads in place for the
-       49 points (row C19). Characterisation of both corners has a budget of 12 min on
-       2 cores. fa_1 takes 337 to 365 s a corner and every other cell under
-       25 s, so the two fa_1 runs set the time on 2 cores. The job pool
-       starts the largest decks first.
-     - ``make lib`` on 8 cores: 338 s for both corners of the four logic
-       cells. The CI job on a clean clone under ``taskset -c 0,1``: 425 s
-       for ``avid lib tt ss``, 824 s for the whole job. CI prints the step
-       time of ``make extract lib``.
+       49 points (row C19). Characterisation of both corners has a budget
+       of 12 min on 2 cores. fa_1 takes 746 to 766 s a corner and every
+       other cell under 50 s, so the two fa_1 runs set the time on 2 cores
+       and pass the budget, which is listed in signoff/pending. The job
+       pool starts the largest decks first.
+     - The CI job on a clean clone of 1b65469 under ``taskset -c 0,1``:
+       829 s for ``avid lib tt ss``, 1765 s for the whole job. CI prints
+       the step time of ``avid lib tt ss``.
    * - R10
      - With restoring inverters after the muxes, one mux from CIN to COUT is
        the whole per-bit path, so the claim of about one mux a bit cannot

@@ -59,7 +59,7 @@ make test     # builds what the tests read, then unit and block tests, own check
 
 `make test` makes the targets unit, block-test, checks, cutcheck, relaxed-drc, signoff-cases, signoff-damaged and signoff, and the block's figures. Each target lists every file that its recipe reads as a prerequisite, so make first builds what is missing or out of date: the unit tests, the extracted netlists and both Liberty files (section 4), the Verilog models, the routed adder block (section 5) and the layout test cases. This holds on a fresh clone and under `make -j`. The targets then run the unit tests, the block tests, `make checks`, the cut-count checker and the relaxed deck (section 7), `signoff run signoff/cases.toml` on the layout cases (section 6), `signoff run signoff/damaged.toml` on the damaged copies (section 7.3), and `signoff run signoff/avid_hv.toml`. Every step prints its wall time on a line that begins with "==== time". `make views` copies the built LEF, CDL, Liberty and Verilog views into views/, where they are committed.
 
-The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails. On a clean clone at commit 4086bb2, on 2 cores (`taskset -c 0,1`) with an empty HOME, the whole job took 1154 s. Of that, the unit tests took 214 s, `avid lib` 267 s, `make cutcheck` 35 s, `make relaxed-drc` 46 s, `signoff run signoff/cases.toml` 217 s (most of it the row pairs of section 6) and `signoff run signoff/avid_hv.toml` 156 s, of which the four faults took 119 s.
+The CI job (.ci/run) installs the Debian packages, runs exactly these two commands, and then prints signoff/pending and the time of the whole job. Its exit status is that of the first of the two commands that fails. On a clean clone at commit 1b65469, on 2 cores (`taskset -c 0,1`, while another job used the machine's other six cores) with an empty HOME, the whole job took 1765 s. Of that, the unit tests took 241 s, `avid lib` 829 s, `make checks` 78 s, `make cutcheck` 37 s, `make relaxed-drc` 47 s, `signoff run signoff/cases.toml` 202 s (most of it the row pairs of section 6) and `signoff run signoff/avid_hv.toml` 143 s, of which the four faults took 116 s.
 
 A single cell is drawn with:
 
@@ -112,7 +112,7 @@ The realisation checks its own shapes before any view is written: li1, poly and 
 
 `avid lib tt ss` characterises every logic cell of cells/ at the corners of signoff/avid_hv.limits.toml named by process, and writes build/lib/avid_hv__tt_025C_3v30.lib and build/lib/avid_hv__ss_100C_3v00.lib. It simulates the netlists that `signoff extract signoff/avid_hv.toml` writes to build/extracted, with the kit's models from libs.tech/combined under $PDK_ROOT, because sign-off simulates that same netlist again and another extraction would differ from it by more than the 5 % that the arcs check allows. `make lib` runs both commands.
 
-One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds two copies of the cell for every input and side state in which that input switches an output, one whose input rises and one whose input falls, and one more copy for each input state that no such pair reaches, each copy with its own supplies. Both edges thus start from the settled operating point. An edge that followed the other one in the same copy would find inner nodes still charged by it, such as the node between aoi21_1's A1 and A2 pfets and its B1 pfet, and would come out fast. A control loop alters the input ramps and output loads in place for each point of the table, so the models are loaded once a process, and runs a transient with a maximum step of 5 ps. That step is a fifth of the sharpest output edge of the tables (inv_1 falling into 1 fF, 25 ps at tt). A job pool runs as many processes at once as the process may use cores, largest decks first, and prints each run as it finishes. `-j N` sets the count (1 to 1024), and the pool never holds more workers than there are runs. A corner named twice, by process or by full name (`tt tt_025C_3v30`), runs once. In the CI job on a clean clone, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 189 s for the eight runs at commit 721dfd2 (425 s in an earlier run of the same job), against a budget of 12 minutes for both corners. The two fa_1 runs (12 copies each) set that time, and every other cell takes under 25 s a corner.
+One ngspice process serves one cell at one corner, in its own run folder build/lib/work/CORNER/CELL whose .spiceinit sets `set num_threads=1`. The deck holds two copies of the cell for every input and side state in which that input switches an output, one whose input rises and one whose input falls, and one more copy for each input state that no such pair reaches, each copy with its own supplies. Both edges thus start from the settled operating point. An edge that followed the other one in the same copy would find inner nodes still charged by it, such as the node between aoi21_1's A1 and A2 pfets and its B1 pfet, and would come out fast. A control loop alters the input ramps and output loads in place for each point of the table, so the models are loaded once a process, and runs a transient with a maximum step of 5 ps. That step is a fifth of the sharpest output edge in the library, with which the slew index below begins. A job pool runs as many processes at once as the process may use cores, largest decks first, and prints each run as it finishes. `-j N` sets the count (1 to 1024), and the pool never holds more workers than there are runs. A corner named twice, by process or by full name (`tt tt_025C_3v30`), runs once. In the CI job on a clean clone at commit 1b65469, on 2 cores (`taskset -c 0,1`), `avid lib tt ss` took 829 s for the eight runs, over the budget of 12 minutes for both corners (listed in signoff/pending). The two fa_1 runs (24 copies each, 746 and 766 s) set that time. aoi21_1 took 42 to 47 s a corner, and inv_1 and nand2_1 under 20 s.
 
 Before any run starts, the ports of each netlist's .subckt must be the cell's pins in the order of its .cell file, because the deck connects them by position, and --models must name a file. After each run the output levels at the two operating points are compared with the function of each output in every input state the deck holds. A level on the other side of half the supply is refused with the cell, the input state, the level simulated and the level that the function gives (for example `at A=0 Y is high (3.30 V), where Y = A gives low`). ngspice's own error line is quoted when it prints one.
 
@@ -171,7 +171,7 @@ signoff's logic, liberty and arcs checks simulate the cells again. `make checks`
 | max_capacitance of every output, both corners | the largest load read again from the transition tables by scripts/check_figures.py (max-capacitance), apart from the writer in `avid lib` | equal | 10 pins equal |
 | delay and transition tables at their edges, both corners: inv_1 A to Y at 0.03 and 0.06 ns and 1 and 2 fF, aoi21_1 B1 to Y at 2 ns and 1 fF and A1 to Y at 0.25 ns and 1 fF | ngspice on the extracted netlist at a maximum step of 1 ps and of 0.5 ps, slowest side state (scripts/check_table_points.py) | 5 % or 2 ps, whichever is larger, and 0.2 ps between the two steps | 24 of 24 figures within at each corner, the closest inv_1's fall_transition at 0.06 ns and 1 fF (+0.25 ps at tt) |
 
-scripts/check_table_points.py writes a deck of its own for each point. It holds one copy of the cell for each input edge and side state, with the input a straight ramp that starts from the settled operating point, a load capacitor on every output and VPB and VNB at the rails. The same transient runs at both steps, and the slowest side state of each figure is compared. A figure that moves by more than 0.2 ps between the steps fails as not converged. A missing or garbled measure, an output that does not settle at its rails, and a slew or load that is not a point of the table stop the check with exit status 2. `make table-points` runs it on every point of every table at both corners, outside CI.
+scripts/check_table_points.py writes a deck of its own for each point. It holds one copy of the cell for each input edge and side state, with the input a straight ramp that starts from the settled operating point, a load capacitor on every output and VPB and VNB at the rails. The same transient runs at both steps, and the slowest side state of each figure is compared. A figure that moves by more than 0.2 ps between the steps fails as not converged. A missing or garbled measure, an output that does not settle at its rails, and a slew or load that is not a point of the table stop the check with exit status 2. `make table-points` runs it on every point of every table at both corners, outside CI. Its run on commit 1b65469 took 3622 s on six cores. At each corner all 2352 figures lay within the bound and none failed to converge. The figure closest to its bound was inv_1's fall_transition at 1 fF, at 0.12 ns at tt (+0.28 ps against 2.16 ps allowed) and at 0.06 ns at ss (+0.21 ps against 2 ps).
 
 The tap has no logic, and sign-off judges it by benches/tap.sp, which drives 1 mA into VPB and into VNB on the extracted netlist. That netlist loses the tie between each well and its rail, so the bench reads an open tie, and the tap_tie check stands in. Both are listed in signoff/pending.
 
